@@ -1,0 +1,91 @@
+# ==============================================================================
+# rx.py   receive bench figures from ngspice waveforms
+# ==============================================================================
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from .measure import MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, tone
+
+SETTLE = 0.5e-6
+SPAN = 2.0e-6
+LO_SPAN = 100e-9
+LO_CYCLES = 100
+IF_MIN = 0.5e6
+IF_MAX = 10e6
+RF_HALF_WIDTH = 0.5e6
+LO_HALF_WIDTH = 0.1
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m applmv_meas.rx",
+                                     description="Conversion gain, IF, supply current and LO leakage.")
+    parser.add_argument("directory", type=Path)
+    parser.add_argument("--t-tone", type=float, default=0.0, help="tone start time in s")
+    parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
+    parser.add_argument("--if-p", default="v(if_p)")
+    parser.add_argument("--if-n", default="v(if_n)")
+    parser.add_argument("--rf", default="v(rf_in)")
+    parser.add_argument("--supply", default="i(vdd_src)")
+    parser.add_argument("--tank-p", default="v(xdut.t1)")
+    parser.add_argument("--tank-n", default="v(xdut.t2)")
+    parser.add_argument("--lo-rf", default="v(rf_in)")
+    return parser.parse_args(argv)
+
+
+def tone_frequency(path):
+    """The tone frequency that the deck printed as 'f_rf = value'."""
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "f_rf":
+            return float(value)
+    raise MeasureError(f"{path}: no f_rf line")
+
+
+def measure(args):
+    if args.f_rf is None:
+        args.f_rf = tone_frequency(args.directory / "rx_tone.txt")
+
+    # LO from the tone-free record
+    time, (tank_p, tank_n, rf) = read_wrdata(args.directory / "rx_lo.dat",
+                                             [args.tank_p, args.tank_n, args.lo_rf])
+    f_lo = lo_frequency(time, tank_p - tank_n, cycles=LO_CYCLES)
+    _, leak = tone(time, rf, time[-1] - LO_SPAN, time[-1],
+                   f_lo * (1 - LO_HALF_WIDTH), f_lo * (1 + LO_HALF_WIDTH))
+
+    # IF and RF over the same window
+    time, (if_p, if_n, rf, supply) = read_wrdata(args.directory / "rx.dat",
+                                                 [args.if_p, args.if_n, args.rf, args.supply])
+    start = args.t_tone + SETTLE
+    stop = start + SPAN
+    f_if, a_if = tone(time, if_p - if_n, start, stop, IF_MIN, IF_MAX)
+    _, a_rf = tone(time, rf, start, stop, args.f_rf - RF_HALF_WIDTH, args.f_rf + RF_HALF_WIDTH)
+    idd = mean_over(time, -supply, start, stop)
+
+    return {
+        "if_mhz": f_if / 1e6,
+        "gain_db": 20.0 * math.log10(a_if / a_rf),
+        "idd_ma": idd * 1e3,
+        "lo_leak_dbm": peak_volts_to_dbm(leak),
+    }
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        figures = measure(args)
+    except (MeasureError, OSError, ValueError, ZeroDivisionError) as error:
+        print(f"rx: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"rx: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

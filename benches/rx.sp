@@ -1,0 +1,113 @@
+applmv receive: conversion gain, IF, supply current and LO leakage
+* ==============================================================================
+* rx.sp   receive bench, -50 dBm at LO + 2 MHz
+* ==============================================================================
+* A tone-free run measures the LO over its last 100 cycles. A second run
+* repeats it with the tone at LO + 2 MHz, and applmv_meas.rx reads the IF by
+* FFT of if_p - if_n from 0.5 us to 2.5 us. Both runs use trapezoidal
+* integration with a 5 ps maximum step. It lowers an LC frequency by about
+* (w h)^2 / 12, 0.04 %, alike in both runs, so the tone still lands 2 MHz
+* from the simulated LO. Gear at the same step shifted the LO by 0.1 % once
+* the tone was on.
+
+.include spice/applmv_front.spice
+
+.param frf=2.4e9 arf=0 enl=0 ksigma=0 vtune_v={vdd/2}
+
+* ------------------------------------------------------------------------------
+* supplies and reference
+* ------------------------------------------------------------------------------
+Vdd_src    vdd_in   0        {vdd}
+Rdd        vdd_in   vdd      0.5
+Vbench     vbench   0        {vdd}
+Vtune_src  vtune_in 0        {vtune_v}
+Rtune      vtune_in vtune    1k
+* 10 uA with compliance up to vdd
+Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
+
+* ------------------------------------------------------------------------------
+* RF source, 50 ohm, EMF twice the matched pin amplitude
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0 ac 1 sin(0 {arf} {frf})
+Rrf        rf_src   rf_in    50
+
+* ------------------------------------------------------------------------------
+* controls, released at 20 ns with 100 ps edges from 100 ohm
+* ------------------------------------------------------------------------------
+Ven        en_src   0        pwl(0 {enl*vdd} 20n {enl*vdd} 20.1n {vdd})
+Ren        en_src   bias_en  100
+Rdet       en_src   det_en   100
+Vclk       clk_src  0        pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
+Rclk       clk_src  clk_det  100
+* osc_ok drives one flip-flop input
+Cosc_ok    osc_ok   0        3f
+
+* ------------------------------------------------------------------------------
+* ADC load
+* ------------------------------------------------------------------------------
+Cif_p      if_p     0        1p
+Cif_n      if_n     0        1p
+
+* ------------------------------------------------------------------------------
+* start-up kick
+* ------------------------------------------------------------------------------
+* A differential current of gm times three sigma of the pair offset
+* (10 mS x 8 mV) steps with the bias, and seeded noise sized from .noise
+* stands in for the silent devices. Its 100 ps sample time keeps nine
+* tenths of the density at 2.4 GHz, and shorter samples cut the time step.
+Ioffset    t1       t2       pwl(0 0 20n 0 40n 80u)
+Inoise     t1       t2       dc 0 ac 0 trrandom(2 100p 0 {ksigma} 0)
+
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en clk_det osc_ok t1 t2 applmv_front
+
+.options method=trap reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* kick sized from .noise at the receive operating point
+alterparam enl = 1
+reset
+op
+noise v(t1,t2) vrf lin 1 2.4e9 2.4e9
+setplot const
+let vn_tank = noise1.onoise_spectrum
+alter @vrf[acmag] = 0
+alter @inoise[acmag] = 1
+ac lin 1 2.4e9 2.4e9
+setplot const
+let z_tank = mag(ac1.v(t1)-ac1.v(t2))
+let kick = vn_tank/z_tank*sqrt(5e9)
+alterparam ksigma = $&kick
+alterparam enl = 0
+reset
+
+* tone-free run
+tran 5p 500n 0 5p
+let vtank = v(t1) - v(t2)
+meas tran t_lo trig vtank val=0 rise=1 td=440n targ vtank val=0 rise=101 td=440n
+meas tran vmax_lo max v(t1)
+wrdata rx_lo.dat v(t1) v(t2) v(rf_in)
+setplot const
+let f_rf = 100/tran1.t_lo + 2e6
+let vmax_lo = tran1.vmax_lo
+
+* tone run
+alterparam frf = $&f_rf
+alterparam arf = 2m
+reset
+tran 5p 2500n 0 5p
+meas tran vmax_t1 max v(t1)
+meas tran vmax_t2 max v(t2)
+wrdata rx.dat v(if_p) v(if_n) v(rf_in) i(vdd_src)
+setplot const
+print f_rf > rx_tone.txt
+let vmax_tone = (tran2.vmax_t1 + tran2.vmax_t2 + abs(tran2.vmax_t1 - tran2.vmax_t2))/2
+let vmax_v = (vmax_tone + vmax_lo + abs(vmax_tone - vmax_lo))/2
+let kick_ua = kick*1e6
+print kick_ua
+print vmax_v
+.endc
+
+.end

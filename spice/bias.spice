@@ -1,0 +1,57 @@
+* ==============================================================================
+* bias.spice   reference mirror, Mcs gate feed and branch biases
+* ==============================================================================
+
+.subckt bias ibias en en_b vg nb_buf nb_det vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference stack
+* ------------------------------------------------------------------------------
+* The cascode diode lifts the pin to about 1.0 V at ss_cold, still inside the
+* reference's compliance, so the pin switch is a PMOS.
+Xpin     ibias  en_b   ncas   vdd  sg13_lv_pmos w=2u   l=0.2u  ng=1  $ 10 uA at a few mV drop, l=0.2u for low off leakage
+Xcas     ncas   ncas   nref   vss  sg13_lv_nmos w=4u   l=0.25u ng=1  $ cascode diode, wide for a low pin voltage
+Xref     nref   nref   vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ unit device, sets the nb level
+Xcref    nref   vss    cap_cmim w=10u l=10u                          $ 0.15 pF
+
+* ------------------------------------------------------------------------------
+* Branch biases
+* ------------------------------------------------------------------------------
+* Both outputs are nref behind an RC low-pass, so IF ripple on the buffer's
+* bias line does not reach the detector tails or the Mcs mirror.
+Xrbuf    nref   nb_buf vss    rppd     w=0.5u l=40u b=0              $ about 20 kohm
+Xcbuf    nb_buf vss    cap_cmim w=18u l=18u                          $ 0.5 pF, 10 ns with the feed
+Xrdet    nref   nb_det vss    rppd     w=0.5u l=40u b=0              $ about 20 kohm
+Xcdet    nb_det vss    cap_cmim w=18u l=18u                          $ 0.5 pF, 10 ns with the feed
+
+* ------------------------------------------------------------------------------
+* Helper mirror
+* ------------------------------------------------------------------------------
+* The cascode holds the copy at the drain voltage of the reference, which
+* matters because the unit device changes its current by about 30 %/V.
+Xmir     nmir   nref   vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ unit copy, 10 uA
+Xmcas    pg     ncas   nmir   vss  sg13_lv_nmos w=4u   l=0.25u ng=1  $ matches the cascode diode
+Xpdio    pg     pg     vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=6  $ 6 fingers at 10 uA, low VSG for cascode headroom
+Xpout    rep    pg     vdd    vdd  sg13_lv_pmos w=20u  l=1u    ng=10 $ 10 fingers, 17 uA into the replica
+Xpoff    pg     en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds the mirror off in power-down
+
+* ------------------------------------------------------------------------------
+* Mcs replica and gate feed
+* ------------------------------------------------------------------------------
+* One 2 um finger of Mcs (72 fingers) at 17 uA gives 1.3 mA. The replica sits
+* at a lower drain voltage than Mcs, and the 10/6 ratio absorbs the difference
+* at tt. Across corners this leaves Mcs within -8 % and +10 %.
+Xrep     rep    rep    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ one finger of Mcs
+Xcrep    rep    vss    cap_cmim w=20u l=20u                          $ 0.6 pF, RF short on the replica side
+Xfeed    rep    vg     vss    rppd     w=0.5u l=48u b=0              $ about 25 kohm, high against 160 ohm at the Mcs gate
+
+* ------------------------------------------------------------------------------
+* Power-down pull-downs
+* ------------------------------------------------------------------------------
+Xdnref   nref   en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdnbuf   nb_buf en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdndet   nb_det en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdnrep   rep    en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdnvg    vg     en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+.ends bias

@@ -1,0 +1,47 @@
+* ==============================================================================
+* rectifier.spice   LO amplitude detector with offset replica
+* ==============================================================================
+
+.subckt rectifier t1 t2 nb en vrect vref vdd vss
+
+* ------------------------------------------------------------------------------
+* Detector pair
+* ------------------------------------------------------------------------------
+* Wide and short for moderate inversion at 5 uA each, which gives about 40 mV
+* of rise at 0.1 V peak per side. Each side loads its tank node with about 18 fF.
+Xdet1    vdd    t1     vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, 18 fF on t1
+Xdet2    vdd    t2     vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, 18 fF on t2
+
+* ------------------------------------------------------------------------------
+* Replica
+* ------------------------------------------------------------------------------
+* The replica carries the same 10 uA on 60 um of the detector's fingers
+* against 32 um, so vref sits about 19 mV above vrect with the tank at rest.
+* Its devices are separate instances to keep their mismatch independent.
+Xrep1    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep2    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep3    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep4    vdd    vdd    vref   vss  sg13_lv_nmos w=12u l=0.2u ng=3  $ 3 fingers, sets the threshold
+
+* ------------------------------------------------------------------------------
+* Tails
+* ------------------------------------------------------------------------------
+Xswdet   vrect  en     sdet   vss  sg13_lv_nmos w=2u  l=0.13u ng=1 $ series switch, short l for low off leakage
+Xtaildet sdet   nb     vss    vss  sg13_lv_nmos w=2u  l=1u    ng=1 $ unit device, 10 uA
+Xswrep   vref   en     srep   vss  sg13_lv_nmos w=2u  l=0.13u ng=1 $ series switch, short l for low off leakage
+Xtailrep srep   nb     vss    vss  sg13_lv_nmos w=2u  l=1u    ng=1 $ unit device, 10 uA
+
+* ------------------------------------------------------------------------------
+* Filters
+* ------------------------------------------------------------------------------
+Xcrect   vrect  vss    cap_cmim w=26u l=26u                        $ 1 pF, ripple and comparator kickback
+Xcref    vref   vss    cap_cmim w=26u l=26u                        $ 1 pF, same as vrect
+
+* ------------------------------------------------------------------------------
+* Disabled state
+* ------------------------------------------------------------------------------
+* Both outputs are held at vdd, where the pair carries no current.
+Xpurect  vrect  en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1
+Xpuref   vref   en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1
+
+.ends rectifier

@@ -1,0 +1,275 @@
+# ==============================================================================
+# test_measure.py   known-answer and failure tests of the measurements
+# ==============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from applmv_meas import rx
+from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over,
+                                 peak_volts_to_dbm, read_wrdata, tone, worst)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+def uneven_time(t_start, t_stop, step_min, step_max, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(step_min, step_max, int((t_stop - t_start) / step_min) + 2)
+    time = t_start + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < t_stop]
+    return np.append(time, t_stop)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    header = " ".join(f"{name:<17s}" for name in names)
+    np.savetxt(path, data, fmt="% .10e", delimiter=" ", header=header, comments=" ")
+
+
+def db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+# ------------------------------------------------------------------------------
+# reading ngspice files
+# ------------------------------------------------------------------------------
+def test_reads_ngspice_wrdata():
+    # ngspice output of 1 mV at 1 MHz on rf_in and a 2 kohm load on 1.2 V
+    time, (supply, rf) = read_wrdata(CASES / "wrdata_rc.dat", ["i(vvdd_src)", "v(rf_in)"])
+    assert time.size == 59
+    assert time[0] == 0.0
+    assert time[1] == pytest.approx(3e-11, rel=1e-9)
+    assert np.all(supply == -6e-4)
+    assert np.max(np.abs(rf - 1e-3 * np.sin(2 * np.pi * 1e6 * time))) < 1e-12
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_wrdata(tmp_path / "rx.dat", ["v(if_p)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        read_wrdata(CASES / "wrdata_rc.dat", ["v(if_p)"])
+
+
+def garbled_copy(tmp_path, line_number, text):
+    lines = (CASES / "wrdata_rc.dat").read_text().splitlines()
+    lines[line_number] = text
+    path = tmp_path / "garbled.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_garbled_line_fails(tmp_path):
+    path = garbled_copy(tmp_path, 10, " 2.7e-10  0.0001x  1.0e-9 -6.0e-04")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_wrdata(path, ["v(rf_in)"])
+
+
+def test_nan_fails(tmp_path):
+    path = garbled_copy(tmp_path, 10, " 2.7e-10  nan  1.0e-9 -6.0e-04")
+    with pytest.raises(MeasureError, match="NaN"):
+        read_wrdata(path, ["v(rf_in)"])
+
+
+def test_short_row_fails(tmp_path):
+    path = garbled_copy(tmp_path, 10, " 2.7e-10  1.0e-9 -6.0e-04")
+    with pytest.raises(MeasureError, match="fields"):
+        read_wrdata(path, ["v(rf_in)"])
+
+
+def test_time_going_back_fails(tmp_path):
+    path = garbled_copy(tmp_path, 10, " 1.0e-12  0.0  1.0e-9 -6.0e-04")
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        read_wrdata(path, ["v(rf_in)"])
+
+
+def test_too_few_points_fails(tmp_path):
+    lines = (CASES / "wrdata_rc.dat").read_text().splitlines()[:6]
+    path = tmp_path / "short.dat"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="at least"):
+        read_wrdata(path, ["v(rf_in)"])
+
+
+# ------------------------------------------------------------------------------
+# IF tone
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("frequency", [2.2e6, 2.0e6])
+def test_tone_with_lo_residue(frequency):
+    # 6 mV tone under a 50 mV LO residue at 2.4 GHz and a DC offset
+    amplitude = 6e-3
+    time = uneven_time(0.0, 2.7e-6, 4e-12, 14e-12, seed=3)
+    signal = (0.02 + amplitude * np.sin(2 * np.pi * frequency * time + 0.7)
+              + 0.05 * np.sin(2 * np.pi * 2.4e9 * time + 0.3))
+
+    found, level = tone(time, signal, 0.5e-6, 2.5e-6, 0.5e6, 10e6)
+    assert abs(found - frequency) < 5e3
+    assert abs(db(level / amplitude)) < 0.1
+
+
+def test_tone_window_outside_record_fails():
+    time = uneven_time(0.0, 1e-6, 5e-12, 15e-12, seed=4)
+    signal = np.sin(2 * np.pi * 2e6 * time)
+    with pytest.raises(MeasureError, match="outside the record"):
+        tone(time, signal, 0.5e-6, 2.5e-6, 0.5e6, 10e6)
+
+
+# ------------------------------------------------------------------------------
+# LO frequency
+# ------------------------------------------------------------------------------
+def test_lo_frequency_uneven_steps():
+    time = uneven_time(0.0, 60e-9, 2e-12, 10e-12, seed=5)
+    signal = 1.2 + 0.3 * np.sin(2 * np.pi * 2.45e9 * time)
+    assert abs(lo_frequency(time, signal) / 2.45e9 - 1) < 100e-6
+
+
+def test_lo_frequency_counts_last_cycles():
+    # 2.30 GHz during the first 30 ns, then 2.45 GHz, phase continuous
+    time = uneven_time(0.0, 80e-9, 2e-12, 10e-12, seed=6)
+    switch = 30e-9
+    phase = np.where(time < switch, 2.30e9 * time, 2.30e9 * switch + 2.45e9 * (time - switch))
+    signal = 0.3 * np.sin(2 * np.pi * phase)
+    assert abs(lo_frequency(time, signal) / 2.45e9 - 1) < 100e-6
+
+
+def test_lo_frequency_too_few_crossings_fails():
+    time = uneven_time(0.0, 20e-9, 2e-12, 10e-12, seed=7)
+    signal = 0.3 * np.sin(2 * np.pi * 2.45e9 * time)
+    with pytest.raises(MeasureError, match="crossings"):
+        lo_frequency(time, signal, cycles=100)
+
+
+# ------------------------------------------------------------------------------
+# power conversions
+# ------------------------------------------------------------------------------
+def test_minus_50_dbm_is_1_mv():
+    assert dbm_to_peak_volts(-50.0) == pytest.approx(1.00e-3, rel=1e-12)
+    assert peak_volts_to_dbm(1.00e-3) == pytest.approx(-50.0, abs=1e-12)
+
+
+def test_power_uses_resistance():
+    assert dbm_to_peak_volts(-50.0, r=200.0) == pytest.approx(2.00e-3, rel=1e-12)
+    assert peak_volts_to_dbm(2.00e-3, r=200.0) == pytest.approx(-50.0, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# worst case
+# ------------------------------------------------------------------------------
+def test_worst_both_orders():
+    assert worst([18.5, 21.25, 19.0], "min") == 18.5
+    assert worst([19.0, 21.25, 18.5], "min") == 18.5
+    assert worst([-9.5, -12.0], "max") == -9.5
+    assert worst([-12.0, -9.5], "max") == -9.5
+
+
+def test_worst_fails_on_empty_nan_or_sense():
+    with pytest.raises(MeasureError):
+        worst([], "min")
+    with pytest.raises(MeasureError, match="NaN"):
+        worst([1.0, float("nan")], "max")
+    with pytest.raises(MeasureError, match="sense"):
+        worst([1.0, 2.0], "lowest")
+
+
+# ------------------------------------------------------------------------------
+# time-weighted mean
+# ------------------------------------------------------------------------------
+def test_mean_over_ramp_and_steps():
+    time = uneven_time(0.0, 1e-6, 1e-9, 7e-9, seed=8)
+    assert mean_over(time, 2e6 * time + 1.0, 0.2e-6, 0.6e-6) == pytest.approx(1.8, rel=1e-12)
+
+    # 1 mA for 1 us then 3 mA for 3 us, sampled at the corners only
+    time = np.array([0.0, 1e-6, 1e-6 + 1e-15, 4e-6])
+    current = np.array([1e-3, 1e-3, 3e-3, 3e-3])
+    assert mean_over(time, current, 0.0, 4e-6) == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_mean_over_outside_record_fails():
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="outside the record"):
+        mean_over(time, time, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        mean_over(time, time, -0.1e-6, 0.5e-6)
+
+
+# ------------------------------------------------------------------------------
+# receive bench script
+# ------------------------------------------------------------------------------
+F_LO = 2.44e9
+F_IF = 2.0e6
+T_TONE = 0.5e-6
+RF_PEAK = 1.0e-3
+IF_PEAK = 12e-3
+LEAK_DBM = -60.0
+IDD = 1.48e-3
+
+
+def write_rx_records(directory):
+    leak = dbm_to_peak_volts(LEAK_DBM)
+
+    # The leakage is three times larger before 0.35 us, as if still starting up.
+    time = uneven_time(0.3e-6, T_TONE, 3e-12, 12e-12, seed=9)
+    swing = 0.25 * np.sin(2 * np.pi * F_LO * time)
+    start_up = np.where(time < 0.35e-6, 3.0, 1.0)
+    write_wrdata(directory / "rx_lo.dat", {
+        "time": time,
+        "v(xdut.t1)": 1.2 + swing,
+        "v(xdut.t2)": 1.2 - swing,
+        "v(rf_in)": start_up * leak * np.sin(2 * np.pi * F_LO * time + 1.0),
+    })
+
+    # The record starts late to keep the file small; the window is 1.0 to 3.0 us.
+    time = uneven_time(0.95e-6, 3.02e-6, 5e-12, 15e-12, seed=10)
+    half = 0.5 * IF_PEAK * np.sin(2 * np.pi * F_IF * time + 0.4)
+    write_wrdata(directory / "rx.dat", {
+        "time": time,
+        "v(if_p)": 0.55 + half,
+        "v(if_n)": 0.55 - half,
+        "v(rf_in)": (RF_PEAK * np.sin(2 * np.pi * (F_LO + F_IF) * time)
+                     + leak * np.sin(2 * np.pi * F_LO * time + 1.0)),
+        "i(vdd_src)": -IDD + 20e-6 * np.sin(2 * np.pi * 32e6 * time),
+    })
+
+
+def test_rx_figures(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF)])
+    output = capsys.readouterr().out.splitlines()
+    assert status == 0
+
+    names = [line.split(" = ")[0] for line in output]
+    assert names == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output}
+    assert abs(figures["if_mhz"] - 2.0) < 0.005
+    assert abs(figures["gain_db"] - db(IF_PEAK / RF_PEAK)) < 0.1
+    assert figures["idd_ma"] == pytest.approx(1.48, abs=0.002)
+    assert abs(figures["lo_leak_dbm"] - LEAK_DBM) < 0.1
+
+
+def test_rx_fails_without_lo_record(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_lo.dat").unlink()
+    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF)])
+    assert status != 0
+    assert "rx_lo.dat" in capsys.readouterr().err
+
+
+def test_rx_command_exits_nonzero(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "applmv_meas.rx", str(tmp_path / "none"),
+         "--t-tone", "5e-7", "--f-rf", "2.442e9"],
+        cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such file" in result.stderr
