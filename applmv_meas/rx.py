@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -21,15 +22,16 @@ LO_HALF_WIDTH = 0.1
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m applmv_meas.rx",
                                      description="Conversion gain, IF, supply current and LO leakage.")
-    parser.add_argument("directory", type=Path)
+    parser.add_argument("directory", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--t-tone", type=float, default=0.0, help="tone start time in s")
     parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
     parser.add_argument("--if-p", default="v(if_p)")
     parser.add_argument("--if-n", default="v(if_n)")
     parser.add_argument("--rf", default="v(rf_in)")
     parser.add_argument("--supply", default="i(vdd_src)")
-    parser.add_argument("--tank-p", default="v(xdut.t1)")
-    parser.add_argument("--tank-n", default="v(xdut.t2)")
+    parser.add_argument("--tank-p", default="v(t1)")
+    parser.add_argument("--tank-n", default="v(t2)")
     parser.add_argument("--lo-rf", default="v(rf_in)")
     return parser.parse_args(argv)
 
@@ -73,6 +75,9 @@ def measure(args):
 
 def main(argv=None):
     args = parse(argv)
+    if args.directory is None:
+        print("rx: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         figures = measure(args)
     except (MeasureError, OSError, ValueError, ZeroDivisionError) as error:

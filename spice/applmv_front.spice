@@ -10,9 +10,9 @@
 
 * input
 * 3 pF DC block, 22 ohm at 2.4 GHz, part of the match
-Xlg     rf_in   gin     inductor  l=14n   q=12.5
+Xlg     rf_in   gin     inductor  l=12n   q=12.5
 XCblk   gin     g       cap_cmim  w=45u   l=45u
-Xls     s       vss     inductor  l=0.85n q=12.5
+Xls     s       vss     inductor  l=1n    q=12.5
 
 * tank, L/2 = 2 nH per side from the centre tap
 Xlt1    vdd     t1      inductor  l=2n    q=12.5
@@ -31,7 +31,9 @@ XMi1    bias_en_b bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi2    bias_en_b bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * oscillation detector
-Xrect   t1 t2 nb_det det_en vrect vref vdd vss rectifier
+* The rectifier runs from bias_en, so vrect and vref settle during BIAS and
+* the comparator's first decisions after det_en see a steady threshold.
+Xrect   t1 t2 nb_det bias_en vrect vref vdd vss rectifier
 Xcomp   vrect vref clk_det det_en osc_ok vdd vss comparator
 
 * estimated wire loads

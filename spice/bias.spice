@@ -39,8 +39,8 @@ Xpoff    pg     en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds the
 * Mcs replica and gate feed
 * ------------------------------------------------------------------------------
 * One 2 um finger of Mcs (72 fingers) at 17 uA gives 1.3 mA. The replica sits
-* at a lower drain voltage than Mcs, and the 10/6 ratio absorbs the difference
-* at tt. Across corners this leaves Mcs within -8 % and +10 %.
+* at a lower drain voltage than Mcs (its own VGS against 0.6 V), and the 10/6
+* ratio absorbs the difference at tt. What is left of it moves with the corner.
 Xrep     rep    rep    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ one finger of Mcs
 Xcrep    rep    vss    cap_cmim w=20u l=20u                          $ 0.6 pF, RF short on the replica side
 Xfeed    rep    vg     vss    rppd     w=0.5u l=48u b=0              $ about 25 kohm, high against 160 ohm at the Mcs gate
@@ -48,7 +48,7 @@ Xfeed    rep    vg     vss    rppd     w=0.5u l=48u b=0              $ about 25 
 * ------------------------------------------------------------------------------
 * Power-down pull-downs
 * ------------------------------------------------------------------------------
-Xdnref   nref   en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdnref   nref   en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ carries no current, short l for low leakage
 Xdnbuf   nb_buf en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 Xdndet   nb_det en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 Xdnrep   rep    en_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1

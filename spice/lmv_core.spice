@@ -27,12 +27,13 @@ XCc1 t1 d1 cap_cmim w=36u l=36u
 XCc2 t2 d2 cap_cmim w=36u l=36u
 
 * varactors
-* inversion mode, gate on the tank, 80 x 2 um: about 0.7 pF swing per side
-XV1 vtune t1 vtune vss sg13_lv_nmos w=160u l=0.5u ng=80
-XV2 vtune t2 vtune vss sg13_lv_nmos w=160u l=0.5u ng=80
+* accumulation mode, gate on the tank, well at vtune, 92 x 2 um: about
+* 0.65 pF swing per side over 0.1 V to vdd - 0.1 V, gentler than inversion
+XV1 vtune t1 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
+XV2 vtune t2 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
 * 1.25 pF fixed: centres 2.25 to 2.65 GHz on L/2 = 2 nH, which keeps R_tank low
-XCt1 t1 vss cap_cmim w=29u l=29u
-XCt2 t2 vss cap_cmim w=29u l=29u
+XCt1 t1 vss cap_cmim w=25u l=25u
+XCt2 t2 vss cap_cmim w=25u l=25u
 
 * estimated wire loads
 XW1 t1 vss cparasitic c=20f

@@ -34,14 +34,16 @@ Xtailrep srep   nb     vss    vss  sg13_lv_nmos w=2u  l=1u    ng=1 $ unit device
 * ------------------------------------------------------------------------------
 * Filters
 * ------------------------------------------------------------------------------
-Xcrect   vrect  vss    cap_cmim w=26u l=26u                        $ 1 pF, ripple and comparator kickback
-Xcref    vref   vss    cap_cmim w=26u l=26u                        $ 1 pF, same as vrect
+* The larger cap on vref makes it fall more slowly than vrect after enable,
+* so vref stays above vrect while both leave vdd.
+Xcrect   vrect  vss    cap_cmim w=26u l=26u                        $ 1 pF, LO ripple
+Xcref    vref   vss    cap_cmim w=28.5u l=28.5u                    $ 1.2 pF
 
 * ------------------------------------------------------------------------------
 * Disabled state
 * ------------------------------------------------------------------------------
 * Both outputs are held at vdd, where the pair carries no current.
-Xpurect  vrect  en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1
+Xpurect  vrect  en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1 $ carries no current, l=0.2u for low leakage
 Xpuref   vref   en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1
 
 .ends rectifier

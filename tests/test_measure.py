@@ -224,8 +224,8 @@ def write_rx_records(directory):
     start_up = np.where(time < 0.35e-6, 3.0, 1.0)
     write_wrdata(directory / "rx_lo.dat", {
         "time": time,
-        "v(xdut.t1)": 1.2 + swing,
-        "v(xdut.t2)": 1.2 - swing,
+        "v(t1)": 1.2 + swing,
+        "v(t2)": 1.2 - swing,
         "v(rf_in)": start_up * leak * np.sin(2 * np.pi * F_LO * time + 1.0),
     })
 
@@ -273,3 +273,18 @@ def test_rx_command_exits_nonzero(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such file" in result.stderr
+
+
+def test_rx_reads_tone_file(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\n")
+    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert abs(float(figures["if_mhz"]) - 2.0) < 0.005
+
+
+def test_rx_fails_without_tone_file(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE)]) == 1
+    assert "rx_tone.txt" in capsys.readouterr().err

@@ -1,0 +1,56 @@
+# ==============================================================================
+# Makefile   build, tests and sign-off of the applmv macro
+# ==============================================================================
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+BUILD    ?= build
+PYTHON   ?= python3
+CORNER   ?= tt
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+include mk/rtl.mk
+
+.PHONY: all rx sim test unit signoff pending clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Designing
+# ------------------------------------------------------------------------------
+
+# receiver at one corner, printing its gain
+rx:
+	signoff sim signoff/applmv.toml rx --corner $(CORNER)
+
+# any bench at one corner: make sim BENCH=tune CORNER=ff_hot
+sim: rtl-cosim rtl-synth
+	@test -n "$(BENCH)" || { echo "make sim: give BENCH=name" >&2; exit 2; }
+	signoff sim signoff/applmv.toml $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: rtl-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl-cosim rtl-synth
+	@mkdir -p $(BUILD)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee $(BUILD)/signoff_$$(basename $$config .toml).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	  test $$status -eq 0 || exit $$status; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

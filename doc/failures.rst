@@ -1,0 +1,51 @@
+====================
+applmv design failures
+====================
+
+Each failure met while building the first circuit is listed with its cause and
+fix. Figures name the run that showed them.
+
+1. LO shifted by the tone under gear integration
+================================================
+
+The receive bench first read the IF at 3.78 MHz for a tone placed 2 MHz above
+the measured LO. Gear integration with a 10 ps maximum step lowers an LC
+frequency by about (w h)^2 / 3, and the tone changed the steps that the
+truncation control took (mean 4.0 ps without it, 5.4 ps with it), so the LO
+of the tone run sat 1.8 MHz below the LO of the tone-free run. Runs of the
+scratch core at 2 ps agreed within 30 kHz, and trapezoidal integration at
+5 ps within 66 kHz at less than half the CPU time. The receive bench now uses
+trapezoidal integration at 5 ps in both runs, and the tuning bench 2 ps with
+the (w h)^2 / 12 term corrected for the mean step taken.
+
+2. Inversion-mode varactors gave a steep tuning curve
+=====================================================
+
+NMOS varactors with the gate on the tank and source and drain at vtune moved
+the LO from 2.28 GHz to 2.66 GHz between vtune = 0.85 V and 0.95 V at tt
+(scratch transients of the whole front end), because their capacitance
+switches at the threshold voltage. Accumulation-mode PMOS varactors with the
+well at vtune change gradually from 0.1 V to 0.8 V, and replaced them.
+
+3. Drain headroom limited the conversion gain
+=============================================
+
+Raising RL from 487 ohm to 600 ohm lowered the gain of the scratch core from
+19.1 dB to 18.6 dB, and raising the stage current by 17 % lowered it to
+18.1 dB (5 MHz IF at the filter output, tt). The drains sit near 0.8 V and
+the common-source node near 0.6 V, so the pair enters triode at the LO peaks
+and its channel shunts the IF. A wider pair (96 um against 64 um) lowers its
+VGS, switches fully on the 0.25 V swing and raised the gain to 20.3 dB.
+
+4. Seeded noise with short samples cut the time step
+====================================================
+
+A trrandom kick with 10 ps samples put a breakpoint every 10 ps and took
+75,000 time points for 150 ns against 30,000 without it. A 100 ps sample
+keeps nine tenths of the noise density at 2.4 GHz.
+
+5. ngspice has no pi in parameter expressions
+=============================================
+
+The inductor's series loss first used pi in a brace expression, which
+ngspice rejects. The constant is written out.
