@@ -25,6 +25,7 @@ def parse(argv):
     parser.add_argument("directory", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--t-tone", type=float, default=0.0, help="tone start time in s")
+    parser.add_argument("--start", type=float, help="FFT window start in s, default 0.5 us after the tone")
     parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
     parser.add_argument("--if-p", default="v(if_p)")
     parser.add_argument("--if-n", default="v(if_n)")
@@ -59,7 +60,7 @@ def measure(args):
     # IF and RF over the same window
     time, (if_p, if_n, rf, supply) = read_wrdata(args.directory / "rx.dat",
                                                  [args.if_p, args.if_n, args.rf, args.supply])
-    start = args.t_tone + SETTLE
+    start = args.t_tone + SETTLE if args.start is None else args.start
     stop = start + SPAN
     f_if, a_if = tone(time, if_p - if_n, start, stop, IF_MIN, IF_MAX)
     _, a_rf = tone(time, rf, start, stop, args.f_rf - RF_HALF_WIDTH, args.f_rf + RF_HALF_WIDTH)

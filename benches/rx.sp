@@ -2,17 +2,17 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * ==============================================================================
 * rx.sp   receive bench, -50 dBm at LO + 2 MHz
 * ==============================================================================
-* A tone-free run measures the LO over its last 100 cycles. A second run
-* repeats it with the tone at LO + 2 MHz, and applmv_meas.rx reads the IF by
-* FFT of if_p - if_n from 0.5 us to 2.5 us. Both runs use trapezoidal
-* integration with a 5 ps maximum step. It lowers an LC frequency by about
-* (w h)^2 / 12, 0.04 %, alike in both runs, so the tone still lands 2 MHz
-* from the simulated LO. Gear at the same step shifted the LO by 0.1 % once
-* the tone was on.
+* The LO is counted over the last 100 cycles before 500 ns, then the run
+* stops, the tone is switched on at LO + 2 MHz and the run resumes.
+* applmv_meas.rx reads the IF by FFT of if_p - if_n from 0.6 us to 2.6 us,
+* after the IF path has settled on the tone. Trapezoidal integration with a
+* 5 ps maximum step lowers an LC frequency by about (w h)^2 / 12, 0.04 %,
+* nearly alike with and without the tone, so the tone lands 2 MHz from the
+* simulated LO. Gear at 10 ps shifted the LO by 0.1 % once the tone was on.
 
 .include spice/applmv_front.spice
 
-.param frf=2.4e9 arf=0 enl=0 ksigma=0 vtune_v={vdd/2}
+.param enl=0 ksigma=0
 
 * ------------------------------------------------------------------------------
 * supplies and reference
@@ -20,7 +20,8 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 Vdd_src    vdd_in   0        {vdd}
 Rdd        vdd_in   vdd      0.5
 Vbench     vbench   0        {vdd}
-Vtune_src  vtune_in 0        {vtune_v}
+* 0.35 V puts the LO near 2.44 GHz at tt
+Vtune_src  vtune_in 0        0.35
 Rtune      vtune_in vtune    1k
 * 10 uA with compliance up to vdd
 Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
@@ -28,7 +29,7 @@ Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
 * ------------------------------------------------------------------------------
 * RF source, 50 ohm, EMF twice the matched pin amplitude
 * ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 1 sin(0 {arf} {frf})
+Vrf        rf_src   0        dc 0 ac 1 sin(0 0 2.4e9 500n)
 Rrf        rf_src   rf_in    50
 
 * ------------------------------------------------------------------------------
@@ -83,30 +84,27 @@ alterparam ksigma = $&kick
 alterparam enl = 0
 reset
 
-* tone-free run
-tran 5p 500n 0 5p
+* LO counted over the last 100 cycles before 500 ns
+stop when time > 500n
+tran 5p 2600n 0 5p
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td=440n targ vtank val=0 rise=101 td=440n
-meas tran vmax_lo max v(t1)
+let f_rf = 100/t_lo + 2e6
+print f_rf > rx_tone.txt
 wrdata rx_lo.dat v(t1) v(t2) v(rf_in)
-setplot const
-let f_rf = 100/tran1.t_lo + 2e6
-let vmax_lo = tran1.vmax_lo
 
-* tone run
-alterparam frf = $&f_rf
-alterparam arf = 2m
-reset
-tran 5p 2500n 0 5p
+* tone from 500 ns, 1.0 mV at a matched pin
+alter @vrf[sin] = [ 0 2m $&f_rf 500n ]
+delete all
+resume
 meas tran vmax_t1 max v(t1)
 meas tran vmax_t2 max v(t2)
+let vmax_v = (vmax_t1 + vmax_t2 + abs(vmax_t1 - vmax_t2))/2
 wrdata rx.dat v(if_p) v(if_n) v(rf_in) i(vdd_src)
 setplot const
-print f_rf > rx_tone.txt
-let vmax_tone = (tran2.vmax_t1 + tran2.vmax_t2 + abs(tran2.vmax_t1 - tran2.vmax_t2))/2
-let vmax_v = (vmax_tone + vmax_lo + abs(vmax_tone - vmax_lo))/2
 let kick_ua = kick*1e6
 print kick_ua
+setplot tran1
 print vmax_v
 .endc
 

@@ -15,7 +15,8 @@ applmv input match: S11 across the band in both frozen switching states
 * ------------------------------------------------------------------------------
 Vdd_src    vdd      0        {vdd}
 Vbench     vbench   0        {vdd}
-Vtune_src  vtune_in 0        {vdd/2}
+* 0.35 V puts the LO near 2.44 GHz at tt, as in rx
+Vtune_src  vtune_in 0        0.35
 Rtune      vtune_in vtune    1k
 Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
 

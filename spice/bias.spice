@@ -42,7 +42,7 @@ Xpoff    pg     en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds the
 * at a lower drain voltage than Mcs (its own VGS against 0.6 V), and the 10/6
 * ratio absorbs the difference at tt. What is left of it moves with the corner.
 Xrep     rep    rep    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ one finger of Mcs
-Xcrep    rep    vss    cap_cmim w=20u l=20u                          $ 0.6 pF, RF short on the replica side
+Xcrep    rep    vss    cap_cmim w=14u l=14u                          $ 0.3 pF, RF short on the replica side
 Xfeed    rep    vg     vss    rppd     w=0.5u l=48u b=0              $ about 25 kohm, high against 160 ohm at the Mcs gate
 
 * ------------------------------------------------------------------------------

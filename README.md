@@ -1,0 +1,79 @@
+# applmv
+
+applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node, so the pair has no loop gain at DC or at the IF. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. An NMOS mirror from a 10 uA reference biases the stage, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
+
+```
+             vdd (centre tap)
+               |
+   t1 o===[ L/2 | L/2 ]===o t2 ----------> rectifier -> comparator -> osc_ok
+      |  Cvar         Cvar |                (vrect vs vref)     ^ clk gated by det_en
+  RL||Ccpl            RL||Ccpl
+      |                    |        gates: M1 <- t2, M2 <- t1
+     d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
+      M1 \_____ cs ______/ M2
+                |
+ rf_in - Lg - Mcs (Cex g-s) - Ls - vss        sequencer: clk (32 MHz, one clock gate),
+                ^ vg from bias mirror          enable -> bias_en, det_en, ready, timeout
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Commands
+
+The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+The receiver at the typical corner, printing its conversion gain (about 30 minutes of one core):
+
+```
+make rx
+```
+
+`make rx CORNER=ss_cold` runs another corner, and `make sim BENCH=tune CORNER=ff_hot` any bench. A corner or bench that the configuration does not hold stops with an error that lists the valid names.
+
+The tests: the sequencer's Icarus tests, the Python tests of the measurement code, then `signoff run` on each configuration in `signoff/`, then the pending list:
+
+```
+make test
+```
+
+`.ci/run` installs the Python packages and runs the same command.
+
+## 3. Blocks and pins
+
+Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv_seq.sv`.
+
+| block | file | contents |
+|---|---|---|
+| lmv_core | spice/lmv_core.spice | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors |
+| inductor | spice/inductor.spice | lumped inductor, series loss for Q = 12.5 at 2.4 GHz |
+| if_filter | spice/if_filter.spice | differential rppd and cap_cmim low-pass |
+| if_buffer | spice/if_buffer.spice | NMOS followers with mirror loads and off switches |
+| bias | spice/bias.spice | reference mirror, Mcs gate feed, branch biases, power-down switches |
+| rectifier | spice/rectifier.spice | source-coupled pair on t1, t2 and an offset replica |
+| comparator | spice/comparator.spice | dynamic latch with an SR output latch cleared while disabled |
+| applmv_front | spice/applmv_front.spice | the analog blocks and inductors, sequencer pins exposed |
+| applmv | spice/applmv.spice | applmv_front and the sequencer |
+| applmv_seq | rtl/applmv_seq.sv | wake-up sequencer |
+
+The macro has the pins of the architecture and two more. The tank taps t1 and t2 are left open in use; the benches attach the start-up kick there, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.14 V to 1.32 V, 0 C to 85 C |
+| rf_in | input | 50-ohm RF input through Lg, DC-blocked on chip |
+| if_p, if_n | output | IF, each loaded by 1 pF |
+| vtune | input | varactor control, 0.1 V to vdd - 0.1 V |
+| ibias | input | 10 uA reference current into the macro |
+| clk | input | 32 MHz |
+| rst_n | input | asynchronous reset, active low |
+| enable | input | wake-up request, synchronous to clk |
+| ready, timeout | output | sequencer status |
+| t1, t2 | test | tank taps, open in use |
+
+The sequencer is simulated in two views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors.
+
+## 4. Documents
+
+`doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `signoff/pending` lists every row not met and every part of the specification not built yet.
