@@ -33,7 +33,7 @@ sim: rtl-cosim rtl-synth
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff pending
+test: unit pending signoff
 
 unit: rtl-test
 	$(PYTHON) -m pytest -q tests
@@ -44,8 +44,9 @@ signoff: rtl-cosim rtl-synth
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee $(BUILD)/signoff_$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \
-	  tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	  $(PYTHON) scripts/bench_times.py $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
 	  test $$status -eq 0 || exit $$status; \
+	  tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
 pending:

@@ -2,10 +2,11 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * ==============================================================================
 * rx.sp   receive bench, -50 dBm at LO + 2 MHz
 * ==============================================================================
-* The LO is counted over the last 100 cycles before 500 ns, then the run
-* stops, the tone is switched on at LO + 2 MHz and the run resumes.
-* applmv_meas.rx reads the IF by FFT of if_p - if_n from 0.6 us to 2.6 us,
-* after the IF path has settled on the tone. Trapezoidal integration with a
+* The LO is counted over the last 100 cycles before 700 ns, once the bias
+* and the LO amplitude have settled, then the run stops, the tone is
+* switched on at LO + 2 MHz and the run resumes. applmv_meas.rx reads the IF
+* by FFT of if_p - if_n from 0.8 us to 2.8 us, after the IF path has
+* settled on the tone. Trapezoidal integration with a
 * 5 ps maximum step lowers an LC frequency by about (w h)^2 / 12, 0.04 %,
 * nearly alike with and without the tone, so the tone lands 2 MHz from the
 * simulated LO. Gear at 10 ps shifted the LO by 0.1 % once the tone was on.
@@ -29,7 +30,7 @@ Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
 * ------------------------------------------------------------------------------
 * RF source, 50 ohm, EMF twice the matched pin amplitude
 * ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 1 sin(0 0 2.4e9 500n)
+Vrf        rf_src   0        dc 0 ac 1 sin(0 0 2.4e9 700n)
 Rrf        rf_src   rf_in    50
 
 * ------------------------------------------------------------------------------
@@ -84,17 +85,17 @@ alterparam ksigma = $&kick
 alterparam enl = 0
 reset
 
-* LO counted over the last 100 cycles before 500 ns
-stop when time > 500n
-tran 5p 2600n 0 5p
+* LO counted over the last 100 cycles before 700 ns
+stop when time > 700n
+tran 5p 2800n 0 5p
 let vtank = v(t1) - v(t2)
-meas tran t_lo trig vtank val=0 rise=1 td=440n targ vtank val=0 rise=101 td=440n
+meas tran t_lo trig vtank val=0 rise=1 td=640n targ vtank val=0 rise=101 td=640n
 let f_rf = 100/t_lo + 2e6
 print f_rf > rx_tone.txt
 wrdata rx_lo.dat v(t1) v(t2) v(rf_in)
 
-* tone from 500 ns, 1.0 mV at a matched pin
-alter @vrf[sin] = [ 0 2m $&f_rf 500n ]
+* tone from 700 ns, 1.0 mV at a matched pin
+alter @vrf[sin] = [ 0 2m $&f_rf 700n ]
 delete all
 resume
 meas tran vmax_t1 max v(t1)

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# bench_times.py   wall time of each bench run of a sign-off run
+# ==============================================================================
+"""Prints the wall time of every bench run under a sign-off output folder.
+
+A run starts when the tool writes its command line (run.log.cmd) and ends
+with the last write of its log (run.log).
+"""
+import sys
+from pathlib import Path
+
+
+def runs(folder):
+    for command in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
+        log = command.with_name("run.log")
+        if not log.exists():
+            raise SystemExit(f"bench_times: {log} is missing")
+        yield command.parent.parent.name, command.parent.name, (log.stat().st_mtime - command.stat().st_mtime) / 60
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: bench_times.py FOLDER")
+    rows = list(runs(argv[1]))
+    if not rows:
+        raise SystemExit(f"bench_times: no bench runs under {argv[1]}")
+    print(f"{'bench':<8} {'run':<16} {'minutes':>8}")
+    for bench, run, minutes in rows:
+        print(f"{bench:<8} {run:<16} {minutes:8.1f}")
+    print(f"{'total':<25} {sum(row[2] for row in rows):8.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
