@@ -82,11 +82,11 @@ let run = 0
 foreach sel 0 1
   alterparam vtsel = $sel
   reset
-  tran 2p 400n 0 2p
+  tran 2p 500n 0 2p
   let vtank = v(t1) - v(t2)
-  meas tran t_window trig vtank val=0 rise=1 td=330n targ vtank val=0 rise=101 td=330n
-  meas tran t_first when vtank=0 rise=1 td=330n
-  meas tran amp_final max vtank from=350n to=400n
+  meas tran t_window trig vtank val=0 rise=1 td=430n targ vtank val=0 rise=101 td=430n
+  meas tran t_first when vtank=0 rise=1 td=430n
+  meas tran amp_final max vtank from=450n to=500n
   meas tran vmax_t1 max v(t1)
   meas tran vmax_t2 max v(t2)
   let in_window = (time ge t_first) and (time le t_first + t_window)

@@ -32,18 +32,19 @@ Xcdet    nb_det vss    cap_cmim w=18u l=18u                          $ 0.5 pF, 1
 Xmir     nmir   nref   vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ unit copy, 10 uA
 Xmcas    pg     ncas   nmir   vss  sg13_lv_nmos w=4u   l=0.25u ng=1  $ matches the cascode diode
 Xpdio    pg     pg     vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=6  $ 6 fingers at 10 uA, low VSG for cascode headroom
-Xpout    rep    pg     vdd    vdd  sg13_lv_pmos w=20u  l=1u    ng=10 $ 10 fingers, 17 uA into the replica
+Xpout    rep    pg     vdd    vdd  sg13_lv_pmos w=40u  l=1u    ng=20 $ 20 fingers, 34 uA into the replica
 Xpoff    pg     en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds the mirror off in power-down
 
 * ------------------------------------------------------------------------------
 * Mcs replica and gate feed
 * ------------------------------------------------------------------------------
-* One 2 um finger of Mcs (72 fingers) at 17 uA gives 1.3 mA. The replica sits
-* at a lower drain voltage than Mcs (its own VGS against 0.6 V), and the 10/6
+* Two 2 um fingers of Mcs (72 fingers) at 34 uA give 1.3 mA. The replica sits
+* at a lower drain voltage than Mcs (its own VGS against 0.6 V), and the 20/6
 * ratio absorbs the difference at tt. What is left of it moves with the corner.
-Xrep     rep    rep    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ one finger of Mcs
+* The 34 uA also slews the 3 pF DC block at the Mcs gate in about 50 ns.
+Xrep     rep    rep    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ two fingers of Mcs
 Xcrep    rep    vss    cap_cmim w=14u l=14u                          $ 0.3 pF, RF short on the replica side
-Xfeed    rep    vg     vss    rppd     w=0.5u l=48u b=0              $ about 25 kohm, high against 160 ohm at the Mcs gate
+Xfeed    rep    vg     vss    rppd     w=0.5u l=19u b=0              $ about 10 kohm, 60 x the 160 ohm at the Mcs gate, 32 ns into the DC block
 
 * ------------------------------------------------------------------------------
 * Power-down pull-downs
