@@ -2,11 +2,11 @@
 * applmv_seq_cosim.spice   sequencer in d_cosim with bridges and kit buffers
 * ==============================================================================
 * The bench defines the d_cosim model seq_cosim at top level and includes the
-* kit standard-cell SPICE. Pass supply={vdd} so that the input threshold sits
-* at half the supply.
+* kit standard-cell SPICE. supply defaults to the global vdd, so the input
+* threshold sits at half the supply at every corner.
 
 .subckt applmv_seq clk rst_n enable osc_ok bias_en det_en clk_det ready timeout vdd vss
-+ supply=1.2
++ supply={vdd}
 
 * Input bridges
 Ainputs [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(osc_ok vss)]

@@ -1,0 +1,191 @@
+applmv wake-up: enable to ready at both ends of the control range
+* ==============================================================================
+* wake.sp   two wake-ups, sequencer in d_cosim, analog as transistors
+* ==============================================================================
+* The Icarus image runs once per ngspice process, so both ends of the control
+* range share one transient. The second wake-up, at vdd - 0.1 V, follows four
+* cycles with enable low and also shows that a stale osc_ok cannot raise
+* ready.
+
+.include spice/applmv.spice
+.include spice/applmv_front.spice
+.include spice/applmv_seq_cosim.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* sequencer image
+* ------------------------------------------------------------------------------
+* The sign-off tool links the image into the run folder, because ngspice
+* lowers the case of the path. A 100 ps output delay exceeds the 20 ps
+* maximum step, so the model never truncates a step to post an output.
+.model seq_cosim d_cosim(simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/applmv_seq.vvp"])
+
+* ------------------------------------------------------------------------------
+* schedule
+* ------------------------------------------------------------------------------
+* Rising clock edges fall on 36.25 ns + k tclk. Enable changes 1.25 ns after
+* an edge.
+.param tclk=31.25n
+.param t_enable1=100n
+.param t_disable={36.25n + 47*tclk + 1.25n}
+.param t_enable2={t_disable + 4*tclk}
+.param t_stop={t_enable2 + 48*tclk}
+.csparam t_stop={t_stop}
+
+* ------------------------------------------------------------------------------
+* supplies and reference
+* ------------------------------------------------------------------------------
+Vdd_src    vdd_in   0        {vdd}
+Rdd        vdd_in   vdd      0.5
+Vbench     vbench   0        {vdd}
+* 10 uA with compliance up to vdd
+Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
+Vtune_src  vtune_in 0        pwl(0 0.1 {t_disable} 0.1 {t_disable + 1n} {vdd - 0.1})
+Rtune      vtune_in vtune    1k
+
+* ------------------------------------------------------------------------------
+* RF input terminated, ADC and MCU loads
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        0
+Rrf        rf_src   rf_in    50
+Cif_p      if_p     0        1p
+Cif_n      if_n     0        1p
+Cready     ready    0        5f
+Ctimeout   timeout  0        5f
+
+* ------------------------------------------------------------------------------
+* clock and controls, 100 ps edges from 100 ohm
+* ------------------------------------------------------------------------------
+* The clock starts after rst_n is released. An edge in the first few
+* nanoseconds made ngspice reject a step, which the Icarus side cannot undo.
+Vclk       clk_src  0        pulse(0 {vdd} 36.25n 100p 100p {tclk/2 - 100p} {tclk})
+Rclk       clk_src  clk      100
+Vrst       rst_src  0        pwl(0 0 20n 0 20.1n {vdd})
+Rrst       rst_src  rst_n    100
+Ven        en_src   0        pwl(0 0 {t_enable1} 0 {t_enable1 + 0.1n} {vdd}
++                            {t_disable} {vdd} {t_disable + 0.1n} 0
++                            {t_enable2} 0 {t_enable2 + 0.1n} {vdd})
+Ren        en_src   enable   100
+
+* ------------------------------------------------------------------------------
+* start-up kick
+* ------------------------------------------------------------------------------
+* A differential current of gm times three sigma of the pair offset
+* (10 mS x 8 mV) follows bias_en with a 10 ns lag.
+Bramp      ramp_in  0        v = v(xdut.bias_en)/{vdd}
+Rramp      ramp_in  ramp     10k
+Cramp      ramp     0        1p
+Boffset    t1       t2       i = 80u*v(ramp)
+
+* The tank noise is a multisine of 56 tones from 2.0 to 3.1 GHz with fixed
+* pseudo-random phases. Its density, 8 pA/rtHz, is the smallest that .noise
+* gives at the tank in the receive state over the corners. A .noise run
+* before the transient would start the Icarus image, which then cannot run
+* again, and trrandom breakpoints would double the time points.
+.param noise_density=8p tone_start=2g tone_step=20meg
+.param tone_amplitude={noise_density*sqrt(2*tone_step)}
+.func tone_phase(k) {360*(k*k*0.6180339887 - floor(k*k*0.6180339887))}
+
+.subckt tone_octet p n first=0
+I0 p n sin(0 {tone_amplitude} {tone_start + (first + 0)*tone_step} 0 0 {tone_phase(first + 0)})
+I1 p n sin(0 {tone_amplitude} {tone_start + (first + 1)*tone_step} 0 0 {tone_phase(first + 1)})
+I2 p n sin(0 {tone_amplitude} {tone_start + (first + 2)*tone_step} 0 0 {tone_phase(first + 2)})
+I3 p n sin(0 {tone_amplitude} {tone_start + (first + 3)*tone_step} 0 0 {tone_phase(first + 3)})
+I4 p n sin(0 {tone_amplitude} {tone_start + (first + 4)*tone_step} 0 0 {tone_phase(first + 4)})
+I5 p n sin(0 {tone_amplitude} {tone_start + (first + 5)*tone_step} 0 0 {tone_phase(first + 5)})
+I6 p n sin(0 {tone_amplitude} {tone_start + (first + 6)*tone_step} 0 0 {tone_phase(first + 6)})
+I7 p n sin(0 {tone_amplitude} {tone_start + (first + 7)*tone_step} 0 0 {tone_phase(first + 7)})
+.ends tone_octet
+
+Xtones0    t1       t2       tone_octet first=0
+Xtones1    t1       t2       tone_octet first=8
+Xtones2    t1       t2       tone_octet first=16
+Xtones3    t1       t2       tone_octet first=24
+Xtones4    t1       t2       tone_octet first=32
+Xtones5    t1       t2       tone_octet first=40
+Xtones6    t1       t2       tone_octet first=48
+
+Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 applmv
+
+* ------------------------------------------------------------------------------
+* integration
+* ------------------------------------------------------------------------------
+* Trapezoidal integration adds no damping, so the LO amplitude is right at
+* 20 ps steps, about 21 per cycle. It lowers the LO by (w h)^2 / 12, about
+* 0.8 %, which does not matter here. The Icarus side cannot step back, so
+* every rejected step shows as a time reversal. xtrtol relaxes the truncation
+* check until the 20 ps maximum sets every step, and reltol=1e-3 moved the
+* final amplitude by under 0.1 % against 1e-4.
+.options method=trap reltol=1e-3
+
+.control
+set xtrtol=100
+save v(t1) v(t2) v(ready) v(timeout) v(enable) v(vdd_in) v(xdut.osc_ok)
+tran 20p $&t_stop 0 20p
+
+let vtank = v(t1) - v(t2)
+meas tran vdd_level avg v(vdd_in) from=0 to=10n
+let half = vdd_level/2
+
+* edges
+meas tran t_enable_rise1 when v(enable)=$&half rise=1
+meas tran t_enable_fall when v(enable)=$&half fall=1
+meas tran t_enable_rise2 when v(enable)=$&half rise=2
+meas tran t_ready_rise1 when v(ready)=$&half rise=1
+meas tran t_ready_fall when v(ready)=$&half fall=1
+meas tran t_ready_rise2 when v(ready)=$&half rise=2
+meas tran timeout_max max v(timeout)
+meas tran osc_ok_idle find v(xdut.osc_ok) at=$&t_enable_rise2
+
+* amplitudes, rms over 5 ns before ready and over the final 200 ns
+let ready_from1 = t_ready_rise1 - 5n
+let ready_from2 = t_ready_rise2 - 5n
+let final_from1 = t_enable_fall - 200n
+let final_from2 = t_stop - 200n
+meas tran rms_ready1 rms vtank from=$&ready_from1 to=$&t_ready_rise1
+meas tran rms_final1 rms vtank from=$&final_from1 to=$&t_enable_fall
+meas tran rms_ready2 rms vtank from=$&ready_from2 to=$&t_ready_rise2
+meas tran rms_final2 rms vtank from=$&final_from2 to=$&t_stop
+meas tran vmax_t1 max v(t1)
+meas tran vmax_t2 max v(t2)
+
+* checks
+if timeout_max > half
+  echo "Error: timeout asserted"
+end
+if t_ready_fall > t_enable_rise2
+  echo "Error: ready stayed high with enable low"
+end
+if osc_ok_idle > half
+  echo "Error: osc_ok still high when enable rose again"
+end
+if t_enable_fall - t_ready_rise1 < 0.5u
+  echo "Error: first wake-up has less than 0.5 us after ready"
+end
+if t_stop - t_ready_rise2 < 0.5u
+  echo "Error: second wake-up has less than 0.5 us after ready"
+end
+
+* figures
+let t_ready1_us = (t_ready_rise1 - t_enable_rise1)*1e6
+let t_ready2_us = (t_ready_rise2 - t_enable_rise2)*1e6
+let ready_amplitude1 = rms_ready1/rms_final1
+let ready_amplitude2 = rms_ready2/rms_final2
+let final_amplitude1_v = sqrt(2)*rms_final1
+let final_amplitude2_v = sqrt(2)*rms_final2
+let t_ready_us = (t_ready1_us + t_ready2_us + abs(t_ready1_us - t_ready2_us))/2
+let ready_amplitude = (ready_amplitude1 + ready_amplitude2 - abs(ready_amplitude1 - ready_amplitude2))/2
+let vmax_v = (vmax_t1 + vmax_t2 + abs(vmax_t1 - vmax_t2))/2
+print t_ready1_us
+print t_ready2_us
+print ready_amplitude1
+print ready_amplitude2
+print final_amplitude1_v
+print final_amplitude2_v
+print t_ready_us
+print ready_amplitude
+print vmax_v
+.endc
+
+.end
