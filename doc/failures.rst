@@ -49,3 +49,22 @@ keeps nine tenths of the noise density at 2.4 GHz.
 
 The inductor's series loss first used pi in a brace expression, which
 ngspice rejects. The constant is written out.
+
+6. IF filter resistors set the noise figure
+===========================================
+
+The first noise-figure estimate read 11.3 dB at tt and 14.0 dB at ff_hot
+(nf bench, signoff sim), against 10 dB. The two 12 kohm rppd series
+resistors of the IF filter made 82 % to 85 % of the IF noise, because their
+noise reaches the buffer unfiltered at 2 MHz while the source's own noise
+reaches the output at about 5.7 nV/rtHz. They were cut to 2 kohm with the
+capacitors raised to 5.2 pF, which keeps the pole near 15 MHz.
+
+7. The bias settled too slowly for the LO count
+===============================================
+
+At ss_cold with vtune = 0.1 V the oscillator started only about 330 ns after
+the bias was released, inside the tuning bench's counting window, which then
+read 1.80 GHz from start-up crossings. The Mcs replica's 17 uA had to slew the
+3 pF DC block through a 25 kohm feed. The replica now carries 34 uA on two
+fingers and the feed is 10 kohm, and the tuning runs last 0.5 us.

@@ -6,18 +6,20 @@
 * ------------------------------------------------------------------------------
 * series resistors
 * ------------------------------------------------------------------------------
-* At the LO the capacitor is a short and each resistor loads its tank node.
-* 12 kohm at tt keeps that load above 10 kohm at ff_hot, where rppd is 9% low.
-XR1  in1  out1  vss  rppd      w=0.5u  l=23u  b=0
-XR2  in2  out2  vss  rppd      w=0.5u  l=23u  b=0
+* The resistors' noise reaches the output unfiltered at the IF, and at
+* 12 kohm it set a noise figure of 11.3 dB at tt. 2 kohm lowers it to a sixth
+* in power, while loading each tank node by 2 kohm at the LO, where the
+* capacitor is a short.
+XR1  in1  out1  vss  rppd      w=1u    l=7.5u  b=0
+XR2  in2  out2  vss  rppd      w=1u    l=7.5u  b=0
 
 * ------------------------------------------------------------------------------
 * shunt capacitors
 * ------------------------------------------------------------------------------
-* 0.87 pF puts the pole near 15 MHz, for under 0.12 dB loss at 2 MHz and
+* 5.2 pF keeps the pole near 15 MHz, for under 0.12 dB loss at 2 MHz and
 * over 42 dB of LO rejection at 2.25 GHz
-XC1  out1  vss  cap_cmim  w=24u  l=24u
-XC2  out2  vss  cap_cmim  w=24u  l=24u
+XC1  out1  vss  cap_cmim  w=59u  l=59u
+XC2  out2  vss  cap_cmim  w=59u  l=59u
 
 * ------------------------------------------------------------------------------
 * estimated wire loads

@@ -18,7 +18,10 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below gives each row of the specification and of the project at each corner, as simulated on the schematic netlists (no layout is drawn yet) by RESULTS_RUN. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a row that the run did not measure, and each such row stands in `signoff/pending`.
+
+<!-- results table: written by scripts/results_table.py -->
+<!-- end of results table -->
 
 ## 2. Commands
 
