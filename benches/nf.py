@@ -432,7 +432,8 @@ def if_noise(listing, transconductor):
 
 
 def check_temperature(log, expected):
-    found = re.findall(r"Doing analysis at TEMP = (\S+)", log)
+    # stderr notes can run into the number on the same line
+    found = re.findall(r"Doing analysis at TEMP = ([-+]?[0-9]+\.?[0-9]*)", log)
     if not found:
         raise BenchError("nf_noise: no analysis temperature in the log")
     for value in found:

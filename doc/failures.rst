@@ -68,3 +68,25 @@ the bias was released, inside the tuning bench's counting window, which then
 read 1.80 GHz from start-up crossings. The Mcs replica's 17 uA had to slew the
 3 pF DC block through a 25 kohm feed. The replica now carries 34 uA on two
 fingers and the feed is 10 kohm, and the tuning runs last 0.5 us.
+
+8. Conversion gain collapses at ff_hot (open)
+=============================================
+
+The first whole run (signoff run in a clean clone) gave 19.7 dB at tt and
+20.4 dB at ss_cold but 14.7 dB at ff_hot. The pair's drain-source voltage is
+VGS - I RL whatever the supply, because its gates sit at vdd and its drains
+one RL drop below vdd. At ff_hot VGS falls to about 0.42 V against a
+0.31 V drop, so the pair sits near 0.1 V and its triode channel shunts RL at
+the IF. The row stands in signoff/pending. A pair at higher VGS (narrower or
+longer devices) or a smaller RL drop with more transconductance are the fixes
+to try.
+
+9. Tank-node voltage above 1.6 V at ff_hot (open)
+=================================================
+
+At ff_hot the tuning bench reads 1.62 V on the tank nodes at
+vtune = vdd - 0.1 V, where the LO and the tank resistance are highest, so
+the pair, varactor and rectifier gates see vdd plus about 0.3 V against
+vss (signoff sim, tune at ff_hot). The receive bench at vtune = 0.35 V reads
+1.55 V. A smaller tank inductance lowers the swing at the cost of start-up
+margin; the row stands in signoff/pending.

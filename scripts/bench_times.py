@@ -4,16 +4,16 @@
 # ==============================================================================
 """Prints the wall time of every bench run under a sign-off output folder.
 
-A run starts when the tool writes its command line (run.log.cmd) and ends
-with the last write of its log (run.log).
+A run starts when the tool writes its command line (run.log.cmd for a deck,
+command.log.cmd for a command) and ends with the last write of that log.
 """
 import sys
 from pathlib import Path
 
 
 def runs(folder):
-    for command in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    for command in sorted(Path(folder).glob("spec/*/*/*.log.cmd")):
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.exists():
             raise SystemExit(f"bench_times: {log} is missing")
         yield command.parent.parent.name, command.parent.name, (log.stat().st_mtime - command.stat().st_mtime) / 60

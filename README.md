@@ -77,6 +77,20 @@ The macro has the pins of the architecture and two more. The tank taps t1 and t2
 
 The sequencer is simulated in two views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors.
 
-## 4. Documents
+## 4. Changes from the architecture
+
+The first circuit departs from the architecture in these points, each for the reason given.
+
+| item | architecture | here | reason |
+|---|---|---|---|
+| varactors | MOS varactors | PMOS in accumulation, well at vtune | NMOS inversion varactors moved the LO by 380 MHz in 0.1 V of vtune |
+| tank | L and varactors | adds 0.95 pF of cap_cmim per side | centres the band on L/2 = 2 nH, which keeps the swing near 0.3 V |
+| rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
+| pins | section 3 | adds tank taps t1, t2 | the benches inject the start-up kick there |
+| integration | gear, 10 ps | trapezoidal: tune 2 ps, rx 5 ps, wake 20 ps | gear at 10 ps reads an LC frequency 0.76 % low, and the error changed when the tone was switched on |
+| wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
+| rx timing | tone-free run of 0.5 us, then a tone run | one run: LO counted before 0.7 us, tone switched on at 0.7 us, FFT from 0.8 us to 2.8 us | saves a restart; the LO and bias have settled before the count |
+
+## 5. Documents
 
 `doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `signoff/pending` lists every row not met and every part of the specification not built yet.
