@@ -2,6 +2,7 @@
 # measure.py   waveform readers and spectral measurements
 # ==============================================================================
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -211,3 +212,14 @@ def worst(values, sense):
     if sense == "max":
         return max(values)
     raise MeasureError(f"sense must be 'min' or 'max', not {sense!r}")
+
+
+def report(tool, figures):
+    """Prints each figure as 'name = value' and returns 0, or returns 1 if any is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, tone
+from .measure import MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, report, tone
 
 SETTLE = 0.5e-6
 SPAN = 2.0e-6
@@ -84,13 +84,7 @@ def main(argv=None):
     except (MeasureError, OSError, ValueError, ZeroDivisionError) as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"rx: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("rx", figures)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import nf as noise  # noqa: E402
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
-                                 read_wrdata, tone)
+                                 read_wrdata, report, tone)
 
 CELLS = ["lmv_core", "inductor", "if_filter", "if_buffer", "bias", "rectifier", "comparator"]
 
@@ -547,13 +547,7 @@ def main():
     except (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError) as error:
         print(f"nf: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"nf: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("nf", figures)
 
 
 if __name__ == "__main__":

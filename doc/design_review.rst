@@ -60,7 +60,8 @@ The findings are listed in the order of the review.
      - The tank is sized for a swing near 0.25 V per side (L/2 = 2 nH).
      - tune and rx print vmax_v, the largest tank-node voltage against
        vss, held to 1.6 V by the project rows tank_voltage and
-       tank_voltage_receive at every corner.
+       tank_voltage_receive at every corner. tank_voltage reads 1.62 V at
+       ff_hot and stands in signoff/pending.
    * - R6
      - Enable is ignored until READY, and READY drops the bias.
      - medium
@@ -102,7 +103,8 @@ The findings are listed in the order of the review.
      - Overvoltage on the tank-node devices is measured but no row limits
        it.
      - medium
-     - Project rows tank_voltage and tank_voltage_receive.
+     - Project rows tank_voltage and tank_voltage_receive. The case held:
+       the tuning bench reads 1.62 V at ff_hot, and the row is pending.
      - tune and rx at every corner.
    * - S3
      - The wake bench sets no tuning voltage, so a wake-up that times out
