@@ -18,9 +18,34 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, as simulated on the schematic netlists (no layout is drawn yet) by RESULTS_RUN. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a row that the run did not measure, and each such row stands in `signoff/pending`.
+The table below gives each row of the specification and of the project at each corner, as simulated on the schematic netlists (no layout is drawn yet) by `make test` (`signoff run signoff/applmv.toml`) in a clean clone of commit 63c0111, whose circuits and benches are those of this tree. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. Three figures miss their limits at ff_hot: conversion_gain, noise_figure and the project row tank_voltage. They stand in `signoff/pending` with their cause, as do the rows not built yet. The run took 35 minutes on 8 cores; `scripts/bench_times.py` prints the time of each bench run at the end of it.
 
 <!-- results table: written by scripts/results_table.py -->
+| row | figure (bench.name) | limit | unit | tt | ss_cold | ff_hot | samples | netlist |
+|---|---|---|---|---|---|---|---|---|
+| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.238 | 2.258 | 2.2 |  | schematic |
+| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.718 | 2.676 | 2.752 |  | schematic |
+| startup | tune.t_start_us | max 2.0 | us | 0.1999 | 0.2577 | 0.1433 |  | schematic |
+| receive_typical | rx.gain_db | min 18 | dB | 19.71 |  |  |  | schematic |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.002 | 2.025 | 1.962 |  | schematic |
+| conversion_gain | rx.gain_db | min 18 | dB | 19.71 | 20.44 | 14.65 |  | schematic |
+| input_match | s11.s11_db | max -8 | dB | -15.93 | -14.06 | -16.66 |  | schematic |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 7.578 | 6.693 | 10.22 |  | schematic |
+| active_current | rx.idd_ma | max 2.6 | mA | 1.473 |  |  |  | schematic |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -89.1 | -95.62 | -86.98 |  | schematic |
+| wake_up | wake.t_ready_us | max 2.0 | us | 0.6864 | 0.6865 | 0.6864 |  | schematic |
+| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 0.9987 | 0.9937 | 0.9978 |  | schematic |
+| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9952 to 1.001 | schematic |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.3998 | 0.3551 | 1.385 |  | schematic |
+| model_agreement | model.gain_error_db | max 1.5 |  |  |  |  |  | not run |
+| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 |  |  |  |  |  | not run |
+| logic_bench | seq.failures | max 0 |  |  |  |  |  | not run |
+| logic_reset | seq.unknown_outputs | max 0 |  |  |  |  |  | not run |
+| logic_setup_slack | flow.setup_slack_ns | min 0 |  |  |  |  |  | not run |
+| logic_hold_slack | flow.hold_slack_ns | min 0 |  |  |  |  |  | not run |
+| logic_route | flow.route_violations | max 0 |  |  |  |  |  | not run |
+| tank_voltage | tune.vmax_v | max 1.6 | V | 1.488 | 1.407 | 1.62 |  | schematic |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.444 | 1.375 | 1.553 |  | schematic |
 <!-- end of results table -->
 
 ## 2. Commands
