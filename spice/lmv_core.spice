@@ -27,11 +27,11 @@ XCc1 t1 d1 cap_cmim w=36u l=36u
 XCc2 t2 d2 cap_cmim w=36u l=36u
 
 * varactors
-* accumulation mode, gate on the tank, well at vtune, 92 x 2 um: about
-* 0.65 pF swing per side over 0.1 V to vdd - 0.1 V, gentler than inversion
+* accumulation mode, gate on the tank, well at vtune, 120 x 2 um: the LO
+* spans 2.24 to 2.72 GHz at tt over 0.1 V to vdd - 0.1 V, gentler than inversion
 XV1 vtune t1 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
 XV2 vtune t2 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
-* 1.25 pF fixed: centres 2.25 to 2.65 GHz on L/2 = 2 nH, which keeps R_tank low
+* 0.95 pF fixed: places the band on L/2 = 2 nH, which keeps R_tank and the swing low
 XCt1 t1 vss cap_cmim w=25u l=25u
 XCt2 t2 vss cap_cmim w=25u l=25u
 
