@@ -16,7 +16,9 @@ def runs(folder):
         log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.exists():
             raise SystemExit(f"bench_times: {log} is missing")
-        yield command.parent.parent.name, command.parent.name, (log.stat().st_mtime - command.stat().st_mtime) / 60
+        step = log.name.removesuffix(".log")
+        run = command.parent.name if step in ("run", "command") else f"{command.parent.name} {step}"
+        yield command.parent.parent.name, run, (log.stat().st_mtime - command.stat().st_mtime) / 60
 
 
 def main(argv):
