@@ -11,6 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all rx sim test unit signoff pending clean
 
@@ -21,11 +22,11 @@ all: rtl
 # ------------------------------------------------------------------------------
 
 # receiver at one corner, printing its gain
-rx:
+rx: layout
 	signoff sim signoff/applmv.toml rx --corner $(CORNER)
 
 # any bench at one corner: make sim BENCH=tune CORNER=ff_hot
-sim: rtl-cosim rtl-synth
+sim: rtl-cosim rtl-synth layout
 	@test -n "$(BENCH)" || { echo "make sim: give BENCH=name" >&2; exit 2; }
 	signoff sim signoff/applmv.toml $(BENCH) --corner $(CORNER)
 
@@ -38,7 +39,7 @@ test: unit pending signoff
 unit: rtl-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim rtl-synth
+signoff: rtl-cosim rtl-synth layout
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -15,6 +15,7 @@ module applmv_seq #(
   input  logic osc_ok,
   output logic bias_en,
   output logic det_en,
+  output logic pre,
   output logic clk_det,
   output logic ready,
   output logic timeout
@@ -26,16 +27,16 @@ module applmv_seq #(
   localparam int COUNT_MAX  = (N_TIMEOUT > N_SETTLE) ? N_TIMEOUT : N_SETTLE;
   localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
-  // Each output is one state bit, so the outputs come straight from
-  // registers and cannot glitch on a state change. The top bit only
-  // tells SETTLE from WAIT.
-  typedef enum logic [4:0] {
-    OFF    = 5'b00000,
-    BIAS   = 5'b00001,
-    WAIT   = 5'b00011,
-    SETTLE = 5'b10011,
-    READY  = 5'b00111,
-    FAIL   = 5'b01000
+  // Each output and the comparator clock enable is one state bit, so they
+  // come straight from registers and cannot glitch on a state change. Bit 4
+  // only tells SETTLE from WAIT.
+  typedef enum logic [6:0] {
+    OFF    = 7'b0000000,
+    BIAS   = 7'b0100001,
+    WAIT   = 7'b1000011,
+    SETTLE = 7'b1010011,
+    READY  = 7'b0000111,
+    FAIL   = 7'b0001000
   } state_t;
 
   state_t                state;
@@ -46,6 +47,7 @@ module applmv_seq #(
   logic                  osc_seen;
   logic                  clock_enable;
   logic                  clk_gated;
+  logic                  detector_enable;
   logic                  sync_rst_n;
 
   // Register clock gate
@@ -58,10 +60,12 @@ module applmv_seq #(
   );
 
   // Comparator clock gate
+  // The comparator clock runs in WAIT and SETTLE only. Its enable is a
+  // state bit of its own, so stopping it leaves det_en and pre as they are.
   sg13g2_lgcp_1 u_detector_gate (
     .GCLK (clk_det),
     .CLK  (clk_gated),
-    .GATE (det_en)
+    .GATE (detector_enable)
   );
 
   // osc_ok synchroniser
@@ -136,9 +140,11 @@ module applmv_seq #(
   end
 
   // Outputs
-  assign bias_en = state[0];
-  assign det_en  = state[1];
-  assign ready   = state[2];
-  assign timeout = state[3];
+  assign bias_en         = state[0];
+  assign det_en          = state[1];
+  assign ready           = state[2];
+  assign timeout         = state[3];
+  assign pre             = state[5];
+  assign detector_enable = state[6];
 
 endmodule

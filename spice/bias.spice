@@ -1,8 +1,8 @@
 * ==============================================================================
-* bias.spice   reference mirror, Mcs gate feed and branch biases
+* bias.spice   reference mirror, cascode stage bias and branch biases
 * ==============================================================================
 
-.subckt bias ibias en en_b vg nb_buf nb_det vdd vss
+.subckt bias ibias en en_b vg vgp nb_buf nb_det vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference stack
@@ -18,33 +18,46 @@ Xcref    nref   vss    cap_cmim w=10u l=10u                          $ 0.15 pF
 * Branch biases
 * ------------------------------------------------------------------------------
 * Both outputs are nref behind an RC low-pass, so IF ripple on the buffer's
-* bias line does not reach the detector tails or the Mcs mirror.
+* bias line does not reach the detector tails.
 Xrbuf    nref   nb_buf vss    rppd     w=0.5u l=40u b=0              $ about 20 kohm
 Xcbuf    nb_buf vss    cap_cmim w=18u l=18u                          $ 0.5 pF, 10 ns with the feed
 Xrdet    nref   nb_det vss    rppd     w=0.5u l=40u b=0              $ about 20 kohm
 Xcdet    nb_det vss    cap_cmim w=18u l=18u                          $ 0.5 pF, 10 ns with the feed
 
 * ------------------------------------------------------------------------------
-* Helper mirror
+* PMOS mirror
 * ------------------------------------------------------------------------------
 * The cascode holds the copy at the drain voltage of the reference, which
 * matters because the unit device changes its current by about 30 %/V.
 Xmir     nmir   nref   vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1  $ unit copy, 10 uA
 Xmcas    pg     ncas   nmir   vss  sg13_lv_nmos w=4u   l=0.25u ng=1  $ matches the cascode diode
-Xpdio    pg     pg     vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=6  $ 6 fingers at 10 uA, low VSG for cascode headroom
-Xpout    rep    pg     vdd    vdd  sg13_lv_pmos w=40u  l=1u    ng=20 $ 20 fingers, 34 uA into the replica
+Xpdio    pg     pg     vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=6  $ 6 fingers at 10 uA, low VSG for headroom
+Xpout    rep    pg     vdd    vdd  sg13_lv_pmos w=44u  l=1u    ng=22 $ 22 fingers, 36.7 uA into the replica
+Xpgp     vgp    pg     vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=16 $ 16 fingers, 26.7 uA into the vgp branch
 Xpoff    pg     en     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds the mirror off in power-down
 
 * ------------------------------------------------------------------------------
-* Mcs replica and gate feed
+* Stage replica
 * ------------------------------------------------------------------------------
-* Two 2 um fingers of Mcs (72 fingers) at 34 uA give 1.3 mA. The replica sits
-* at a lower drain voltage than Mcs (its own VGS against 0.6 V), and the 20/6
-* ratio absorbs the difference at tt. What is left of it moves with the corner.
-* The 34 uA also slews the 3 pF DC block at the Mcs gate in about 50 ns.
-Xrep     rep    rep    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ two fingers of Mcs
+* Two fingers of Mcs under two fingers of the pair, both at the stage's
+* current density. The Mcs copy takes its gate from the top of the stack, so
+* it works at the drain voltage of Mcs and the stage current follows the
+* reference at every corner.
+Xrepc    rep    vgp    csrep  vss  sg13_lv_nmos w=5.34u l=0.13u ng=2 $ pair finger density at 0.65 mA per side
+Xrep     csrep  rep    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ two fingers of Mcs (72)
 Xcrep    rep    vss    cap_cmim w=14u l=14u                          $ 0.3 pF, RF short on the replica side
-Xfeed    rep    vg     vss    rppd     w=0.5u l=19u b=0              $ about 10 kohm, 60 x the 160 ohm at the Mcs gate, 32 ns into the DC block
+Xfeed    rep    vg     vss    rppd     w=0.5u l=19u b=0              $ about 10 kohm, 60 x the 160 ohm at the Mcs gate
+
+* ------------------------------------------------------------------------------
+* Pair gate bias
+* ------------------------------------------------------------------------------
+* vgp is one pair VGS over an IR drop. The diode runs at the pair's current
+* density with its source lifted like the pair's, so the common-source node
+* sits at the resistor's drop, about 0.33 V, at every corner.
+Xgp      vgp    vgp    ngr    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ two pair fingers at 13 uA each
+Xrgp     ngr    ngp    vss    rppd     w=0.5u l=24u b=0              $ about 12.4 kohm, 0.33 V at 26.7 uA
+Xgpsw    ngp    en     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=1  $ opens the branch in power-down
+Xpugp    vgp    en     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ holds vgp and the pair gates at vdd in power-down
 
 * ------------------------------------------------------------------------------
 * Power-down pull-downs

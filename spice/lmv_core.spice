@@ -1,16 +1,27 @@
 * ==============================================================================
 * lmv_core.spice   LNA-mixer-VCO core: pair, transconductor, tank devices
 * ==============================================================================
-* The pair gates are driven from the opposite tank node, not the opposite
-* drain. The tank nodes sit at vdd at DC and at the IF, so the pair has no
-* loop gain there and cannot latch while the tail current ramps up.
+* Each pair gate takes the opposite tank node through Cg and sits at vgp
+* through Rg. The tank nodes are at vdd at DC and at the IF, so the pair has
+* no loop gain there and cannot latch while the tail current ramps up.
 
-.subckt lmv_core d1 d2 t1 t2 vtune g s vss
+.subckt lmv_core d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss
 
 * cross-coupled pair
 * 48 x 2 um: full switching on a 0.25 V swing, and low VGS for drain headroom
-XM1 d1 t2 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
-XM2 d2 t1 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
+XM1 d1 p1 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
+XM2 d2 p2 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
+
+* gate coupling
+* 5 pF: 16 kohm at 2 MHz, so |Z|^2 / Rg stays under 1 kohm of gate noise
+XCg1 p1 t2 cap_cmim w=58u l=58u
+XCg2 p2 t1 cap_cmim w=58u l=58u
+* 300 kohm: corner near 100 kHz with Cg
+XRg1 p1 vgp vss rppd w=0.5u l=580u b=0
+XRg2 p2 vgp vss rppd w=0.5u l=580u b=0
+* precharge across Rg in the bias step, PMOS because vgp is near vdd
+XSp1 p1 pre_b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XSp2 p2 pre_b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * transconductor
 * 72 x 2 um: gm/ID near 13 at 1.3 mA, Cgs near 0.2 pF
@@ -27,20 +38,11 @@ XCc1 t1 d1 cap_cmim w=36u l=36u
 XCc2 t2 d2 cap_cmim w=36u l=36u
 
 * varactors
-* accumulation mode, gate on the tank, well at vtune, 120 x 2 um: the LO
-* spans 2.24 to 2.72 GHz at tt over 0.1 V to vdd - 0.1 V, gentler than inversion
+* accumulation mode, gate on the tank, well at vtune, 120 x 2 um
 XV1 vtune t1 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
 XV2 vtune t2 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
 * 0.95 pF fixed: places the band on L/2 = 2 nH, which keeps R_tank and the swing low
 XCt1 t1 vss cap_cmim w=25u l=25u
 XCt2 t2 vss cap_cmim w=25u l=25u
-
-* estimated wire loads
-XW1 t1 vss cparasitic c=20f
-XW2 t2 vss cparasitic c=20f
-XW3 d1 vss cparasitic c=10f
-XW4 d2 vss cparasitic c=10f
-XW5 cs vss cparasitic c=15f
-XW6 g vss cparasitic c=10f
 
 .ends lmv_core

@@ -2,15 +2,20 @@
 * rectifier.spice   LO amplitude detector with offset replica
 * ==============================================================================
 
-.subckt rectifier t1 t2 nb en vrect vref vdd vss
+.subckt rectifier t1 t2 vb nb en vrect vref vdd vss
 
 * ------------------------------------------------------------------------------
 * Detector pair
 * ------------------------------------------------------------------------------
 * Wide and short for moderate inversion at 5 uA each, which gives about 40 mV
-* of rise at 0.1 V peak per side. Each side loads its tank node with about 18 fF.
-Xdet1    vdd    t1     vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, 18 fF on t1
-Xdet2    vdd    t2     vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, 18 fF on t2
+* of rise at 0.1 V peak per side. The gates are AC-coupled and sit at vb, so
+* no gate with its bulk at vss carries vdd plus the swing.
+Xdet1    vdd    dg1    vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, about 20 fF
+Xdet2    vdd    dg2    vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, about 20 fF
+Xcd1     dg1    t1     cap_cmim w=18u l=18u                        $ 0.5 pF, 4 % loss against the gate
+Xcd2     dg2    t2     cap_cmim w=18u l=18u
+Xrd1     dg1    vb     vss    rppd     w=0.5u l=190u b=0           $ about 100 kohm, 50 ns with Xcd
+Xrd2     dg2    vb     vss    rppd     w=0.5u l=190u b=0
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -18,10 +23,10 @@ Xdet2    vdd    t2     vrect  vss  sg13_lv_nmos w=16u l=0.2u ng=4  $ 3.2 um2, 18
 * The replica carries the same 10 uA on 60 um of the detector's fingers
 * against 32 um, so vref sits about 19 mV above vrect with the tank at rest.
 * Its devices are separate instances to keep their mismatch independent.
-Xrep1    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
-Xrep2    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
-Xrep3    vdd    vdd    vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
-Xrep4    vdd    vdd    vref   vss  sg13_lv_nmos w=12u l=0.2u ng=3  $ 3 fingers, sets the threshold
+Xrep1    vdd    vb     vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep2    vdd    vb     vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep3    vdd    vb     vref   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+Xrep4    vdd    vb     vref   vss  sg13_lv_nmos w=12u l=0.2u ng=3  $ 3 fingers, sets the threshold
 
 * ------------------------------------------------------------------------------
 * Tails

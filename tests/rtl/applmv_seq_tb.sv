@@ -24,14 +24,18 @@ module applmv_seq_tb;
   logic osc_ok  = 1'b0;
   wire  bias_en;
   wire  det_en;
+  wire  pre;
   wire  clk_det;
   wire  ready;
   wire  timeout;
 
-  int errors      = 0;
-  int cycle       = 0;
-  int gated_edges = 0;
-  int det_edges   = 0;
+  int errors       = 0;
+  int cycle        = 0;
+  int gated_edges  = 0;
+  int det_edges    = 0;
+  int det_expected = 0;
+  int pre_rises    = 0;
+  int pre_cycles   = -1;
 
   // The synthesised netlist has no parameters and carries the defaults
 `ifdef GATE_LEVEL
@@ -49,6 +53,7 @@ module applmv_seq_tb;
     .osc_ok  (osc_ok),
     .bias_en (bias_en),
     .det_en  (det_en),
+    .pre     (pre),
     .clk_det (clk_det),
     .ready   (ready),
     .timeout (timeout)
@@ -68,21 +73,50 @@ module applmv_seq_tb;
   endtask
 
   always @(negedge clk)
-    if ($realtime > PERIOD && ^{bias_en, det_en, clk_det, ready, timeout} === 1'bx)
-      fail($sformatf("output X or Z: %b", {bias_en, det_en, clk_det, ready, timeout}));
+    if ($realtime > PERIOD && ^{bias_en, det_en, pre, clk_det, ready, timeout} === 1'bx)
+      fail($sformatf("output X or Z: %b", {bias_en, det_en, pre, clk_det, ready, timeout}));
 
   always @(posedge ready)
     if (!enable)
       fail("ready rose with enable low");
 
-  // det_en as the comparator clock gate latched it, so that a zero-delay
-  // netlist does not flag the last edge of the cycle in which det_en falls
-  logic det_en_latched = 1'b0;
-  always @(negedge clk) det_en_latched = det_en;
+  // pre only in BIAS, the one state with bias_en high and det_en low
+  always @(negedge clk)
+    if ($realtime > PERIOD && pre !== (bias_en & !det_en & !ready & !timeout))
+      fail($sformatf("pre %b outside BIAS, bias,det,ready,timeout = %b",
+                     pre, {bias_en, det_en, ready, timeout}));
+
+  // Length of the last pre pulse in clock periods
+  realtime pre_rise_time = 0;
+
+  always @(posedge pre) begin
+    pre_rises++;
+    pre_rise_time = $realtime;
+  end
+
+  always @(negedge pre)
+    pre_cycles = int'(($realtime - pre_rise_time) / PERIOD);
+
+  // WAIT or SETTLE as the comparator clock gate latched it, so that a
+  // zero-delay netlist does not flag the last edge of the cycle in which the
+  // state changes. Each rising clock edge after such a cycle must give one
+  // clk_det edge and every other edge none.
+  logic detector_on_latched = 1'b0;
+
+  always @(posedge clk)
+    if (detector_on_latched)
+      det_expected++;
+
+  always @(negedge clk) begin
+    if (det_edges != det_expected)
+      fail($sformatf("clk_det made %0d edges, expected %0d", det_edges, det_expected));
+    det_expected        = det_edges;
+    detector_on_latched = det_en & !ready;
+  end
 
   always @(posedge clk_det)
-    if (!det_en_latched)
-      fail("clk_det edge with det_en low");
+    if (!detector_on_latched)
+      fail("clk_det edge outside WAIT and SETTLE");
 
   // Stimulus helpers
   task automatic step(input int count);
@@ -90,19 +124,31 @@ module applmv_seq_tb;
     #(SKEW);
   endtask
 
-  function automatic logic [3:0] outputs();
-    return {bias_en, det_en, ready, timeout};
+  function automatic logic [4:0] outputs();
+    return {bias_en, det_en, pre, ready, timeout};
   endfunction
 
-  task automatic expect_outputs(input logic [3:0] want, input string where);
+  task automatic expect_outputs(input logic [4:0] want, input string where);
     if (outputs() !== want)
-      fail($sformatf("%s: bias,det,ready,timeout = %b, expected %b", where, outputs(), want));
+      fail($sformatf("%s: bias,det,pre,ready,timeout = %b, expected %b",
+                     where, outputs(), want));
   endtask
 
   task automatic expect_off(input string where);
-    expect_outputs(4'b0000, where);
-    if (dut.state !== 5'b00000)
+    expect_outputs(5'b00000, where);
+    if (dut.state !== '0)
       fail($sformatf("%s: state %b is not OFF", where, dut.state));
+  endtask
+
+  // Step and check that clk_det made one edge a cycle, or none
+  task automatic step_detector(input int count, input logic running, input string where);
+    int det_before = det_edges;
+    step(count);
+    if (det_edges - det_before != (running ? count : 0))
+      fail($sformatf("%s: clk_det made %0d edges in %0d cycles, expected %0d",
+                     where, det_edges - det_before, count, running ? count : 0));
+    if (!running && clk_det !== 1'b0)
+      fail($sformatf("%s: clk_det is %b while stopped", where, clk_det));
   endtask
 
   // Wait up to limit cycles for ready or timeout, return the cycles taken or -1
@@ -128,43 +174,47 @@ module applmv_seq_tb;
   task automatic wake_up();
     enable = 1'b1;
     step(1);
-    expect_outputs(4'b1000, "first cycle after enable");
+    expect_outputs(5'b10100, "first cycle after enable");
   endtask
 
   // ------------------------------------------------------------------------
   // Case 1: normal wake-up
   // ------------------------------------------------------------------------
   task automatic case_normal();
-    int start_errors = errors;
-    int det_before;
+    int start_errors  = errors;
+    int rises_before  = pre_rises;
+    int settle_cycles = 0;
 
     $display("case 1: normal wake-up");
+    pre_cycles = -1;
     wake_up();
 
-    det_before = det_edges;
     for (int i = 0; i < N_BIAS; i++) begin
-      expect_outputs(4'b1000, $sformatf("BIAS cycle %0d", i));
-      step(1);
+      expect_outputs(5'b10100, $sformatf("BIAS cycle %0d", i));
+      step_detector(1, 1'b0, $sformatf("BIAS cycle %0d", i));
     end
-    if (det_edges != det_before)
-      fail("clk_det toggled in BIAS");
-    expect_outputs(4'b1100, "WAIT entry");
+    expect_outputs(5'b11000, "WAIT entry");
+    if (pre_rises - rises_before != 1 || pre_cycles != N_BIAS)
+      fail($sformatf("pre rose %0d times and was high %0d cycles, expected once for %0d",
+                     pre_rises - rises_before, pre_cycles, N_BIAS));
 
     // osc_ok rises mid-cycle, six cycles into WAIT
-    step(6);
+    step_detector(6, 1'b1, "WAIT");
     #(PERIOD / 3) osc_ok = 1'b1;
     for (int i = 1; i < OSC_TO_READY; i++) begin
-      step(1);
-      expect_outputs(4'b1100, $sformatf("WAIT or SETTLE, cycle %0d after osc_ok", i));
+      step_detector(1, 1'b1, $sformatf("WAIT or SETTLE, cycle %0d after osc_ok", i));
+      expect_outputs(5'b11000, $sformatf("WAIT or SETTLE, cycle %0d after osc_ok", i));
+      settle_cycles += dut.state[4];
     end
-    step(1);
-    expect_outputs(4'b1110, "READY");
+    if (settle_cycles != N_SETTLE)
+      fail($sformatf("%0d cycles in SETTLE, expected %0d", settle_cycles, N_SETTLE));
+    step_detector(1, 1'b1, "last SETTLE cycle");
+    expect_outputs(5'b11010, "READY");
 
-    det_before = det_edges;
-    step(20);
-    expect_outputs(4'b1110, "READY held");
-    if (det_edges - det_before != 20)
-      fail($sformatf("clk_det made %0d edges in 20 READY cycles", det_edges - det_before));
+    step_detector(20, 1'b0, "READY");
+    expect_outputs(5'b11010, "READY held");
+    if (pre_rises - rises_before != 1)
+      fail("pre rose again after BIAS");
 
     power_down();
     $display("case 1: %s", errors == start_errors ? "PASS" : "FAIL");
@@ -237,17 +287,18 @@ module applmv_seq_tb;
   // ------------------------------------------------------------------------
   task automatic case_timeout();
     int start_errors = errors;
-    int taken;
 
     $display("case 3: oscillator never starts");
     wake_up();
-    wait_high("timeout", N_TIMEOUT + 2, taken);
-    if (taken != N_TIMEOUT)
-      fail($sformatf("timeout after %0d cycles, expected %0d", taken, N_TIMEOUT));
-    expect_outputs(4'b0001, "FAIL");
+    step_detector(N_BIAS, 1'b0, "BIAS");
+    expect_outputs(5'b11000, "WAIT entry");
+    step_detector(N_TIMEOUT - N_BIAS - 1, 1'b1, "WAIT");
+    expect_outputs(5'b11000, "last WAIT cycle");
+    step_detector(1, 1'b1, "last WAIT cycle");
+    expect_outputs(5'b00001, $sformatf("FAIL, %0d cycles after enable", N_TIMEOUT));
 
-    step(10);
-    expect_outputs(4'b0001, "FAIL held");
+    step_detector(10, 1'b0, "FAIL");
+    expect_outputs(5'b00001, "FAIL held");
 
     power_down();
     $display("case 3: %s", errors == start_errors ? "PASS" : "FAIL");
@@ -257,9 +308,10 @@ module applmv_seq_tb;
   // Case 4: enable dropped in each state
   // ------------------------------------------------------------------------
   task automatic drop_in(input string name, input int cycles_in, input logic oscillating,
-                         input logic [3:0] want);
+                         input logic [4:0] want);
     int gated_before;
 
+    pre_cycles = -1;
     wake_up();
     osc_ok = oscillating;
     step(cycles_in);
@@ -270,9 +322,12 @@ module applmv_seq_tb;
     enable = 1'b0;
     step(1);
     expect_off($sformatf("cycle after drop in %s", name));
+    if (name == "BIAS" && pre_cycles != cycles_in + 1)
+      fail($sformatf("pre high %0d cycles, expected %0d up to the edge after the drop",
+                     pre_cycles, cycles_in + 1));
 
     gated_before = gated_edges;
-    step(FAST_TO_READY + 4);
+    step_detector(FAST_TO_READY + 4, 1'b0, $sformatf("after drop in %s", name));
     expect_off($sformatf("after drop in %s", name));
     if (gated_edges != gated_before)
       fail($sformatf("gated clock ran after drop in %s", name));
@@ -285,11 +340,11 @@ module applmv_seq_tb;
     int start_errors = errors;
 
     $display("case 4: enable dropped in each state");
-    drop_in("BIAS",   N_BIAS / 2,          1'b0, 4'b1000);
-    drop_in("WAIT",   N_BIAS + 2,          1'b0, 4'b1100);
-    drop_in("SETTLE", N_BIAS + IGNORE + 4, 1'b1, 4'b1100);
-    drop_in("READY",  FAST_TO_READY + 3,   1'b1, 4'b1110);
-    drop_in("FAIL",   N_TIMEOUT + 3,       1'b0, 4'b0001);
+    drop_in("BIAS",   N_BIAS / 2,          1'b0, 5'b10100);
+    drop_in("WAIT",   N_BIAS + 2,          1'b0, 5'b11000);
+    drop_in("SETTLE", N_BIAS + IGNORE + 4, 1'b1, 5'b11000);
+    drop_in("READY",  FAST_TO_READY + 3,   1'b1, 5'b11010);
+    drop_in("FAIL",   N_TIMEOUT + 3,       1'b0, 5'b00001);
     $display("case 4: %s", errors == start_errors ? "PASS" : "FAIL");
   endtask
 
@@ -308,9 +363,9 @@ module applmv_seq_tb;
     wait_high("ready", FAST_TO_READY + 2, taken);
     #(PERIOD / 4) rst_n = 1'b0;
     #1;
-    if (^{bias_en, det_en, clk_det, ready, timeout} === 1'bx)
+    if (^{bias_en, det_en, pre, clk_det, ready, timeout} === 1'bx)
       fail("output X or Z in reset");
-    expect_outputs(4'b0000, "in reset");
+    expect_outputs(5'b00000, "in reset");
 
     step(3);
     expect_off("held in reset");
@@ -321,6 +376,18 @@ module applmv_seq_tb;
     rst_n  = 1'b1;
     step(3);
     expect_off("after reset release");
+
+    // Asynchronous reset in BIAS opens the precharge at once
+    wake_up();
+    step(2);
+    #(PERIOD / 4) rst_n = 1'b0;
+    #1;
+    expect_outputs(5'b00000, "in reset from BIAS");
+    enable = 1'b0;
+    step(2);
+    rst_n = 1'b1;
+    step(2);
+    expect_off("after reset release from BIAS");
     $display("case 5: %s", errors == start_errors ? "PASS" : "FAIL");
   endtask
 
@@ -365,9 +432,9 @@ module applmv_seq_tb;
     // Power-on reset with the clock running
     #1 rst_n = 1'b0;
     #(PERIOD * 2.5);
-    if (^{bias_en, det_en, clk_det, ready, timeout} === 1'bx)
+    if (^{bias_en, det_en, pre, clk_det, ready, timeout} === 1'bx)
       fail("output X or Z during power-on reset");
-    expect_outputs(4'b0000, "power-on reset");
+    expect_outputs(5'b00000, "power-on reset");
     rst_n = 1'b1;
     step(2);
     expect_off("after power-on reset");
