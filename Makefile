@@ -9,6 +9,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+comma    := ,
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -56,3 +57,17 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS        := ss_hot,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := op s11 tune wake pd nf
+
+.PHONY: crossings
+crossings: rtl-cosim rtl-synth layout
+	signoff sim crossings/applmv.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv \
+	  crossings/applmv.toml $(subst $(comma), ,$(CROSSINGS)) > $(BUILD)/crossings_table.rst
+	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/crossings

@@ -69,24 +69,64 @@ read 1.80 GHz from start-up crossings. The Mcs replica's 17 uA had to slew the
 3 pF DC block through a 25 kohm feed. The replica now carries 34 uA on two
 fingers and the feed is 10 kohm, and the tuning runs last 0.5 us.
 
-8. Conversion gain collapses at ff_hot (open)
-=============================================
+8. Conversion gain collapses at ff_hot
+======================================
 
 The first whole run (signoff run in a clean clone) gave 19.7 dB at tt and
-20.4 dB at ss_cold but 14.7 dB at ff_hot. The pair's drain-source voltage is
-VGS - I RL whatever the supply, because its gates sit at vdd and its drains
-one RL drop below vdd. At ff_hot VGS falls to about 0.42 V against a
-0.31 V drop, so the pair sits near 0.1 V and its triode channel shunts RL at
-the IF. The row stands in signoff/pending. A pair at higher VGS (narrower or
-longer devices) or a smaller RL drop with more transconductance are the fixes
-to try.
+20.4 dB at ss_cold but 14.7 dB at ff_hot. An operating-point run of the
+first circuit's netlist at each corner showed two causes. The stage drew
+1.27 mA at tt, 1.08 mA at ss_cold and 1.58 mA at ff_hot, because the Mcs
+replica worked at its own VGS while Mcs worked at the common-source node.
+The pair's drain-source voltage at rest was 0.28 V, 0.35 V and 0.19 V,
+because its gates sat at vdd through the tank and its drains one RL drop
+below vdd, so at ff_hot its triode channel shunted RL at the IF.
 
-9. Tank-node voltage above 1.6 V at ff_hot (open)
-=================================================
+Revision 2 of the stage AC-couples the pair gates through Cg and biases them
+at vgp through Rg, and biases the stage as a wide-swing cascode mirror. The
+receive-state operating point (bench op) now reads 1.33 mA, 1.28 mA and
+1.39 mA with the pair at 0.55 V, 0.47 V and 0.69 V.
 
-At ff_hot the tuning bench reads 1.62 V on the tank nodes at
+9. Tank-node voltage above 1.6 V at ff_hot
+==========================================
+
+At ff_hot the tuning bench read 1.62 V on the tank nodes at
 vtune = vdd - 0.1 V, where the LO and the tank resistance are highest, so
-the pair, varactor and rectifier gates see vdd plus about 0.3 V against
-vss (signoff sim, tune at ff_hot). The receive bench at vtune = 0.35 V reads
-1.55 V. A smaller tank inductance lowers the swing at the cost of start-up
-margin; the row stands in signoff/pending.
+the pair, varactor and rectifier gates saw vdd plus about 0.3 V against
+vss (signoff sim, tune at ff_hot). With the pair and detector gates
+AC-coupled, no gate on a tank node has its bulk at vss. The rows now take
+the largest voltage between two terminals of each device with a terminal on
+a tank node or a pair gate, which the varactor sets at vtune = 0.1 V.
+
+10. The first vgp diode tracked mobility, not threshold
+=======================================================
+
+vgp was first set by one long diode (w = 1 um, l = 4 um) at 20 uA in strong
+inversion. Its overdrive rises with temperature as the mobility falls, so
+vgp stayed near 0.9 V at every corner while the pair's VGS moved by 0.14 V.
+The common-source node sat at 0.35 V, 0.29 V and 0.47 V at tt, ss_cold and
+ff_hot (scratch op runs), and in oscillation at ff_hot it rose to 0.57 V,
+leaving the pair about 0.1 V at the drain troughs. The replica's upper
+device also sat at 0.05 V of VDS there. vgp is now a diode at the pair's
+current density over an rppd drop, so the common-source node sits at
+0.32 V to 0.33 V at every corner and rises to about 0.44 V in oscillation
+at ff_hot.
+
+11. The precharge does not hold the oscillator
+==============================================
+
+A scratch transient with the bias released at 20 ns and the precharge
+closed until 270 ns showed the LO starting at about 220 ns, inside the bias
+step. Cg is 13 ohm at the LO against a switch resistance of a few kilo-ohm,
+so the closed switch cannot hold the gates at vgp. The precharge therefore
+only sets the gates' DC level, and the wake-up figures are taken from the
+start that actually happens.
+
+12. One PSP device per extracted finger
+=======================================
+
+The first extracted core simulated each of its 414 fingers as a device of
+its own, and the core bench did not finish within 10 minutes at any corner
+against 2.5 minutes on the schematic. layout/merge_fingers.py now writes one
+device for each set of parallel fingers with the summed width, areas and
+perimeters, and keeps every wiring capacitance. The core bench on that
+netlist took 3 minutes at tt.
