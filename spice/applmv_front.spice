@@ -9,9 +9,9 @@
 + osc_ok t1 t2 p1 p2
 
 * input
-* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. Lg = 14.7 nH balances
-* the frozen-state match of the extracted core between ss_cold and ff_hot.
-Xlg     rf_in   gin     inductor  l=14.7n q=12.5
+* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. Lg sits at the input
+* resonance of the receive state, where the conversion gain peaks.
+Xlg     rf_in   gin     inductor  l=12n   q=12.5
 XCblk   gin     g       cap_cmim  w=45u   l=45u
 Xls     s       vss     inductor  l=1n    q=12.5
 
