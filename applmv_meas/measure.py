@@ -130,6 +130,23 @@ def lo_frequency(t, v, cycles=100):
     return float(cycles / (last[-1] - last[0]))
 
 
+def trapezoidal_lo(t, frequency, t_start, t_stop):
+    """An LC frequency counted over t_start to t_stop, corrected for the
+    trapezoidal rule's lag of (w h)^2 / 12 at the mean step h there."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or (np.diff(t) <= 0).any():
+        raise MeasureError("time must be strictly increasing with at least two points")
+    _check_window(t, t_start, t_stop)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency!r} is not positive")
+
+    steps = np.count_nonzero((t > t_start) & (t <= t_stop))
+    if steps < 1:
+        raise MeasureError("no time step inside the window")
+    step = (t_stop - t_start) / steps
+    return float(frequency * (1.0 + (2.0 * math.pi * frequency * step) ** 2 / 12.0))
+
+
 # ------------------------------------------------------------------------------
 # tone amplitude
 # ------------------------------------------------------------------------------

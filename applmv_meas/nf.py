@@ -5,6 +5,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from .measure import MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -14,13 +16,18 @@ T0 = 290.0
 # ------------------------------------------------------------------------------
 # input checks
 # ------------------------------------------------------------------------------
-def _density(value, name):
+def _finite(value, name):
     try:
         value = float(value)
     except (TypeError, ValueError):
         raise MeasureError(f"{name}: {value!r} is not a number") from None
     if not math.isfinite(value):
         raise MeasureError(f"{name}: not finite")
+    return value
+
+
+def _density(value, name):
+    value = _finite(value, name)
     if value < 0.0:
         raise MeasureError(f"{name}: negative density {value:g}")
     return value
@@ -107,6 +114,111 @@ def if_factor(if_density, gain, pin_density, sideband_ratio=1.0):
 
 
 # ------------------------------------------------------------------------------
+# gate noise through the switching
+# ------------------------------------------------------------------------------
+def switching_gain(current_load, amplitude):
+    """Differential drain voltage per volt of slow differential gate voltage.
+
+    current_load is the stage current times the load, I RL, and amplitude
+    the LO amplitude of v(p1) - v(p2). A slow gate voltage v moves each
+    crossing of the pair by v over the LO slope there, which shifts the mean
+    of the drain current square wave (+I, -I) by (2 / pi) I v / amplitude.
+    """
+    current_load = _positive(current_load, "stage current times load")
+    amplitude = _positive(amplitude, "gate LO amplitude")
+    return 2.0 / math.pi * current_load / amplitude
+
+
+def gate_output_density(gate_density, switching, after):
+    """Output density of the gate noise, through the switching and the IF path.
+
+    gate_density is the density of v(p1) - v(p2) at the IF, switching the
+    gain from there to the drains and after the gain from the drains to the
+    output at the IF.
+    """
+    gate_density = _density(gate_density, "gate density")
+    switching = _positive(switching, "switching gain")
+    after = _positive(after, "IF gain after the drains")
+    return gate_density * (switching * after) ** 2
+
+
+# ------------------------------------------------------------------------------
+# frozen states
+# ------------------------------------------------------------------------------
+def on_shares(states, minimum=0.9):
+    """Share of the pair current in the on device of each frozen state.
+
+    states maps each state to the drain currents of its on and its off
+    device. A state whose on device carries less than minimum of the two
+    is not frozen, and fails.
+    """
+    if not states:
+        raise MeasureError("no states to check")
+    shares = {}
+    for name, currents in states.items():
+        if currents is None or len(currents) != 2:
+            raise MeasureError(f"state {name}: needs the on and the off current")
+        on, off = (_finite(value, f"state {name}") for value in currents)
+        if not on + off > 0.0:
+            raise MeasureError(f"state {name}: the pair carries no current")
+        shares[name] = on / (on + off)
+    for name, share in shares.items():
+        if not share >= minimum:
+            raise MeasureError(f"state {name}: the on device carries {100 * share:.1f} % "
+                               f"of the pair current, under {100 * minimum:.0f} %")
+    return shares
+
+
+# ------------------------------------------------------------------------------
+# LO amplitude
+# ------------------------------------------------------------------------------
+def fundamental_amplitude(time, signal, frequency, t_start, t_stop, harmonics=3):
+    """Amplitude of the fundamental at a known frequency over a window.
+
+    A least-squares fit of an offset and the first harmonics, weighted by
+    each sample's share of the window, so the window need not hold whole
+    cycles and the time steps need not be even.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("time and signal differ in shape")
+    if not (np.isfinite(time).all() and np.isfinite(signal).all()):
+        raise MeasureError("NaN or infinite value in record")
+    if time.size < 2 or (np.diff(time) <= 0).any():
+        raise MeasureError("time must be strictly increasing with at least two points")
+    frequency = _positive(frequency, "LO frequency")
+    if not t_stop > t_start:
+        raise MeasureError(f"empty window {t_start:g} s to {t_stop:g} s")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"window {t_start:g} s to {t_stop:g} s lies outside the record "
+                           f"{time[0]:g} s to {time[-1]:g} s")
+    if (t_stop - t_start) * frequency < 2.0:
+        raise MeasureError("window holds fewer than two LO cycles")
+
+    inside = (time >= t_start) & (time <= t_stop)
+    points = time[inside]
+    values = signal[inside]
+    if points.size < 8 * harmonics + 2:
+        raise MeasureError(f"{points.size} samples in the window, too few for {harmonics} harmonics")
+    cycle = 1.0 / frequency
+    if np.diff(points).max() > cycle / (4.0 * harmonics):
+        raise MeasureError("time step too coarse for the LO")
+
+    weights = np.zeros(points.size)
+    steps = np.diff(points)
+    weights[:-1] += 0.5 * steps
+    weights[1:] += 0.5 * steps
+    phase = 2.0 * math.pi * frequency * points
+    columns = [np.ones(points.size)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    basis = np.column_stack(columns) * np.sqrt(weights)[:, None]
+    fit, *_ = np.linalg.lstsq(basis, values * np.sqrt(weights), rcond=None)
+    return float(math.hypot(fit[1], fit[2]))
+
+
+# ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
 def to_db(factor):
@@ -114,14 +226,20 @@ def to_db(factor):
     return 10.0 * math.log10(factor)
 
 
-def dsb_noise_figure(total, source, if_density, gain, pin_density):
-    """DSB noise figure of one frozen state, with its pieces as factors."""
+def dsb_noise_figure(total, source, if_density, gain, pin_density, gate_density=0.0):
+    """DSB noise figure of one frozen state, with its pieces as factors.
+
+    gate_density is the gate noise at the output, which a frozen state
+    cannot show because its held gates never cross.
+    """
     rf = folded_factor(total, source)
     source_lower, source_upper = _sidebands(source, "source")
     if source_upper == 0.0:
         raise MeasureError("the source makes no noise in the upper sideband")
-    added = if_factor(if_density, gain, pin_density, source_lower / source_upper)
-    return {"rf": rf, "if": added, "total": rf + added}
+    ratio = source_lower / source_upper
+    added = if_factor(if_density, gain, pin_density, ratio)
+    gate = if_factor(_density(gate_density, "gate density at the output"), gain, pin_density, ratio)
+    return {"rf": rf, "if": added, "gate": gate, "total": rf + added + gate}
 
 
 def worst_state(figures):

@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, report, tone
+from .measure import (MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, report, tone,
+                      trapezoidal_lo)
 
 SETTLE = 0.5e-6
 SPAN = 2.0e-6
@@ -24,7 +25,7 @@ def parse(argv):
                                      description="Conversion gain, IF, supply current and LO leakage.")
     parser.add_argument("directory", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
-    parser.add_argument("--t-tone", type=float, default=0.0, help="tone start time in s")
+    parser.add_argument("--t-tone", type=float, help="tone start time in s, else read from rx_tone.txt")
     parser.add_argument("--start", type=float, help="FFT window start in s, default 0.5 us after the tone")
     parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
     parser.add_argument("--if-p", default="v(if_p)")
@@ -37,25 +38,37 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def tone_frequency(path):
-    """The tone frequency that the deck printed as 'f_rf = value'."""
+def printed_value(path, wanted):
+    """A value that the deck printed as 'name = value'."""
     for line in path.read_text().splitlines():
         name, _, value = line.partition("=")
-        if name.strip() == "f_rf":
-            return float(value)
-    raise MeasureError(f"{path}: no f_rf line")
+        if name.strip() == wanted:
+            try:
+                return float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {wanted} is not a number: {value.strip()!r}") from None
+    raise MeasureError(f"{path}: no {wanted} line")
+
+
+def tone_frequency(path):
+    return printed_value(path, "f_rf")
 
 
 def measure(args):
     if args.f_rf is None:
         args.f_rf = tone_frequency(args.directory / "rx_tone.txt")
+    if args.t_tone is None and args.start is None:
+        args.t_tone = printed_value(args.directory / "rx_tone.txt", "t_tone")
 
     # LO from the tone-free record
     time, (tank_p, tank_n, rf) = read_wrdata(args.directory / "rx_lo.dat",
                                              [args.tank_p, args.tank_n, args.lo_rf])
     f_lo = lo_frequency(time, tank_p - tank_n, cycles=LO_CYCLES)
+    lo = trapezoidal_lo(time, f_lo, time[-1] - LO_CYCLES / f_lo, time[-1])
     _, leak = tone(time, rf, time[-1] - LO_SPAN, time[-1],
                    f_lo * (1 - LO_HALF_WIDTH), f_lo * (1 + LO_HALF_WIDTH))
+    _, leak2 = tone(time, rf, time[-1] - LO_SPAN, time[-1],
+                    2 * f_lo * (1 - LO_HALF_WIDTH), 2 * f_lo * (1 + LO_HALF_WIDTH))
 
     # IF and RF over the same window
     time, (if_p, if_n, rf, supply) = read_wrdata(args.directory / "rx.dat",
@@ -71,6 +84,8 @@ def measure(args):
         "gain_db": 20.0 * math.log10(a_if / a_rf),
         "idd_ma": idd * 1e3,
         "lo_leak_dbm": peak_volts_to_dbm(leak),
+        "lo2_leak_dbm": peak_volts_to_dbm(leak2),
+        "lo_ghz": lo / 1e9,
     }
 
 

@@ -5,8 +5,11 @@
 # The figure is an estimate. ngspice has no periodic noise analysis and its
 # devices are silent in transient, so the noise comes from .noise with the
 # pair frozen at each LO peak, and the gain from a short receive transient.
+# A held gate never crosses, so the gate network's IF noise is taken in the
+# receive state and added through the switching gain of the same transient.
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -17,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import nf as noise  # noqa: E402
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
-                                 read_wrdata, report, tone)
+                                 mean_over, read_wrdata, report, tone, trapezoidal_lo)
 
 CELLS = ["lmv_core", "inductor", "if_filter", "if_buffer", "bias", "rectifier", "comparator"]
 
@@ -25,14 +28,19 @@ CELLS = ["lmv_core", "inductor", "if_filter", "if_buffer", "bias", "rectifier", 
 # Stimulus and windows
 # ------------------------------------------------------------------------------
 F_IF          = 2e6
+# The running LO sits 0.7 % to 1.7 % above the small-signal tank resonance,
+# so the search puts the resonance 1.2 % below the band centre, 2.442 GHz.
+F_BAND        = 2.413e9
 P_TONE_DBM    = -50.0
-T_TONE        = 300e-9      # tone switched on, end of the tone-free part
+T_TONE        = 100e-9      # tone switched on, end of the tone-free part
 LO_CYCLES     = 100
-T_LO          = 250e-9      # start of the LO count in the deck
-T_WINDOW      = 350e-9      # IF window start
+T_WINDOW      = 110e-9      # IF window start
 SPAN          = 1e-6        # IF window length
-STEP          = 5e-12
-HOLD          = 0.25        # tank taps above and below vdd in a frozen state
+STEP          = 10e-12
+KICK_SAMPLE   = 100e-12     # noise kick sample time
+KICK_SPAN     = 20e-9       # noise kick length, the LO is full by then
+KICK_SEED     = 1
+SHARE_ON      = 0.9         # least share of the pair current in the on device
 HARMONICS     = (1, 3, 5)
 IF_MIN        = 0.5e6
 IF_MAX        = 10e6
@@ -43,19 +51,24 @@ RF_HALF_WIDTH = 0.5e6
 # ------------------------------------------------------------------------------
 # The transconductor, its input network and its bias move their low-frequency
 # noise away from the IF when the pair switches, and their RF noise is in the
-# RF part. The reference is shared by the Mcs mirror and the buffer bias, and
-# its IF noise is common mode at the output of the running mixer; a frozen
-# state shows it differentially only because the state is asymmetric.
+# RF part. The vgp branch biases the Mcs replica and sets both pair gates
+# alike, so its IF noise is common mode in the running mixer. The reference
+# is shared by the Mcs mirror and the buffer bias, and its IF noise is common
+# mode at the output of the running mixer; a frozen state shows it
+# differentially only because the state is asymmetric.
 IF_EXCLUDED = [
     "xdut.xlg", "xdut.xls", "xdut.xcblk",
     "xdut.xbias.xmir", "xdut.xbias.xmcas", "xdut.xbias.xpdio", "xdut.xbias.xpout",
-    "xdut.xbias.xpoff", "xdut.xbias.xrep", "xdut.xbias.xcrep", "xdut.xbias.xfeed",
-    "xdut.xbias.xdnrep", "xdut.xbias.xdnvg",
+    "xdut.xbias.xpoff", "xdut.xbias.xrepc", "xdut.xbias.xrep", "xdut.xbias.xcrep",
+    "xdut.xbias.xfeed", "xdut.xbias.xdnrep", "xdut.xbias.xdnvg",
+    "xdut.xbias.xpgp", "xdut.xbias.xgp", "xdut.xbias.xrgp", "xdut.xbias.xgpsw",
+    "xdut.xbias.xpugp",
     "xdut.xbias.xref", "xdut.xbias.xcas", "xdut.xbias.xpin", "xdut.xbias.xcref",
     "xdut.xbias.xdnref",
 ]
 CORE = "xdut.xcore"
 TRANSCONDUCTOR_NETS = {"g", "s"}
+PAIR_GATES = {"p1": "d1", "p2": "d2"}
 
 
 class BenchError(Exception):
@@ -115,39 +128,53 @@ def core_block(text):
     return lines, start, end
 
 
+def instance_model(fields):
+    kind = fields[0][0].lower()
+    if kind == "x":
+        words = [index for index, field in enumerate(fields) if "=" not in field]
+        return fields[words[-1]].lower()
+    if kind == "m" and len(fields) > 5:
+        return fields[5].lower()
+    if kind in "rc" and len(fields) > 3 and "=" not in fields[3]:
+        return fields[3].lower()
+    return kind
+
+
 def core_instances(text):
+    """Nets and model of each instance in lmv_core."""
     lines, start, end = core_block(text)
     instances = {}
     for line in lines[start + 1:end]:
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".")):
             continue
-        instances[fields[0].lower()] = [net.lower() for net in instance_nets(fields)]
+        nets = [net.lower() for net in instance_nets(fields)]
+        instances[fields[0].lower()] = (nets, instance_model(fields))
     return instances
 
 
 def probed_netlist(text):
     """The netlist with a 0 V probe in the drain of each pair device.
 
-    A pair device is a MOS with its gate on one tank tap and a diffusion on
-    the drain port of the other side. Each probe current is copied to a net
-    by a unit CCVS, so .noise can take it as an output voltage.
+    A pair device is a MOS with its gate on one pair gate port (p1, p2) and
+    a diffusion on the drain port of its side (d1, d2). Each probe current
+    is copied to a net by a unit CCVS, so .noise can take it as an output
+    voltage.
     """
     lines, start, end = core_block(text)
     ports = [port.lower() for port in lines[start].split()[2:]]
-    for port in ("d1", "d2", "t1", "t2", "vss"):
+    for port in ("d1", "d2", "p1", "p2", "vss"):
         if port not in ports:
             raise BenchError(f"lmv_core has no port {port}")
 
-    pairs = {"t2": "d1", "t1": "d2"}
     found = {"d1": 0, "d2": 0}
     body = []
     for line in lines[start + 1:end]:
         fields = line.split()
         if fields and fields[0][0].lower() in "xm" and not fields[0].startswith("*"):
             nets = [net.lower() for net in instance_nets(fields)]
-            if len(nets) == 4 and nets[1] in pairs and pairs[nets[1]] in (nets[0], nets[2]):
-                drain = pairs[nets[1]]
+            if len(nets) == 4 and nets[1] in PAIR_GATES and PAIR_GATES[nets[1]] in (nets[0], nets[2]):
+                drain = PAIR_GATES[nets[1]]
                 position = 1 + (0 if nets[0] == drain else 2)
                 fields[position] = f"{drain}_probe"
                 found[drain] += 1
@@ -164,6 +191,15 @@ def probed_netlist(text):
         "Hnf_probe2 nf_i2 vss Vnf_probe2 1",
     ]
     return "\n".join(lines[:start + 1] + body + probes + lines[end:]) + "\n"
+
+
+def gate_network(instances):
+    """Instances on a pair gate, and the resistors among them."""
+    network = sorted(name for name, (nets, _) in instances.items() if set(nets) & set(PAIR_GATES))
+    resistors = [name for name in network if instances[name][1] == "rppd"]
+    if not resistors:
+        raise BenchError("lmv_core: no rppd on the pair gates")
+    return network, resistors
 
 
 # ==============================================================================
@@ -188,22 +224,160 @@ SUPPLIES = """\
 Vdd_src    vdd_in   0        {vdd}
 Rdd        vdd_in   vdd      0.5
 Vbench     vbench   0        {vdd}
-Vtune_src  vtune_in 0        {vdd/2}
+Vtune_src  vtune_in 0        {vtune_set}
 Rtune      vtune_in vtune    1k
 * 10 uA with compliance up to vdd
 Bref       vbench   ibias    i = 10u*tanh(max(v(vbench)-v(ibias),0)/0.05)
 
 * ------------------------------------------------------------------------------
-* enables from 100 ohm, ADC load
+* receive controls from 100 ohm, ADC load
 * ------------------------------------------------------------------------------
+* The precharge is closed in the bias step alone, and the detector clock is
+* stopped while receiving.
 Ven        en_src   0        {vdd}
 Ren        en_src   bias_en  100
 Rdet       en_src   det_en   100
+Vlow       low_src  0        0
+Rpre       low_src  pre      100
+Rclk       low_src  clk_det  100
 Cosc_ok    osc_ok   0        3f
 Cif_p      if_p     0        1p
 Cif_n      if_n     0        1p
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en clk_det osc_ok t1 t2 applmv_front
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2
++ applmv_front
+"""
+
+# Regula falsi with the Illinois step on the small-signal resonance less the
+# band centre, from both ends of the control range, at most 8 operating
+# points. Each point is an op and an AC run with 1 A between the tank taps.
+SEARCH = """\
+op
+set result = $curplot
+setplot const
+let target = {target:.6e}
+let vtune_low = 0.1
+let vtune_high = {{$result}}.v(vbench) - 0.1
+let miss_low = 0
+let miss_high = 0
+let side = 0
+let steps = 0
+let found = 0
+let best_vtune = vtune_low
+let best_miss = 1e12
+while steps < 8 & found = 0
+  if steps = 0
+    let vtune_try = vtune_low
+  else
+    if steps = 1
+      let vtune_try = vtune_high
+    else
+      let vtune_try = vtune_low - miss_low*(vtune_high - vtune_low)/(miss_high - miss_low)
+    end
+  end
+  alter @vtune_src[dc] = vtune_try
+  op
+  ac lin 361 1.6e9 3.4e9
+  let tank_z = mag(v(t1) - v(t2))
+  let tank_slope = deriv(tank_z)
+  meas ac f_search when tank_slope=0 fall=1
+  set result = $curplot
+  setplot const
+  let miss = {{$result}}.f_search - target
+  destroy $result
+  if abs(miss) < abs(best_miss)
+    let best_vtune = vtune_try
+    let best_miss = miss
+  end
+  if steps = 0
+    let miss_low = miss
+    if miss >= 0
+      let found = 1
+    end
+  end
+  if steps = 1
+    let miss_high = miss
+    if miss <= 0
+      let found = 1
+    end
+  end
+  if steps > 1
+    if abs(miss) < 0.2e6
+      let found = 1
+    end
+    if miss < 0
+      let vtune_low = vtune_try
+      let miss_low = miss
+      if side < 0
+        let miss_high = miss_high/2
+      end
+      let side = -1
+    else
+      let vtune_high = vtune_try
+      let miss_high = miss
+      if side > 0
+        let miss_low = miss_low/2
+      end
+      let side = 1
+    end
+  end
+  let steps = steps + 1
+end
+let vtune_v = best_vtune
+let f_tank = best_miss + target
+print vtune_v > nf_vtune.txt
+print f_tank > nf_tank.txt
+""".format(target=F_BAND)
+
+SEARCH_DECK = """\
+applmv noise figure: vtune search and kick size
+* ==============================================================================
+* nf_search.sp   tank resonance at the band centre, tank noise
+* ==============================================================================
+
+{includes}
+
+.param vtune_set={{vdd/2}}
+
+{supplies}
+* ------------------------------------------------------------------------------
+* RF source and tank impedance probe
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0 ac 0
+Rrf        rf_src   rf_in    50
+Itank      t1       t2       dc 0 ac 1
+
+* KLU refuses .noise, so the sparse solver is set here.
+.options sparse
+
+.control
+* ------------------------------------------------------------------------------
+* vtune search
+* ------------------------------------------------------------------------------
+{search}
+* ------------------------------------------------------------------------------
+* kick sized from .noise at the receive operating point
+* ------------------------------------------------------------------------------
+* The tank's noise current density over the bandwidth of the kick's samples
+alter @vtune_src[dc] = best_vtune
+alter @itank[acmag] = 0
+alter @vrf[acmag] = 1
+op
+noise v(t1,t2) vrf lin 1 {f_band:.6e} {f_band:.6e}
+set result = $curplot
+setplot const
+let vn_tank = {{$result}}.onoise_spectrum
+alter @vrf[acmag] = 0
+alter @itank[acmag] = 1
+ac lin 1 {f_band:.6e} {f_band:.6e}
+set result = $curplot
+setplot const
+let z_tank = mag({{$result}}.v(t1) - {{$result}}.v(t2))
+let ksigma = vn_tank/z_tank*sqrt({kick_bandwidth:.6e})
+print ksigma > nf_kick.txt
+.endc
+
+.end
 """
 
 GAIN_DECK = """\
@@ -212,58 +386,45 @@ applmv noise figure: conversion gain over 1 us
 * nf_gain.sp   short receive run, -50 dBm at LO + 2 MHz
 * ==============================================================================
 * The run starts with the bias on, so the kick starts the oscillator at once.
-* The LO still drifts by about 0.4 MHz over the first 200 ns at ss_cold. The
-* run stops at {t_tone_ns:g} ns, sets the tone 2 MHz above the LO of the 100
-* cycles before, and resumes.
-* Trapezoidal integration with a 5 ps maximum step follows the receive
-* bench, because gear shifts the LO once the tone is on.
+* It stops at {t_tone_ns:g} ns, sets the tone 2 MHz above the LO of the 100
+* cycles before, and resumes. With trtol = 1000 the {step_ps:g} ps maximum step
+* sets the step while the LO runs, so the numerical shift of the LO is the
+* same before and after the tone and the IF lands near 2 MHz. The step,
+* KLU and reltol = 1e-3 keep the run within its time. Against 8 ps, KLU
+* and reltol = 1e-4 they moved the gain by less than 0.05 dB at tt.
 
 {includes}
+
+.param vtune_set={vtune:.6f} ksigma={ksigma:.6e}
 
 {supplies}
 * ------------------------------------------------------------------------------
 * RF source, 50 ohm, silent until the tone is set
 * ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 1 sin(0 0 2.4e9 0)
+Vrf        rf_src   0        dc 0 sin(0 0 2.4e9 0)
 Rrf        rf_src   rf_in    50
-
-* ------------------------------------------------------------------------------
-* detector clock, 32 MHz with 100 ps edges from 100 ohm
-* ------------------------------------------------------------------------------
-Vclk       clk_src  0        pulse(0 {{vdd}} 5n 100p 100p 15.525n 31.25n)
-Rclk       clk_src  clk_det  100
 
 * ------------------------------------------------------------------------------
 * start-up kick
 * ------------------------------------------------------------------------------
 * Three sigma of the pair offset as a current step, and seeded noise sized
-* from .noise, as in the receive bench
-.param ksigma=0
+* from .noise over the first {kick_ns:g} ns. The noise is a PWL of unit
+* samples scaled by ksigma, because trrandom cut the step at each of its
+* samples after the resume at the tone.
 Ioffset    t1       t2       pwl(0 0 20n 80u)
-Inoise     t1       t2       dc 0 ac 0 trrandom(2 100p 0 {{ksigma}} 0)
+Vkick      kick     0        pwl({kick_samples})
+Gkick      t1       t2       kick     0        {{ksigma}}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-3 trtol=1000 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* kick sized from .noise at the receive operating point
-op
-noise v(t1,t2) vrf lin 1 2.4e9 2.4e9
-setplot const
-let vn_tank = noise1.onoise_spectrum
-alter @vrf[acmag] = 0
-alter @inoise[acmag] = 1
-ac lin 1 2.4e9 2.4e9
-setplot const
-let z_tank = mag(ac1.v(t1)-ac1.v(t2))
-let kick = vn_tank/z_tank*sqrt(5e9)
-alterparam ksigma = $&kick
-reset
-
+* ------------------------------------------------------------------------------
 * tone-free part, then the tone
-save v(t1) v(t2) v(rf_in) v(if_p) v(if_n)
+* ------------------------------------------------------------------------------
+save v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) v(if_p) v(if_n)
 stop when time > {t_tone:.6e}
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
 let vtank = v(t1) - v(t2)
@@ -273,41 +434,51 @@ print f_rf > nf_tone.txt
 alter @vrf[sin] = [ 0 {a_emf:.6e} $&f_rf {t_tone:.6e} ]
 delete all
 resume
-wrdata nf_gain.dat v(t1) v(t2) v(rf_in) v(if_p) v(if_n)
+wrdata nf_gain.dat v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) v(if_p) v(if_n)
 .endc
 
 .end
 """
 
 NOISE_DECK = """\
-applmv noise figure: frozen switching states
+applmv noise figure: gate noise and frozen switching states
 * ==============================================================================
-* nf_noise.sp   RF and IF .noise with the pair held at each LO peak
+* nf_noise.sp   gate, RF and IF .noise at the searched vtune
 * ==============================================================================
-* The tank taps are held at vdd + {hold:g} V and vdd - {hold:g} V (and swapped)
-* through 1 uH, which is open at RF. The probe output of the on device is the
-* RF noise output. The source resistor's noise is taken at 290 K.
+* The gate noise is taken in the receive state with the feeds open. Each
+* frozen state then holds the pair gates at vgp plus and minus the gate's LO
+* amplitude, {amplitude:.4f} V, and the tank taps at vdd, through 1 uH feeds
+* that are open at RF. The probe output of the on device is the RF noise
+* output. The source resistor's noise is taken at 290 K.
 
 {includes}
 
-.param hold={hold:g}
+.param vtune_set={vtune:.6f}
 
 {supplies}
 * ------------------------------------------------------------------------------
-* RF source, 50 ohm, and held detector clock
+* RF source, 50 ohm
 * ------------------------------------------------------------------------------
 Vrf        rf_src   0        dc 0 ac 1
 Rrf        rf_src   rf_in    50 dtemp={dtemp:.6f}
-Vclk       clk_src  0        0
-Rclk       clk_src  clk_det  100
 
 * ------------------------------------------------------------------------------
-* tank feeds
+* frozen-state feeds
 * ------------------------------------------------------------------------------
-Lhold1     t1       hold1    1u
-Lhold2     t2       hold2    1u
-Vhold1     hold1    0        {{vdd + hold}}
-Vhold2     hold2    0        {{vdd - hold}}
+* The series resistors open the feeds (1 Tohm) for the receive state and
+* close them (1 mohm) for the frozen states.
+Vtap1      vdd      tap1     0
+Rtap1      tap1     tapl1    1e12
+Ltap1      tapl1    t1       1u
+Vtap2      vdd      tap2     0
+Rtap2      tap2     tapl2    1e12
+Ltap2      tapl2    t2       1u
+Vgate1     gate1    0        {{vdd}}
+Rgate1     gate1    gatel1   1e12
+Lgate1     gatel1   p1       1u
+Vgate2     gate2    0        {{vdd}}
+Rgate2     gate2    gatel2   1e12
+Lgate2     gatel2   p2       1u
 
 * KLU gives wrong .noise results, so the sparse solver is set here.
 .options sparse
@@ -320,11 +491,31 @@ Vhold2     hold2    0        {{vdd - hold}}
 """
 
 
-def noise_analyses(f_lo):
-    lines = []
-    points = {}
-    for state, sign, probe in (("a", 1, "nf_i2"), ("b", -1, "nf_i1")):
-        lines += [f"alterparam hold = {sign * HOLD:g}", "reset", "op",
+def kick_samples(seed):
+    """PWL of seeded unit Gaussian samples, zero at both ends."""
+    draw = random.Random(seed)
+    count = int(round(KICK_SPAN / KICK_SAMPLE))
+    points = ["0 0"]
+    for index in range(1, count):
+        points.append(f"{index * KICK_SAMPLE:.4e} {draw.gauss(0.0, 1.0):.6f}")
+    points.append(f"{KICK_SPAN:.4e} 0")
+    return "\n+ ".join(" ".join(points[index:index + 6]) for index in range(0, len(points), 6))
+
+
+def noise_analyses(f_lo, amplitude):
+    lines = ["* receive state", "op", "set result = $curplot", "setplot const",
+             "let vgp = {$result}.v(xdut.vgp)",
+             f"let hold_high = vgp + {amplitude:.6f}",
+             f"let hold_low = vgp - {amplitude:.6f}",
+             f"noise v(p1,p2) vrf lin 1 {F_IF:.6e} {F_IF:.6e} 1",
+             "print all > nf_gate.txt", "",
+             "* frozen states",
+             "alter rtap1 = 1e-3", "alter rtap2 = 1e-3",
+             "alter rgate1 = 1e-3", "alter rgate2 = 1e-3"]
+    points = {"gate": "nf_gate.txt"}
+    for state, first, second, probe in (("a", "high", "low", "nf_i1"), ("b", "low", "high", "nf_i2")):
+        lines += ["setplot const",
+                  f"alter @vgate1[dc] = hold_{first}", f"alter @vgate2[dc] = hold_{second}", "op",
                   f"print i(v.{CORE}.vnf_probe1) i(v.{CORE}.vnf_probe2) > nf_op_{state}.txt"]
         for harmonic in HARMONICS:
             for side, offset in (("lower", -F_IF), ("upper", F_IF)):
@@ -344,7 +535,37 @@ def noise_analyses(f_lo):
 # Runs
 # ==============================================================================
 FAILURES = re.compile(r"^\s*error|aborted|timestep too small|singular matrix|no such vector",
-                      re.IGNORECASE | re.MULTILINE)
+                      re.IGNORECASE)
+SINGULAR = re.compile(r"warning: singular matrix:\s+check nodes? \S+( and \S+)?$", re.IGNORECASE)
+SOURCE_FAILED = "Warning: Source stepping failed"
+
+
+def failure(text):
+    """The first line of a log that voids the run, or None.
+
+    KLU and the sparse solver warn of a singular matrix when a first
+    factorisation of an operating point fails, on an internal node of an OSDI
+    device or on the rppd chain of the extracted gate resistors. The warning
+    is harmless where a stepping method that follows it completes before any
+    error or failed source stepping.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    for index, line in enumerate(lines):
+        if not FAILURES.search(line):
+            continue
+        if SINGULAR.search(line) and recovered(lines[index + 1:]):
+            continue
+        return line
+    return None
+
+
+def recovered(lines):
+    for line in lines:
+        if line.startswith("Error") or line == SOURCE_FAILED:
+            return False
+        if line.startswith("Note:") and line.endswith("stepping completed"):
+            return True
+    return False
 
 
 def run_ngspice(directory, deck, name):
@@ -357,9 +578,9 @@ def run_ngspice(directory, deck, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    match = FAILURES.search(text)
-    if match:
-        raise BenchError(f"{name}: {match.group(0).strip()!r} in {log}")
+    line = failure(text)
+    if line is not None:
+        raise BenchError(f"{name}: {line!r} in {log}")
     return text
 
 
@@ -374,20 +595,37 @@ def printed_value(path, name):
 
 
 def measure_gain(directory, f_rf, a_emf):
-    time, (tank_p, tank_n, rf, if_p, if_n) = read_wrdata(
-        directory / "nf_gain.dat", ["v(t1)", "v(t2)", "v(rf_in)", "v(if_p)", "v(if_n)"])
+    names = ["v(t1)", "v(t2)", "v(p1)", "v(p2)", "v(xdut.d1)", "v(xdut.d2)", "v(rf_in)",
+             "v(if_p)", "v(if_n)"]
+    time, (tank_p, tank_n, gate_p, gate_n, drain_p, drain_n, rf, if_p, if_n) = read_wrdata(
+        directory / "nf_gain.dat", names)
 
+    # LO and the gate's LO amplitude, over the last cycles before the tone
     tone_free = time <= T_TONE
     f_lo = lo_frequency(time[tone_free], (tank_p - tank_n)[tone_free], cycles=LO_CYCLES)
     if abs(f_rf - F_IF - f_lo) > 0.25 * F_IF:
         raise BenchError(f"tone at {f_rf:g} Hz is not 2 MHz above the LO at {f_lo:g} Hz")
+    lo_stop = time[tone_free][-1]
+    lo_start = lo_stop - LO_CYCLES / f_lo
+    gate_amplitude = noise.fundamental_amplitude(time, gate_p - gate_n, f_lo, lo_start, lo_stop)
 
+    # IF at the output and at the drains, RF at the pin
     stop = T_WINDOW + SPAN
     f_if, a_if = tone(time, if_p - if_n, T_WINDOW, stop, IF_MIN, IF_MAX)
     if abs(f_if - F_IF) > 0.25 * F_IF:
         raise BenchError(f"IF found at {f_if:g} Hz, not near 2 MHz")
+    f_drain, a_drain = tone(time, drain_p - drain_n, T_WINDOW, stop, IF_MIN, IF_MAX)
+    if abs(f_drain - f_if) > 0.05 * F_IF:
+        raise BenchError(f"IF at the drains found at {f_drain:g} Hz, at the output {f_if:g} Hz")
     _, a_rf = tone(time, rf, T_WINDOW, stop, f_rf - RF_HALF_WIDTH, f_rf + RF_HALF_WIDTH)
-    return {"f_lo": f_lo, "f_if": f_if, "gain": a_if / a_rf, "pin_share": a_rf / a_emf}
+
+    # The stage current times RL is the mean drop across both loads, because
+    # Ccpl carries no mean current.
+    current_load = mean_over(time, (tank_p - drain_p) + (tank_n - drain_n), T_WINDOW, stop)
+    return {"f_lo": f_lo, "lo": trapezoidal_lo(time, f_lo, lo_start, lo_stop), "f_if": f_if,
+            "gain": a_if / a_rf, "pin_share": a_rf / a_emf,
+            "after": a_if / a_drain, "gate_amplitude": gate_amplitude,
+            "current_load": current_load}
 
 
 # ==============================================================================
@@ -428,6 +666,18 @@ def if_noise(listing, transconductor):
     # The filter resistors are rppd, an OSDI model, and must make noise.
     if not sum(value for name, value in kept.items() if scoped(name).startswith("xdut.xfilter.")) > 0:
         raise BenchError(f"{listing}: the IF filter makes no noise")
+    return sum(kept.values()), kept
+
+
+def gate_noise(listing, resistors):
+    """Density of v(p1) - v(p2) from the macro's own devices."""
+    _, _, devices = noise.read_noise(listing)
+    kept = {name: value for name, value in devices.items() if in_dut(name)}
+    for resistor in resistors:
+        path = f"{CORE}.{resistor}"
+        if not sum(value for name, value in kept.items()
+                   if (scoped(name) + ".").startswith(path + ".")) > 0:
+            raise BenchError(f"{listing}: the gate resistor {resistor} makes no noise")
     return sum(kept.values()), kept
 
 
@@ -473,42 +723,61 @@ def bench():
 
     text = netlist.read_text()
     instances = core_instances(text)
-    transconductor = sorted(name for name, nets in instances.items()
+    transconductor = sorted(name for name, (nets, _) in instances.items()
                             if TRANSCONDUCTOR_NETS & set(nets))
     if not transconductor:
         raise BenchError("lmv_core: no device on g or s")
+    network, resistors = gate_network(instances)
     probed = directory / "lmv_core_probed.spice"
     probed.write_text(probed_netlist(text))
 
+    # vtune search and kick size
+    deck = SEARCH_DECK.format(includes=includes(header, netlist, text), supplies=SUPPLIES,
+                              search=SEARCH, f_band=F_BAND, kick_bandwidth=0.5 / KICK_SAMPLE)
+    run_ngspice(directory, deck, "nf_search")
+    vtune = printed_value(directory / "nf_vtune.txt", "vtune_v")
+    f_tank = printed_value(directory / "nf_tank.txt", "f_tank")
+    ksigma = printed_value(directory / "nf_kick.txt", "ksigma")
+
     # conversion gain
     a_emf = 2.0 * dbm_to_peak_volts(P_TONE_DBM)
+    t_lo_start = T_TONE - 1.15 * LO_CYCLES / F_BAND
     deck = GAIN_DECK.format(
-        includes=includes(header, netlist, text), supplies=SUPPLIES,
-        t_tone_ns=T_TONE * 1e9, t_tone=T_TONE, t_stop=T_WINDOW + SPAN, step=STEP,
-        t_lo_start=T_LO, rises=LO_CYCLES + 1, cycles=LO_CYCLES, f_if=F_IF, a_emf=a_emf)
+        includes=includes(header, netlist, text), supplies=SUPPLIES, vtune=vtune, ksigma=ksigma,
+        kick_ns=KICK_SPAN * 1e9, kick_samples=kick_samples(KICK_SEED), t_tone_ns=T_TONE * 1e9,
+        t_tone=T_TONE, t_stop=T_WINDOW + SPAN, step=STEP, step_ps=STEP * 1e12,
+        t_lo_start=t_lo_start,
+        rises=LO_CYCLES + 1, cycles=LO_CYCLES, f_if=F_IF, a_emf=a_emf)
     run_ngspice(directory, deck, "nf_gain")
     f_rf = printed_value(directory / "nf_tone.txt", "f_rf")
     gain = measure_gain(directory, f_rf, a_emf)
 
-    # frozen states
-    analyses, points = noise_analyses(gain["f_lo"])
+    # gate noise and frozen states
+    amplitude = gain["gate_amplitude"] / 2.0
+    analyses, points = noise_analyses(gain["lo"], amplitude)
     deck = NOISE_DECK.format(
-        includes=includes(header, probed, text), supplies=SUPPLIES, hold=HOLD,
-        dtemp=noise.T0 - 273.15 - temperature, analyses=analyses)
+        includes=includes(header, probed, text), supplies=SUPPLIES, vtune=vtune,
+        amplitude=amplitude, dtemp=noise.T0 - 273.15 - temperature, analyses=analyses)
     log = run_ngspice(directory, deck, "nf_noise")
     check_temperature(log, temperature)
 
-    pin_density = noise.source_density() * gain["pin_share"] ** 2
     report = directory / "nf_breakdown.txt"
     report.write_text("")
-    figures = {}
-    for state, on, off in (("a", 2, 1), ("b", 1, 2)):
+    gate_density, kept = gate_noise(directory / points["gate"], resistors)
+    breakdown(report, "receive state, v(p1) - v(p2)", kept, gate_density)
+    switching = noise.switching_gain(gain["current_load"], gain["gate_amplitude"])
+    gate_output = noise.gate_output_density(gate_density, switching, gain["after"])
+
+    currents = {}
+    for state, on, off in (("a", 1, 2), ("b", 2, 1)):
         listing = directory / points[(state, "op")]
-        current_on = printed_value(listing, f"i(v.{CORE}.vnf_probe{on})")
-        current_off = printed_value(listing, f"i(v.{CORE}.vnf_probe{off})")
-        if not current_on > current_off:
-            raise BenchError(f"state {state}: the probed device carries {current_on:g} A, "
-                             f"the other {current_off:g} A")
+        currents[state] = (printed_value(listing, f"i(v.{CORE}.vnf_probe{on})"),
+                           printed_value(listing, f"i(v.{CORE}.vnf_probe{off})"))
+    noise.on_shares(currents, SHARE_ON)
+
+    pin_density = noise.source_density() * gain["pin_share"] ** 2
+    figures = {}
+    for state in ("a", "b"):
         total = {}
         source = None
         for harmonic in HARMONICS:
@@ -525,7 +794,7 @@ def bench():
         if_density, kept = if_noise(directory / points[(state, "if")], transconductor)
         breakdown(report, f"state {state}, IF output, parts counted", kept, if_density)
         figures[state] = noise.dsb_noise_figure(total, source, if_density, gain["gain"],
-                                                pin_density)
+                                                pin_density, gate_output)
 
     worse, _ = noise.worst_state({state: figure["total"] for state, figure in figures.items()})
     chosen = figures[worse]
@@ -533,11 +802,19 @@ def bench():
         "nf_dsb_db": noise.to_db(chosen["total"]),
         "nf_rf_db": noise.to_db(chosen["rf"]),
         "nf_if_db": noise.to_db(chosen["if"]),
+        "nf_gate_db": noise.to_db(chosen["gate"]),
+        "nf_gate_pct": 100.0 * chosen["gate"] / chosen["total"],
         "nf_state_a_db": noise.to_db(figures["a"]["total"]),
         "nf_state_b_db": noise.to_db(figures["b"]["total"]),
         "gain_db": 20.0 * math.log10(gain["gain"]),
         "if_mhz": gain["f_if"] / 1e6,
-        "lo_ghz": gain["f_lo"] / 1e9,
+        "lo_ghz": gain["lo"] / 1e9,
+        "f_tank_ghz": f_tank / 1e9,
+        "vtune_v": vtune,
+        "gate_amplitude_v": amplitude,
+        "switching_gain": switching,
+        "i_on_a_ma": currents["a"][0] * 1e3,
+        "i_on_b_ma": currents["b"][0] * 1e3,
     }
 
 

@@ -43,7 +43,8 @@ Rrst       rst_src  rst_n    100
 Ven        en_src   0        0
 Ren        en_src   enable   100
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 applmv
+Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 p1 p2
++    applmv
 
 .options method=gear reltol=1e-4
 

@@ -4,9 +4,12 @@ applmv design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it. A second review of the plan added
-three cases (S1 to S3). The table below gives each failing case, its
-severity, the fix and the test or run that covers it. Where a part is not
-built yet, the row says so, and the case stands in signoff/pending.
+three cases (S1 to S3). Revision 2 of the stage (AC-coupled pair gates and a
+cascode stage bias) was reviewed in the same way (R10 to R14), and three
+faults of the first benches were found by reading them and their waveforms
+(B1 to B3). The table below gives each failing case, its severity, the fix
+and the test or run that covers it. Where a part is not built yet, the row
+says so, and the case stands in signoff/pending.
 
 1. Findings
 ===========
@@ -113,3 +116,70 @@ The findings are listed in the order of the review.
      - wake runs at both ends of the control range and reports the worse
        figures.
      - wake at every corner.
+   * - R10
+     - Gate-bias resistors with a corner above the IF put their noise on
+       the switching instants and add 3 dB to 4 dB to the noise figure,
+       which frozen-state .noise cannot show.
+     - high
+     - Cg = 5 pF (four 29 um MIM units) and Rg = 300 kohm (eight rppd bars
+       in series), so the gate's noise resistance at 2 MHz is near
+       0.85 kohm. nf adds the gate nodes' IF noise through the switching
+       gain (2/pi) I RL / A, with the gate amplitude taken from its own
+       transient.
+     - nf at every corner prints nf_gate_db and nf_gate_pct.
+   * - R11
+     - With Cg in place the tank feeds cannot freeze the pair, and s11
+       measured the balanced state twice.
+     - high
+     - The pair gates are brought out as taps p1 and p2. s11 and nf hold
+       them at vgp plus and minus the gate amplitude through 1 uH feeds,
+       with the tank taps at vdd, and read each pair device's current.
+     - s11 and nf fail where the on device carries under 90 % of the pair
+       current in either state.
+   * - R12
+     - The tank still reaches about 1.6 V at ff_hot against vss.
+     - high
+     - The detector gates are AC-coupled to vgp like the pair's. The tank
+       rows take the largest voltage between two terminals of each MOS
+       device with a terminal on a tank node or a pair gate.
+     - tune and rx at every corner print vmax_v over those devices.
+   * - R13
+     - Waking from power-down must recharge both Cg, and a vgp pulled to
+       vss would let the stage draw several mA when the gates arrive.
+     - medium
+     - vgp and both gates are held at vdd in power-down. The precharge
+       switches (PMOS, because vgp is near vdd) are closed in BIAS alone,
+       from a state bit of the sequencer.
+     - wake at every corner prints idd_peak_bias_ma for each wake-up;
+       tests/rtl checks that pre is high exactly in BIAS.
+   * - R14
+     - CI time was counted at about half.
+     - medium
+     - Each bench was shortened where its waveforms showed it settled
+       (rx and nf with trtol = 1000 and a binding maximum step, wake at a
+       60 ps step scheduled from ready, tune at 5 ps), the comparator
+       clock stops in READY, and the extracted core merges its parallel
+       fingers.
+     - scripts/bench_times.py prints the minutes of every run in the CI
+       log; the README lists them against the budget.
+   * - B1
+     - rx, nf and s11 held vtune at 0.35 V (nf at vdd/2) at every corner,
+       so the receive bench's LO sat at 2.324 GHz at ff_hot, outside the
+       band.
+     - high
+     - Each run first searches vtune, in at most 8 steps of op and ac,
+       for a small-signal tank resonance at 2.442 GHz.
+     - rx, nf and s11 print vtune_v; rx and nf print lo_ghz.
+   * - B2
+     - The LO's second harmonic reached -52 dBm at the RF pin with no row
+       and no datasheet figure.
+     - medium
+     - rx prints lo2_leak_dbm, the second-harmonic power delivered to the
+       50-ohm source, as a datasheet figure.
+     - rx at every corner.
+   * - B3
+     - One rx run took 31 minutes of one core and the whole CI run
+       303 CPU-minutes, before the extracted core was added.
+     - medium
+     - As R14.
+     - scripts/bench_times.py in the CI log.

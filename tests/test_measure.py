@@ -11,7 +11,7 @@ import pytest
 
 from applmv_meas import rx
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over,
-                                 peak_volts_to_dbm, read_wrdata, tone, worst)
+                                 peak_volts_to_dbm, read_wrdata, tone, trapezoidal_lo, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -37,6 +37,13 @@ def write_wrdata(path, columns):
 
 def db(ratio):
     return 20.0 * math.log10(ratio)
+
+
+def trapezoidal_phase(time, frequency):
+    """Phase of an LC oscillation integrated by the trapezoidal rule, which
+    advances 2 atan(w h / 2) over each step h."""
+    advance = 2.0 * np.arctan(np.pi * frequency * np.diff(time))
+    return np.concatenate(([0.0], np.cumsum(advance)))
 
 
 # ------------------------------------------------------------------------------
@@ -150,6 +157,38 @@ def test_lo_frequency_too_few_crossings_fails():
         lo_frequency(time, signal, cycles=100)
 
 
+def test_trapezoidal_lo_restores_the_frequency():
+    # 2.44 GHz integrated at 7.9 to 8 ps reads about 0.12 % low before the correction
+    time = uneven_time(0.0, 80e-9, 7.9e-12, 8.0e-12, seed=11)
+    signal = 0.3 * np.sin(trapezoidal_phase(time, 2.44e9))
+    counted = lo_frequency(time, signal)
+    assert counted / 2.44e9 - 1 < -1e-3
+
+    corrected = trapezoidal_lo(time, counted, time[-1] - 100 / counted, time[-1])
+    assert abs(corrected / 2.44e9 - 1) < 10e-6
+
+
+def test_trapezoidal_lo_uses_the_window_step():
+    # 10 ps steps before 40 ns, 5 ps after, counted over the last 100 cycles
+    time = np.concatenate((10e-12 * np.arange(4000), 40e-9 + 5e-12 * np.arange(10001)))
+    signal = 0.3 * np.sin(trapezoidal_phase(time, 2.70e9))
+    counted = lo_frequency(time, signal)
+    corrected = trapezoidal_lo(time, counted, time[-1] - 100 / counted, time[-1])
+    assert abs(corrected / 2.70e9 - 1) < 5e-6
+
+
+def test_trapezoidal_lo_bad_input_fails():
+    time = np.linspace(0.0, 10e-9, 1001)
+    with pytest.raises(MeasureError, match="not positive"):
+        trapezoidal_lo(time, -2.44e9, 5e-9, 10e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        trapezoidal_lo(time, float("nan"), 5e-9, 10e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        trapezoidal_lo(time, 2.44e9, 5e-9, 12e-9)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        trapezoidal_lo(time[::-1], 2.44e9, 5e-9, 10e-9)
+
+
 # ------------------------------------------------------------------------------
 # power conversions
 # ------------------------------------------------------------------------------
@@ -212,21 +251,26 @@ T_TONE = 0.5e-6
 RF_PEAK = 1.0e-3
 IF_PEAK = 12e-3
 LEAK_DBM = -60.0
+LEAK2_DBM = -75.0
 IDD = 1.48e-3
 
 
 def write_rx_records(directory):
     leak = dbm_to_peak_volts(LEAK_DBM)
+    leak2 = dbm_to_peak_volts(LEAK2_DBM)
 
-    # The leakage is three times larger before 0.35 us, as if still starting up.
-    time = uneven_time(0.3e-6, T_TONE, 3e-12, 12e-12, seed=9)
-    swing = 0.25 * np.sin(2 * np.pi * F_LO * time)
+    # An LO integrated by the trapezoidal rule at about 8 ps, so that it runs
+    # 0.12 % slow. The leakage is three times larger before 0.35 us, as if
+    # still starting up.
+    time = uneven_time(0.3e-6, T_TONE, 7.8e-12, 8.0e-12, seed=9)
+    phase = trapezoidal_phase(time, F_LO)
+    swing = 0.25 * np.sin(phase)
     start_up = np.where(time < 0.35e-6, 3.0, 1.0)
     write_wrdata(directory / "rx_lo.dat", {
         "time": time,
         "v(t1)": 1.2 + swing,
         "v(t2)": 1.2 - swing,
-        "v(rf_in)": start_up * leak * np.sin(2 * np.pi * F_LO * time + 1.0),
+        "v(rf_in)": start_up * (leak * np.sin(phase + 1.0) + leak2 * np.sin(2 * phase + 0.2)),
     })
 
     # The record starts late to keep the file small; the window is 1.0 to 3.0 us.
@@ -249,12 +293,14 @@ def test_rx_figures(tmp_path, capsys):
     assert status == 0
 
     names = [line.split(" = ")[0] for line in output]
-    assert names == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm"]
+    assert names == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm", "lo2_leak_dbm", "lo_ghz"]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output}
     assert abs(figures["if_mhz"] - 2.0) < 0.005
     assert abs(figures["gain_db"] - db(IF_PEAK / RF_PEAK)) < 0.1
     assert figures["idd_ma"] == pytest.approx(1.48, abs=0.002)
     assert abs(figures["lo_leak_dbm"] - LEAK_DBM) < 0.1
+    assert abs(figures["lo2_leak_dbm"] - LEAK2_DBM) < 0.1
+    assert abs(figures["lo_ghz"] * 1e9 / F_LO - 1) < 10e-6
 
 
 def test_rx_fails_without_lo_record(tmp_path, capsys):
@@ -288,3 +334,27 @@ def test_rx_fails_without_tone_file(tmp_path, capsys):
     write_rx_records(tmp_path)
     assert rx.main([str(tmp_path), "--t-tone", str(T_TONE)]) == 1
     assert "rx_tone.txt" in capsys.readouterr().err
+
+
+def test_rx_reads_tone_time(tmp_path, capsys):
+    # The IF record starts at 0.95 us, so a tone time read as zero would fail.
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\nt_tone = {T_TONE:.6e}\n")
+    status = rx.main([str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert abs(float(figures["gain_db"]) - db(IF_PEAK / RF_PEAK)) < 0.1
+
+
+def test_rx_fails_without_tone_time(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\n")
+    assert rx.main([str(tmp_path)]) == 1
+    assert "no t_tone line" in capsys.readouterr().err
+
+
+def test_rx_garbled_tone_time_fails(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\nt_tone = 5e-7x\n")
+    assert rx.main([str(tmp_path)]) == 1
+    assert "t_tone is not a number" in capsys.readouterr().err

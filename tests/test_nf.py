@@ -3,11 +3,13 @@
 # ==============================================================================
 import math
 
+import numpy as np
 import pytest
 
 from applmv_meas.measure import MeasureError
-from applmv_meas.nf import (BOLTZMANN, T0, dsb_noise_figure, folded_factor, if_factor,
-                            read_noise, source_density, to_db, worst_state)
+from applmv_meas.nf import (BOLTZMANN, T0, dsb_noise_figure, folded_factor,
+                            fundamental_amplitude, gate_output_density, if_factor, on_shares,
+                            read_noise, source_density, switching_gain, to_db, worst_state)
 
 
 def flat(harmonics, density=1e-22):
@@ -116,6 +118,145 @@ def test_figure_takes_sideband_ratio_from_the_source_part():
     figure = dsb_noise_figure({1: (3e-22, 1e-22)}, (3e-22, 1e-22), 4e-16, 10.0, 1e-18)
     assert figure["rf"] == pytest.approx(1.0, rel=1e-12)
     assert figure["if"] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_figure_adds_the_gate_part_through_the_same_gain():
+    figure = dsb_noise_figure({1: (2e-22, 2e-22)}, (1e-22, 1e-22), 4e-16, 10.0, 1e-18, 2e-16)
+    assert figure["gate"] == pytest.approx(1.0, rel=1e-12)
+    assert figure["total"] == pytest.approx(5.0, rel=1e-12)
+    assert dsb_noise_figure({1: (2e-22, 2e-22)}, (1e-22, 1e-22), 4e-16, 10.0, 1e-18)["gate"] == 0.0
+
+
+@pytest.mark.parametrize("gate, message", [
+    (-1e-16, "negative"),
+    (math.nan, "not finite"),
+    (None, "not a number"),
+])
+def test_bad_gate_density_fails(gate, message):
+    with pytest.raises(MeasureError, match=message):
+        dsb_noise_figure({1: (2e-22, 2e-22)}, (1e-22, 1e-22), 4e-16, 10.0, 1e-18, gate)
+
+
+# ------------------------------------------------------------------------------
+# gate noise through the switching
+# ------------------------------------------------------------------------------
+def test_switching_gain_known_answer():
+    # 1.3 mA through 480 ohm, 0.5 V of differential gate LO
+    assert switching_gain(0.624, 0.5) == pytest.approx(2 / math.pi * 0.624 / 0.5, rel=1e-12)
+    assert switching_gain(0.624, 0.5) == pytest.approx(0.794501, rel=1e-6)
+    assert switching_gain(0.624, 1.0) == pytest.approx(switching_gain(0.624, 0.5) / 2, rel=1e-12)
+
+
+def test_switching_gain_matches_a_hard_switched_pair():
+    # i1 - i2 is +I where v(p1) - v(p2) > 0 and -I elsewhere. A slow gate
+    # offset moves its mean, and that slope over RL is the switching gain.
+    current, load, amplitude, offset = 1.3e-3, 480.0, 0.5, 5e-3
+    phase = np.linspace(0.0, 2.0 * math.pi, 2_000_001)[:-1]
+    drain = [current * np.sign(amplitude * np.sin(phase) + sign * offset).mean()
+             for sign in (1, -1)]
+    slope = (drain[0] - drain[1]) / (2 * offset) * load
+    assert slope == pytest.approx(switching_gain(current * load, amplitude), rel=1e-3)
+
+
+def test_gate_output_density_known_answer():
+    assert gate_output_density(1e-17, 0.8, 0.7) == pytest.approx(3.136e-18, rel=1e-12)
+    assert gate_output_density(0.0, 0.8, 0.7) == 0.0
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: switching_gain(-0.624, 0.5), "negative"),
+    (lambda: switching_gain(0.624, -0.5), "negative"),
+    (lambda: switching_gain(0.624, 0.0), "zero"),
+    (lambda: switching_gain(math.nan, 0.5), "not finite"),
+    (lambda: switching_gain("0.6x", 0.5), "not a number"),
+    (lambda: gate_output_density(-1e-17, 0.8, 0.7), "negative"),
+    (lambda: gate_output_density(1e-17, 0.0, 0.7), "zero"),
+    (lambda: gate_output_density(1e-17, 0.8, None), "not a number"),
+])
+def test_bad_switching_inputs_fail(call, message):
+    with pytest.raises(MeasureError, match=message):
+        call()
+
+
+# ------------------------------------------------------------------------------
+# frozen states
+# ------------------------------------------------------------------------------
+def test_on_share_known_answer():
+    shares = on_shares({"a": (3e-3, 1e-3), "b": (1.3e-3, 0.0)}, minimum=0.7)
+    assert shares["a"] == pytest.approx(0.75, rel=1e-12)
+    assert shares["b"] == 1.0
+
+
+@pytest.mark.parametrize("states", [
+    {"a": (0.65e-3, 0.65e-3), "b": (1.3e-3, 1e-9)},
+    {"a": (1.3e-3, 1e-9), "b": (0.65e-3, 0.65e-3)},
+])
+def test_an_unfrozen_state_fails_in_either_order(states):
+    bad = next(name for name, (on, off) in states.items() if on == off)
+    with pytest.raises(MeasureError, match=f"state {bad}: the on device carries 50.0 %"):
+        on_shares(states)
+
+
+def test_swapped_currents_fail():
+    with pytest.raises(MeasureError, match="state b"):
+        on_shares({"a": (1.3e-3, 1e-9), "b": (1e-9, 1.3e-3)})
+
+
+@pytest.mark.parametrize("states, message", [
+    ({}, "no states"),
+    ({"a": None}, "needs the on and the off"),
+    ({"a": (1e-3,)}, "needs the on and the off"),
+    ({"a": (math.nan, 1e-9)}, "not finite"),
+    ({"a": ("1e-3x", 1e-9)}, "not a number"),
+    ({"a": (0.0, 0.0)}, "no current"),
+    ({"a": (-1e-3, 1e-9)}, "no current"),
+])
+def test_bad_state_currents_fail(states, message):
+    with pytest.raises(MeasureError, match=message):
+        on_shares(states)
+
+
+# ------------------------------------------------------------------------------
+# LO amplitude
+# ------------------------------------------------------------------------------
+def lo_record(amplitude, frequency=2.44e9, cycles=60, seed=3):
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(rng.uniform(4e-12, 8e-12, int(cycles / frequency / 4e-12)))
+    phase = 2 * math.pi * frequency * time + 0.7
+    signal = 0.9 + amplitude * np.sin(phase) + 0.04 * np.sin(2 * phase) + 0.02 * np.cos(3 * phase)
+    return time, signal
+
+
+def test_fundamental_amplitude_over_a_part_cycle_window():
+    time, signal = lo_record(0.25)
+    start = time[0] + 3.3 / 2.44e9
+    amplitude = fundamental_amplitude(time, signal, 2.44e9, start, start + 40.37 / 2.44e9)
+    assert amplitude == pytest.approx(0.25, rel=1e-3)
+
+
+def test_fundamental_amplitude_of_a_difference_is_twice_each_gate():
+    time, gate = lo_record(0.25)
+    other = 2 * 0.9 - gate
+    start = time[0] + 1e-9
+    amplitude = fundamental_amplitude(time, gate - other, 2.44e9, start, start + 16e-9)
+    assert amplitude == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t, v, 2.44e9, t[0] - 1e-9, t[0] + 10e-9), "outside the record"),
+    (lambda t, v: (t, v, 2.44e9, t[0] + 1e-9, t[0] + 1.5e-9), "fewer than two LO cycles"),
+    (lambda t, v: (t, v, 2.44e9, t[0] + 2e-9, t[0] + 1e-9), "empty window"),
+    (lambda t, v: (t, np.where(np.arange(v.size) == 50, np.nan, v), 2.44e9, t[0], t[0] + 10e-9),
+     "NaN"),
+    (lambda t, v: (t[::20], v[::20], 2.44e9, t[0], t[0] + 10e-9), "too coarse"),
+    (lambda t, v: (t[::-1], v, 2.44e9, t[-1], t[-1] + 10e-9), "strictly increasing"),
+    (lambda t, v: (t, v[:-1], 2.44e9, t[0], t[0] + 10e-9), "shape"),
+    (lambda t, v: (t, v, 0.0, t[0], t[0] + 10e-9), "zero"),
+])
+def test_bad_amplitude_records_fail(change, message):
+    time, signal = lo_record(0.25)
+    with pytest.raises(MeasureError, match=message):
+        fundamental_amplitude(*change(time, signal))
 
 
 # ------------------------------------------------------------------------------

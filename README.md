@@ -1,6 +1,6 @@
 # applmv
 
-applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node, so the pair has no loop gain at DC or at the IF. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. An NMOS mirror from a 10 uA reference biases the stage, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
+applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node through a 5 pF Cg and biased at vgp through a 300 kohm Rg, so the pair has no loop gain at DC or at the IF and its headroom does not depend on the supply. A precharge switch across each Rg is closed during the sequencer's bias step. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. A wide-swing cascode mirror from a 10 uA reference biases the stage, with Mcs as the mirrored device and the pair as its cascode, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
 
 ```
              vdd (centre tap)
@@ -8,7 +8,7 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
    t1 o===[ L/2 | L/2 ]===o t2 ----------> rectifier -> comparator -> osc_ok
       |  Cvar         Cvar |                (vrect vs vref)     ^ clk gated by det_en
   RL||Ccpl            RL||Ccpl
-      |                    |        gates: M1 <- t2, M2 <- t1
+      |                    |        gates: M1 <- Cg <- t2, M2 <- Cg <- t1, Rg to vgp
      d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
       M1 \_____ cs ______/ M2
                 |
@@ -74,18 +74,18 @@ Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv
 
 | block | file | contents |
 |---|---|---|
-| lmv_core | spice/lmv_core.spice | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors |
+| lmv_core | spice/lmv_core.spice, layout/lmv_core.tcl | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors, Cg, Rg, precharge switches; drawn in Magic |
 | inductor | spice/inductor.spice | lumped inductor, series loss for Q = 12.5 at 2.4 GHz |
 | if_filter | spice/if_filter.spice | differential rppd and cap_cmim low-pass |
 | if_buffer | spice/if_buffer.spice | NMOS followers with mirror loads and off switches |
-| bias | spice/bias.spice | reference mirror, Mcs gate feed, branch biases, power-down switches |
-| rectifier | spice/rectifier.spice | source-coupled pair on t1, t2 and an offset replica |
+| bias | spice/bias.spice | reference mirror, stage replica, Mcs gate feed, vgp, branch biases, power-down switches |
+| rectifier | spice/rectifier.spice | source-coupled pair AC-coupled to t1, t2 and an offset replica |
 | comparator | spice/comparator.spice | dynamic latch with an SR output latch cleared while disabled |
 | applmv_front | spice/applmv_front.spice | the analog blocks and inductors, sequencer pins exposed |
 | applmv | spice/applmv.spice | applmv_front and the sequencer |
 | applmv_seq | rtl/applmv_seq.sv | wake-up sequencer |
 
-The macro has the pins of the architecture and two more. The tank taps t1 and t2 are left open in use; the benches attach the start-up kick there, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up.
+The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up.
 
 | pin | direction | function |
 |---|---|---|
@@ -98,7 +98,7 @@ The macro has the pins of the architecture and two more. The tank taps t1 and t2
 | rst_n | input | asynchronous reset, active low |
 | enable | input | wake-up request, synchronous to clk |
 | ready, timeout | output | sequencer status |
-| t1, t2 | test | tank taps, open in use |
+| t1, t2, p1, p2 | test | tank nodes and pair gates, open in use |
 
 The sequencer is simulated in two views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors.
 
