@@ -28,7 +28,7 @@ CELLS = ["lmv_core", "inductor", "if_filter", "if_buffer", "bias", "rectifier", 
 # Stimulus and windows
 # ------------------------------------------------------------------------------
 F_IF          = 2e6
-# The running LO sits 0.7 % to 1.7 % above the small-signal tank resonance,
+# The running LO sits 0.9 % to 1.8 % above the small-signal tank resonance,
 # so the search puts the resonance 1.2 % below the band centre, 2.442 GHz.
 F_BAND        = 2.413e9
 P_TONE_DBM    = -50.0

@@ -3,7 +3,7 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * rx.sp   receive bench, -50 dBm at LO + 2 MHz
 * ==============================================================================
 * vtune is first set where the small-signal tank resonance lies at 2.413 GHz.
-* The running LO sits 0.7 % (ss_cold) to 1.7 % (ff_hot) above that
+* The running LO sits 0.9 % (ss_cold) to 1.8 % (ff_hot) above that
 * resonance, so the resonance is placed 1.2 % below the band centre, 2.442 GHz.
 * The run starts in the receive state, where the LO settles within 150 ns.
 * It counts the LO over the 100 cycles before 200 ns, stops, switches the

@@ -61,10 +61,10 @@ The findings are listed in the order of the review.
      - Tank-node devices exceed the kit's 1.6 V terminal limit at ff_hot.
      - high
      - The tank is sized for a swing near 0.25 V per side (L/2 = 2 nH).
-     - tune and rx print vmax_v, the largest tank-node voltage against
-       vss, held to 1.6 V by the project rows tank_voltage and
-       tank_voltage_receive at every corner. tank_voltage reads 1.62 V at
-       ff_hot and stands in signoff/pending.
+     - tune and rx print vmax_v, held to 1.6 V by the project rows
+       tank_voltage and tank_voltage_receive at every corner. Since
+       revision 2 it is taken between the terminals of each device on a
+       tank node or a pair gate (R12).
    * - R6
      - Enable is ignored until READY, and READY drops the bias.
      - medium
@@ -106,8 +106,9 @@ The findings are listed in the order of the review.
      - Overvoltage on the tank-node devices is measured but no row limits
        it.
      - medium
-     - Project rows tank_voltage and tank_voltage_receive. The case held:
-       the tuning bench reads 1.62 V at ff_hot, and the row is pending.
+     - Project rows tank_voltage and tank_voltage_receive. The case held
+       on the first circuit (1.62 V at ff_hot) and was closed by
+       revision 2 (R12).
      - tune and rx at every corner.
    * - S3
      - The wake bench sets no tuning voltage, so a wake-up that times out

@@ -2,8 +2,8 @@
 applmv design failures
 ====================
 
-Each failure met while building the first circuit is listed with its cause and
-fix. Figures name the run that showed them.
+Each failure met while building the first circuit and its revision 2 is listed
+with its cause and fix. Figures name the run that showed them.
 
 1. LO shifted by the tone under gear integration
 ================================================
@@ -95,7 +95,8 @@ the pair, varactor and rectifier gates saw vdd plus about 0.3 V against
 vss (signoff sim, tune at ff_hot). With the pair and detector gates
 AC-coupled, no gate on a tank node has its bulk at vss. The rows now take
 the largest voltage between two terminals of each device with a terminal on
-a tank node or a pair gate, which the varactor sets at vtune = 0.1 V.
+a tank node or a pair gate. In the tuning bench the varactor sets it, at
+1.48 V at ff_hot in the clean-clone run of commit 348ddbc.
 
 10. The first vgp diode tracked mobility, not threshold
 =======================================================
@@ -130,3 +131,26 @@ against 2.5 minutes on the schematic. layout/merge_fingers.py now writes one
 device for each set of parallel fingers with the summed width, areas and
 perimeters, and keeps every wiring capacitance. The core bench on that
 netlist took 3 minutes at tt.
+
+13. The frozen-state match misses at ff_hot (open)
+==================================================
+
+The input match of the frozen switching states reads -11.1 dB at tt and
+-13.1 dB at ss_cold but -4.10 dB at ff_hot on the extracted core (clean-clone
+run of commit 348ddbc), and -7.36 dB on the schematic core. A held pair gate
+still follows the opposite tank through Cg at RF, and that loop loads the
+common-source node. Sweeps of Lg on the extracted core (scratch s11 runs)
+met -8 dB at ff_hot from 14.5 nH, but the receive-state transconductance
+then fell by 2.7 dB to 3.4 dB, and the receive bench read 18.2 dB at
+ss_cold with 14.7 nH. Lg stays at 12 nH for the gain, and the row stands in
+signoff/pending with these attempts.
+
+14. Singular-matrix warnings on the extracted gate resistors
+============================================================
+
+With the extracted core, each Rg is a chain of eight rppd bars, and the
+operating points of the noise bench warned of a singular matrix on the
+chain's inner nodes before gmin or source stepping converged. The bench
+voided every such run at four of the five crossings. It now accepts the
+warning where a stepping method that follows it completes before any error,
+and still fails a run whose source stepping fails (tests/test_nf_log.py).

@@ -4,7 +4,11 @@
 # ==============================================================================
 """Rewrites the results table of README.md from spec/values.csv of a run.
 
-usage: results_table.py VALUES_CSV README CONFIG
+usage: results_table.py VALUES_CSV README CONFIG [NETLIST]
+
+NETLIST names the netlists of the run in the last column, in place of the
+tool's own word, where it cannot tell them apart (every bench of applmv
+simulates the extracted core beside the other blocks' schematics).
 """
 import csv
 import sys
@@ -30,7 +34,7 @@ def rows_of(config):
     return rows
 
 
-def table(values, rows):
+def table(values, rows, netlist_name=None):
     found = defaultdict(dict)
     units, netlists = {}, defaultdict(set)
     for record in values:
@@ -47,15 +51,18 @@ def table(values, rows):
         samples = [value for key, value in where.items() if key not in CORNERS]
         spread = f"{min(samples):.4g} to {max(samples):.4g}" if samples else ""
         netlist = ", ".join(sorted(netlists.get(name, []))) or "not run"
+        if netlist_name and name in netlists:
+            netlist = netlist_name
         lines.append(f"| {name}{' (stretch)' * stretch} | {figure} | {limit} | {units.get(name, '')} | "
                      + " | ".join(cells) + f" | {spread} | {netlist} |")
     return lines
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit(__doc__.strip().splitlines()[-1])
-    values_path, readme_path, config = (Path(one) for one in argv[1:])
+    if len(argv) not in (4, 5):
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    values_path, readme_path, config = (Path(one) for one in argv[1:4])
+    netlist_name = argv[4] if len(argv) == 5 else None
     with open(values_path, newline="") as stream:
         values = list(csv.DictReader(stream))
     text = readme_path.read_text()
@@ -63,7 +70,7 @@ def main(argv):
         raise SystemExit(f"results_table: {readme_path} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = "\n".join([BEGIN, *table(values, rows_of(config)), END])
+    body = "\n".join([BEGIN, *table(values, rows_of(config), netlist_name), END])
     readme_path.write_text(head + body + tail)
 
 

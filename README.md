@@ -18,25 +18,27 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, as simulated on the schematic netlists (no layout is drawn yet) by `make test` (`signoff run signoff/applmv.toml`) in a clean clone of commit 63c0111, whose circuits and benches are those of this tree. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. Three figures miss their limits at ff_hot: conversion_gain, noise_figure and the project row tank_voltage. They stand in `signoff/pending` with their cause, as do the rows not built yet. The run took 35 minutes on 8 cores; `scripts/bench_times.py` prints the time of each bench run at the end of it.
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 348ddbc with an empty HOME. Every bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts, as do the rows not built yet.
+
+The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 123.6 MHz, 119.2 MHz and 148.5 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.276 GHz to 2.741 GHz at tt.
 
 <!-- results table: written by scripts/results_table.py -->
 | row | figure (bench.name) | limit | unit | tt | ss_cold | ff_hot | samples | netlist |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.238 | 2.258 | 2.2 |  | schematic |
-| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.718 | 2.676 | 2.752 |  | schematic |
-| startup | tune.t_start_us | max 2.0 | us | 0.1999 | 0.2577 | 0.1433 |  | schematic |
-| receive_typical | rx.gain_db | min 18 | dB | 19.71 |  |  |  | schematic |
-| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.002 | 2.025 | 1.962 |  | schematic |
-| conversion_gain | rx.gain_db | min 18 | dB | 19.71 | 20.44 | 14.65 |  | schematic |
-| input_match | s11.s11_db | max -8 | dB | -15.93 | -14.06 | -16.66 |  | schematic |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 7.578 | 6.693 | 10.22 |  | schematic |
-| active_current | rx.idd_ma | max 2.6 | mA | 1.473 |  |  |  | schematic |
-| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -89.1 | -95.62 | -86.98 |  | schematic |
-| wake_up | wake.t_ready_us | max 2.0 | us | 0.6864 | 0.6865 | 0.6864 |  | schematic |
-| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 0.9987 | 0.9937 | 0.9978 |  | schematic |
-| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9952 to 1.001 | schematic |
-| power_down | pd.idd_ua | max 2.0 | uA | 0.3998 | 0.3551 | 1.385 |  | schematic |
+| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.263 | 2.269 | 2.239 |  | extracted core, schematic others |
+| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.721 | 2.657 | 2.768 |  | extracted core, schematic others |
+| startup | tune.t_start_us | max 2.0 | us | 0.251 | 0.266 | 0.2326 |  | extracted core, schematic others |
+| receive_typical | rx.gain_db | min 18 | dB | 21.85 |  |  |  | extracted core, schematic others |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.012 | 2.021 | 2.004 |  | extracted core, schematic others |
+| conversion_gain | rx.gain_db | min 18 | dB | 21.85 | 22.42 | 20.89 |  | extracted core, schematic others |
+| input_match | s11.s11_db | max -8 | dB | -11.13 | -13.11 | -4.099 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.363 | 5.242 | 6.223 |  | extracted core, schematic others |
+| active_current | rx.idd_ma | max 2.6 | mA | 1.651 |  |  |  | extracted core, schematic others |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -88.67 | -87.41 | -90.46 |  | extracted core, schematic others |
+| wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
+| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9963 | 1.002 |  | extracted core, schematic others |
+| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.994 to 1.003 | extracted core, schematic others |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.4016 | 0.3517 | 1.484 |  | extracted core, schematic others |
 | model_agreement | model.gain_error_db | max 1.5 |  |  |  |  |  | not run |
 | phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 |  |  |  |  |  | not run |
 | logic_bench | seq.failures | max 0 |  |  |  |  |  | not run |
@@ -44,15 +46,32 @@ The table below gives each row of the specification and of the project at each c
 | logic_setup_slack | flow.setup_slack_ns | min 0 |  |  |  |  |  | not run |
 | logic_hold_slack | flow.hold_slack_ns | min 0 |  |  |  |  |  | not run |
 | logic_route | flow.route_violations | max 0 |  |  |  |  |  | not run |
-| tank_voltage | tune.vmax_v | max 1.6 | V | 1.488 | 1.407 | 1.62 |  | schematic |
-| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.444 | 1.375 | 1.553 |  | schematic |
+| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.327 | 1.28 | 1.39 |  | extracted core, schematic others |
+| tank_voltage | tune.vmax_v | max 1.6 | V | 1.349 | 1.274 | 1.482 |  | extracted core, schematic others |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.17 | 1.232 | 1.291 |  | extracted core, schematic others |
 <!-- end of results table -->
+
+### CI time
+
+The same run took 27 minutes on 8 cores, with two further receive simulations running beside it for part of the time. scripts/bench_times.py printed the wall minutes below; the budget is that of the architecture's CI-time section (160 CPU-minutes for these benches, at most 15 minutes for any run).
+
+| bench | runs | minutes per run, this run | minutes, this run | first circuit | budget |
+|---|---|---|---|---|---|
+| rx | 3 | 15.0 to 16.6 | 46.8 | 95 | 45 |
+| tune | 3 | 11.4 to 13.2 | 36.6 | 70 | 27 |
+| nf | 3 | 6.8 to 9.7 | 25.8 | 49 | 24 |
+| wake | 3 + 5 samples | 3.5 to 4.7 | 32.9 | 81 | 48 |
+| pd, s11, op | 9 | 0 to 2.6 | 11.1 | 8 | 8 |
+| core (extracted), with DRC, LVS and extraction | 3 | 2.5 to 2.9 | 8.2 | | 8 |
+| total | | | 161.4 | 303 | 160 |
+
+The rx runs went over 15 minutes and the total over 160 minutes in this run. Alone on a machine with five to ten other cores busy, the same rx runs took 10.4 to 14.1 minutes and tune 8.5 to 9.5 minutes (`signoff sim` runs of the same decks), so the overrun follows the load beside CI, but the margin is small.
 
 ## 2. Commands
 
-The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The receiver at the typical corner, printing its conversion gain (about 30 minutes of one core):
+The receiver at the typical corner, printing its conversion gain (11 to 15 minutes of one core):
 
 ```
 make rx
@@ -60,13 +79,15 @@ make rx
 
 `make rx CORNER=ss_cold` runs another corner, and `make sim BENCH=tune CORNER=ff_hot` any bench. A corner or bench that the configuration does not hold stops with an error that lists the valid names.
 
-The tests: the sequencer's Icarus tests, the Python tests of the measurement code, then `signoff run` on each configuration in `signoff/`, then the pending list:
+`make layout` builds the core in Magic (build/layout/lmv_core.gds), extracts it through `signoff extract` and merges the parallel fingers of each device into the netlist that the benches simulate (build/layout/lmv_core.spice). `make layout-png` redraws doc/lmv_core_layout.png from that GDS.
+
+The tests: the sequencer's Icarus tests, the Python tests of the measurement code, then `signoff run` on each configuration in `signoff/` (the macro and the drawn core), then the pending list:
 
 ```
 make test
 ```
 
-`.ci/run` installs the Python packages and runs the same command.
+`.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst).
 
 ## 3. Blocks and pins
 
@@ -104,18 +125,26 @@ The sequencer is simulated in two views. The wake bench runs the RTL in ngspice'
 
 ## 4. Changes from the architecture
 
-The first circuit departs from the architecture in these points, each for the reason given.
+The circuit departs from the architecture in the points below, each for the reason given.
 
 | item | architecture | here | reason |
 |---|---|---|---|
 | varactors | MOS varactors | PMOS in accumulation, well at vtune | NMOS inversion varactors moved the LO by 380 MHz in 0.1 V of vtune |
 | tank | L and varactors | adds 0.95 pF of cap_cmim per side | centres the band on L/2 = 2 nH, which keeps the swing near 0.3 V |
 | rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
-| pins | section 3 | adds tank taps t1, t2 | the benches inject the start-up kick there |
-| integration | gear, 10 ps | trapezoidal: tune 2 ps, rx 5 ps, wake 20 ps | gear at 10 ps reads an LC frequency 0.76 % low, and the error changed when the tone was switched on |
+| precharge switch | lmv_core port pre | PMOS with its gate on pre_b, from an inverter in applmv_front; lmv_core gains a vdd port for its well | vgp sits near vdd, where an NMOS switch does not conduct |
+| precharge and start | the precharge also starts the oscillator at a defined time | the LO starts during BIAS, about 200 ns after bias_en | Cg is 13 ohm at the LO against a switch of a few kilo-ohm, so a closed switch cannot hold the gates (doc/failures.rst, 11) |
+| vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 12.4 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
+| detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
+| LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
+| Lg | about 9 nH | 12 nH | sets the receive-state input resonance with Cex = 0.12 pF |
+| drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
+| extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
+| integration | gear, 10 ps | trapezoidal: tune 5 ps, rx 16 ps, nf 10 ps, wake 60 ps; rx and nf with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
-| rx timing | tone-free run of 0.5 us, then a tone run | one run: LO counted before 0.7 us, tone switched on at 0.7 us, FFT from 0.8 us to 2.8 us | saves a restart; the LO and bias have settled before the count |
+| rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
+| wake schedule | fixed times | enable falls 16 clock cycles after the first ready and rises 4 cycles later; the run ends 16 cycles after the second ready | each wake-up then lasts 0.5 us past ready and no longer |
 
 ## 5. Documents
 
-`doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `signoff/pending` lists every row not met and every part of the specification not built yet.
+`doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `doc/crossings.rst` gives the figures of each block's shortest bench at the crossings of the ranges. `doc/lmv_core_layout.png` shows the drawn core (285 um by 191 um). `signoff/pending` lists every row not met and every part of the specification not built yet.
