@@ -65,7 +65,7 @@ The same run took 27 minutes on 8 cores, with two further receive simulations ru
 | core (extracted), with DRC, LVS and extraction | 3 | 2.5 to 2.9 | 8.2 | | 8 |
 | total | | | 161.4 | 303 | 160 |
 
-The rx runs went over 15 minutes and the total over 160 minutes in this run. Alone on a machine with five to ten other cores busy, the same rx runs took 10.4 to 14.1 minutes and tune 8.5 to 9.5 minutes (`signoff sim` runs of the same decks), so the overrun follows the load beside CI, but the margin is small.
+The rx runs went over 15 minutes and the total over 160 minutes in this run. On an otherwise idle machine the rx run at ff_hot, the longest, took 12.5 minutes with the same figures (`signoff sim signoff/applmv.toml rx --corner ff_hot` on commit 2edfeb1, whose decks differ from 348ddbc in comments only), so the overrun follows the load beside CI, but the margin is small.
 
 ## 2. Commands
 
