@@ -66,7 +66,7 @@ CROSSING_BENCHES := op s11 tune wake pd nf
 
 .PHONY: crossings
 crossings: rtl-cosim rtl-synth layout
-	signoff sim crossings/applmv.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	set -o pipefail; signoff sim crossings/applmv.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv \
 	  crossings/applmv.toml $(subst $(comma), ,$(CROSSINGS)) > $(BUILD)/crossings_table.rst

@@ -332,7 +332,7 @@ print f_tank > nf_tank.txt
 SEARCH_DECK = """\
 applmv noise figure: vtune search and kick size
 * ==============================================================================
-* nf_search.sp   tank resonance at the band centre, tank noise
+* nf_search.sp   vtune for the tank resonance, tank noise
 * ==============================================================================
 
 {includes}

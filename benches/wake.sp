@@ -10,6 +10,7 @@ applmv wake-up: enable to ready at both ends of the control range
 .include spice/applmv.spice
 .include spice/applmv_front.spice
 .include spice/applmv_seq_cosim.spice
+.include benches/tank_noise.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
@@ -81,33 +82,11 @@ Rramp      ramp_in  ramp     10k
 Cramp      ramp     0        1p
 Boffset    t1       t2       i = 80u*v(ramp)
 
-* The tank noise is a multisine of 56 tones from 2.0 to 3.1 GHz with fixed
-* pseudo-random phases. Its density, 8 pA/rtHz, is the smallest that .noise
-* gives at the tank in the receive state over the corners. A .noise run
-* before the transient would start the Icarus image, which then cannot run
-* again, and trrandom breakpoints would double the time points.
-.param noise_density=8p tone_start=2g tone_step=20meg
-.param tone_amplitude={noise_density*sqrt(2*tone_step)}
-.func tone_phase(k) {360*(k*k*0.6180339887 - floor(k*k*0.6180339887))}
-
-.subckt tone_octet p n first=0
-I0 p n sin(0 {tone_amplitude} {tone_start + (first + 0)*tone_step} 0 0 {tone_phase(first + 0)})
-I1 p n sin(0 {tone_amplitude} {tone_start + (first + 1)*tone_step} 0 0 {tone_phase(first + 1)})
-I2 p n sin(0 {tone_amplitude} {tone_start + (first + 2)*tone_step} 0 0 {tone_phase(first + 2)})
-I3 p n sin(0 {tone_amplitude} {tone_start + (first + 3)*tone_step} 0 0 {tone_phase(first + 3)})
-I4 p n sin(0 {tone_amplitude} {tone_start + (first + 4)*tone_step} 0 0 {tone_phase(first + 4)})
-I5 p n sin(0 {tone_amplitude} {tone_start + (first + 5)*tone_step} 0 0 {tone_phase(first + 5)})
-I6 p n sin(0 {tone_amplitude} {tone_start + (first + 6)*tone_step} 0 0 {tone_phase(first + 6)})
-I7 p n sin(0 {tone_amplitude} {tone_start + (first + 7)*tone_step} 0 0 {tone_phase(first + 7)})
-.ends tone_octet
-
-Xtones0    t1       t2       tone_octet first=0
-Xtones1    t1       t2       tone_octet first=8
-Xtones2    t1       t2       tone_octet first=16
-Xtones3    t1       t2       tone_octet first=24
-Xtones4    t1       t2       tone_octet first=32
-Xtones5    t1       t2       tone_octet first=40
-Xtones6    t1       t2       tone_octet first=48
+* The tank noise is the multisine of benches/tank_noise.spice at 8 pA/rtHz,
+* the smallest density that .noise gives at the tank in the receive state
+* over the corners. A .noise run before the transient would start the Icarus
+* image, which then cannot run again.
+Xnoise     t1       t2       tank_noise density=8p
 
 Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 p1 p2
 +    applmv
