@@ -36,7 +36,7 @@ T_TONE        = 100e-9      # tone switched on, end of the tone-free part
 LO_CYCLES     = 100
 T_WINDOW      = 110e-9      # IF window start
 SPAN          = 1e-6        # IF window length
-STEP          = 10e-12
+STEP          = 16e-12
 KICK_SAMPLE   = 100e-12     # noise kick sample time
 KICK_SPAN     = 20e-9       # noise kick length, the LO is full by then
 KICK_SEED     = 1
@@ -391,7 +391,8 @@ applmv noise figure: conversion gain over 1 us
 * sets the step while the LO runs, so the numerical shift of the LO is the
 * same before and after the tone and the IF lands near 2 MHz. The step,
 * KLU and reltol = 1e-3 keep the run within its time. Against 8 ps, KLU
-* and reltol = 1e-4 they moved the gain by less than 0.05 dB at tt.
+* and reltol = 1e-4 they moved the gain by less than 0.05 dB at tt, and
+* 16 ps against 10 ps moved the noise figure by 0.005 dB.
 
 {includes}
 

@@ -10,10 +10,10 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * tone on at LO + 2 MHz and resumes. applmv_meas.rx reads the IF by FFT of
 * if_p - if_n from 0.5 us to 2.5 us.
 * Trapezoidal integration lowers an LC frequency by about (w h)^2 / 12. With
-* trtol = 1000 the 16 ps maximum step sets every step, so that shift, 0.5 %,
+* trtol = 1000 the 20 ps maximum step sets every step, so that shift, 0.8 %,
 * is the same with and without the tone, and the tone lands 2 MHz from the
-* simulated LO. Steps of 12, 14 and 16 ps gave the gain within 0.01 dB, and
-* 8 ps would take twice as long. reltol = 1e-3 let the LO drift by 25 to
+* simulated LO. Steps of 12, 14, 16 and 20 ps gave the gain within 0.01 dB,
+* and 8 ps would take three times as long. reltol = 1e-3 let the LO drift by 25 to
 * 30 ppm over the tone run, against under 10 ppm at 1e-4.
 
 .include spice/applmv_front.spice
@@ -184,7 +184,7 @@ save v(t1) v(t2) v(p1) v(p2) v(vtune) v(vdd) v(xdut.d1) v(xdut.d2)
 +    v(xdut.xcore.cs) v(xdut.vgp) v(xdut.pre_b) v(if_p) v(if_n) v(rf_in) i(vdd_src)
 let t_count = t_tone - 45n
 stop when time > $&t_tone
-tran 16p $&t_stop 0 16p
+tran 20p $&t_stop 0 20p
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td=$&t_count targ vtank val=0 rise=101 td=$&t_count
 let f_rf = 100/t_lo + 2e6
