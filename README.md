@@ -18,7 +18,7 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 348ddbc with an empty HOME. Every bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts, as do the rows not built yet.
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit f73e2c6 with an empty HOME. Every bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts, as do the rows not built yet.
 
 The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 123.6 MHz, 119.2 MHz and 148.5 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.276 GHz to 2.741 GHz at tt.
 
@@ -29,12 +29,12 @@ The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), rea
 | tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.721 | 2.657 | 2.768 |  | extracted core, schematic others |
 | startup | tune.t_start_us | max 2.0 | us | 0.251 | 0.266 | 0.2326 |  | extracted core, schematic others |
 | receive_typical | rx.gain_db | min 18 | dB | 21.85 |  |  |  | extracted core, schematic others |
-| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.012 | 2.021 | 2.004 |  | extracted core, schematic others |
-| conversion_gain | rx.gain_db | min 18 | dB | 21.85 | 22.42 | 20.89 |  | extracted core, schematic others |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.027 | 2.011 | 1.992 |  | extracted core, schematic others |
+| conversion_gain | rx.gain_db | min 18 | dB | 21.85 | 22.43 | 20.89 |  | extracted core, schematic others |
 | input_match | s11.s11_db | max -8 | dB | -11.13 | -13.11 | -4.099 |  | extracted core, schematic others |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.363 | 5.242 | 6.223 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.369 | 5.278 | 6.218 |  | extracted core, schematic others |
 | active_current | rx.idd_ma | max 2.6 | mA | 1.651 |  |  |  | extracted core, schematic others |
-| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -88.67 | -87.41 | -90.46 |  | extracted core, schematic others |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -88.67 | -87.42 | -90.47 |  | extracted core, schematic others |
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
 | ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9963 | 1.002 |  | extracted core, schematic others |
 | ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.994 to 1.003 | extracted core, schematic others |
@@ -48,30 +48,30 @@ The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), rea
 | logic_route | flow.route_violations | max 0 |  |  |  |  |  | not run |
 | stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.327 | 1.28 | 1.39 |  | extracted core, schematic others |
 | tank_voltage | tune.vmax_v | max 1.6 | V | 1.349 | 1.274 | 1.482 |  | extracted core, schematic others |
-| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.17 | 1.232 | 1.291 |  | extracted core, schematic others |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.17 | 1.233 | 1.292 |  | extracted core, schematic others |
 <!-- end of results table -->
 
 ### CI time
 
-The same run took 27 minutes on 8 cores, with two further receive simulations running beside it for part of the time. scripts/bench_times.py printed the wall minutes below; the budget is that of the architecture's CI-time section (160 CPU-minutes for these benches, at most 15 minutes for any run).
+The same run took 23 minutes on 8 cores, with nothing else running beside it. scripts/bench_times.py printed the minutes of each run below; the budget is that of the architecture's CI-time section (160 CPU-minutes for these benches, at most 15 minutes for any run).
 
 | bench | runs | minutes per run, this run | minutes, this run | first circuit | budget |
 |---|---|---|---|---|---|
-| rx | 3 | 15.0 to 16.6 | 46.8 | 95 | 45 |
-| tune | 3 | 11.4 to 13.2 | 36.6 | 70 | 27 |
-| nf | 3 | 6.8 to 9.7 | 25.8 | 49 | 24 |
-| wake | 3 + 5 samples | 3.5 to 4.7 | 32.9 | 81 | 48 |
-| pd, s11, op | 9 | 0 to 2.6 | 11.1 | 8 | 8 |
-| core (extracted), with DRC, LVS and extraction | 3 | 2.5 to 2.9 | 8.2 | | 8 |
-| total | | | 161.4 | 303 | 160 |
+| rx | 3 | 11.0 to 12.1 | 34.4 | 95 | 45 |
+| tune | 3 | 9.3 to 11.2 | 30.0 | 70 | 27 |
+| nf | 3 | 4.8 to 5.3 | 15.3 | 49 | 24 |
+| wake | 3 + 5 samples | 4.2 to 4.9 | 37.1 | 81 | 48 |
+| pd, s11, op | 9 | 0 to 3.6 | 12.3 | 8 | 8 |
+| core (extracted), with DRC, LVS and extraction | 3 | 3.2 to 3.3 | 9.8 | | 8 |
+| total | | | 139.2 | 303 | 160 |
 
-The rx runs went over 15 minutes and the total over 160 minutes in this run. On an otherwise idle machine the rx run at ff_hot, the longest, took 12.5 minutes with the same figures (`signoff sim signoff/applmv.toml rx --corner ff_hot` on commit 2edfeb1, whose decks differ from 348ddbc in comments only), so the overrun follows the load beside CI, but the margin is small.
+The whole is within its 160 CPU-minutes and the longest run, rx at ff_hot, took 12.1 minutes. tune and the short benches each take more than their own share of the budget, and rx and nf less. rx runs at a 20 ps step and nf's gain transient at 16 ps; at tt they read the gain within 0.01 dB of the 16 ps and 10 ps runs before them.
 
 ## 2. Commands
 
 The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The receiver at the typical corner, printing its conversion gain (11 to 15 minutes of one core):
+The receiver at the typical corner, printing its conversion gain (9 to 12 minutes of one core):
 
 ```
 make rx
