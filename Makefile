@@ -13,8 +13,9 @@ comma    := ,
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
 
-.PHONY: all rx sim test unit signoff pending clean
+.PHONY: all rx flow sim test unit signoff pending clean
 
 all: rtl
 
@@ -25,6 +26,10 @@ all: rtl
 # receiver at one corner, printing its gain
 rx: layout
 	signoff sim signoff/applmv.toml rx --corner $(CORNER)
+
+# routed sequencer, printing its slack and route violations
+flow:
+	bash flow/run.sh
 
 # any bench at one corner: make sim BENCH=tune CORNER=ff_hot
 sim: rtl-cosim rtl-synth layout

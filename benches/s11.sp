@@ -207,6 +207,14 @@ foreach sign 1 -1
   let zin = v(rf_in)/(-i(vrf))
   let gamma = (zin - 50)/(zin + 50)
   let s11_worst = vecmax(db(gamma))
+  let s11_db = db(gamma)
+  set wr_singlescale
+  set wr_vecnames
+  if $sign > 0
+    wrdata s11_state1.dat s11_db
+  else
+    wrdata s11_state2.dat s11_db
+  end
   set result = $curplot
   setplot const
   let s11_state[run] = {$result}.s11_worst

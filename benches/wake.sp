@@ -158,6 +158,9 @@ if woke1 & woke2
   let vtank = v(t1) - v(t2)
   let idd = -i(vdd_src)
   let t_stop = time[length(time) - 1]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wake.dat vtank v(enable) v(ready) v(xdut.bias_en) v(xdut.osc_ok) idd
 
   * edges
   meas tran t_enable_rise1 when v(enable)=$&half rise=1

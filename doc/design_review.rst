@@ -8,8 +8,7 @@ three cases (S1 to S3). Revision 2 of the stage (AC-coupled pair gates and a
 cascode stage bias) was reviewed in the same way (R10 to R14), and three
 faults of the first benches were found by reading them and their waveforms
 (B1 to B3). The table below gives each failing case, its severity, the fix
-and the test or run that covers it. Where a part is not built yet, the row
-says so, and the case stands in signoff/pending.
+and the test or run that covers it.
 
 1. Findings
 ===========
@@ -40,8 +39,8 @@ The findings are listed in the order of the review.
      - high
      - The tank-node gate drive removes the IF loop. The gain is closed
        without a boost.
-     - rx at every corner. The model bench that prints the IF load is not
-       built yet.
+     - rx at every corner. The model bench prints the IF load that it
+       finds (rl_ohm) at every corner.
    * - R3
      - -50 dBm was converted to 31.6 mV.
      - medium
@@ -56,7 +55,9 @@ The findings are listed in the order of the review.
        det_en is low. WAIT ignores osc_ok for 3 cycles and needs 2 highs in
        a row. The replica offset sets the threshold.
      - tests/rtl: stale osc_ok across OFF, oscillator held off (timeout).
-       wake: a second wake-up in the same run.
+       seq: the same cases around the model, a forced stale decision into
+       WAIT and one high decision in WAIT. wake: a second wake-up in the
+       same run.
    * - R5
      - Tank-node devices exceed the kit's 1.6 V terminal limit at ff_hot.
      - high
@@ -77,7 +78,9 @@ The findings are listed in the order of the review.
      - One hand-instantiated sg13g2_lgcp_1 feeds every register; the
        comparator clock is a second gate on its output.
      - pd at every corner with the sequencer as kit-cell transistors;
-       scripts/seq_spice.py fails unless clk has exactly one sink.
+       scripts/seq_spice.py fails unless clk has exactly one sink, and
+       flow/run.sh fails unless the routed clk net has exactly one sink,
+       the clock gate.
    * - R8
      - CI time was undercounted by about two.
      - medium

@@ -154,3 +154,20 @@ chain's inner nodes before gmin or source stepping converged. The bench
 voided every such run at four of the five crossings. It now accepts the
 warning where a stepping method that follows it completes before any error,
 and still fails a run whose source stepping fails (tests/test_nf_log.py).
+
+15. The first model parameters read the gain 4.7 dB low
+========================================================
+
+The model bench's first cut took Gm as the RF current of the on pair device
+in each frozen state and the IF load as half the differential impedance at
+the drains in the receive state. At tt that gave 35.7 mS and 369 ohm, and
+the model read 17.2 dB against 21.85 dB from the transistors' own 1 us
+transient. The running mixer loses neither the current that the frozen pair
+shows lost at the common-source node nor the load that the pair's output
+conductance takes in the balanced state: the transient's drain IF over the
+pin amplitude is (2/pi) times 22.5 ohm x S, and Mcs's frozen-state RF
+current (42.8 mS) times the load resistors' drop over the stage current
+(534 ohm) is 22.9. The model now takes the pair as the ideal current switch
+of its equations. Gm is the RF current out of Mcs with the pair frozen, and
+the IF load is the impedance at the drains with the pair held off (487 ohm
+at tt). The first scratch run with those definitions read 21.15 dB at tt.

@@ -8,7 +8,8 @@ usage: results_table.py VALUES_CSV README CONFIG [NETLIST]
 
 NETLIST names the netlists of the run in the last column, in place of the
 tool's own word, where it cannot tell them apart (every bench of applmv
-simulates the extracted core beside the other blocks' schematics).
+simulates the extracted core beside the other blocks' schematics). The
+model, seq and flow rows name their own source.
 """
 import csv
 import sys
@@ -19,6 +20,13 @@ from pathlib import Path
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# Benches whose figures come from no analog netlist alone
+BENCH_SOURCES = {
+    "model": "model, against the extracted core",
+    "seq": "RTL and model in Icarus",
+    "flow": "routed sequencer, OpenROAD",
+}
 
 
 def rows_of(config):
@@ -53,6 +61,8 @@ def table(values, rows, netlist_name=None):
         netlist = ", ".join(sorted(netlists.get(name, []))) or "not run"
         if netlist_name and name in netlists:
             netlist = netlist_name
+        if name in netlists and figure.split(".")[0] in BENCH_SOURCES:
+            netlist = BENCH_SOURCES[figure.split(".")[0]]
         lines.append(f"| {name}{' (stretch)' * stretch} | {figure} | {limit} | {units.get(name, '')} | "
                      + " | ".join(cells) + f" | {spread} | {netlist} |")
     return lines

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from nf import failure  # noqa: E402
+from applmv_meas.bench import failure  # noqa: E402
 
 SINGULAR = "Warning: singular matrix:  check nodes xdut.xcore.a and xdut.xcore.b"
 

@@ -89,6 +89,8 @@ make test
 
 `.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst).
 
+`make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run and the sweep.
+
 ## 3. Blocks and pins
 
 Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv_seq.sv`.
@@ -105,6 +107,7 @@ Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv
 | applmv_front | spice/applmv_front.spice | the analog blocks and inductors, sequencer pins exposed |
 | applmv | spice/applmv.spice | applmv_front and the sequencer |
 | applmv_seq | rtl/applmv_seq.sv | wake-up sequencer |
+| applmv_model | model/applmv_model.sv | real-number model around the sequencer RTL |
 
 The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up.
 
@@ -121,7 +124,9 @@ The macro has the pins of the architecture. The tank taps t1, t2 and the pair ga
 | ready, timeout | output | sequencer status |
 | t1, t2, p1, p2 | test | tank nodes and pair gates, open in use |
 
-The sequencer is simulated in two views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors.
+The sequencer is simulated in three views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors. The logic bench (benches/seq.sh) runs the model, with the RTL inside it, in Icarus, and flow/run.sh places and routes the RTL with the stock OpenROAD flow.
+
+The real-number model computes the IF from rf_in, which carries the RF pin voltage as its envelope about the LO: the RF current Gm rf_in, limited by tanh to the stage current, switched with the gain (2/pi) RL into the drains, then the filter and buffer gain and one IF pole. The LO amplitude rises as 1 - exp(-t / tau) after a delay from bias release, the detector decides osc_ok on each comparator clock edge against its threshold, and the supply current follows bias_en. Its parameters come from a file that the model bench (benches/model.py) writes at each corner from block simulations: Gm from AC of Mcs with the pair frozen, the IF load from AC at the drains with the pair held off, the filter and buffer gain and pole from AC in the receive state, the LO start-up from a transient from power-down, the threshold from the bias and rectifier blocks on an LO of rising amplitude, and the currents from that transient.
 
 ## 4. Changes from the architecture
 
@@ -143,8 +148,11 @@ The circuit departs from the architecture in the points below, each for the reas
 | integration | gear, 10 ps | trapezoidal: tune 5 ps, rx 20 ps, nf 16 ps, wake 60 ps; tune, rx and nf with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
+| model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
+| model Gm and IF load | Gm from AC of the frozen transconductor, IF load from AC at the drains | Gm as the RF current out of Mcs, IF load with the pair held off | the pair's drain current in a frozen state and the balanced-state load read the gain 4.7 dB low (doc/failures.rst, 15) |
+| pn loaded tank | loaded tank Q from AC at the oscillating operating point | AC and .noise with each pair device's gm cancelled by a controlled source in the bench's copy of the core | holding the pair gates at AC ground puts Cg across the tank and moved its resonance from 2.41 GHz to 1.34 GHz |
 | wake schedule | fixed times | enable falls 16 clock cycles after the first ready and rises 4 cycles later; the run ends 16 cycles after the second ready | each wake-up then lasts 0.5 us past ready and no longer |
 
 ## 5. Documents
 
-`doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `doc/crossings.rst` gives the figures of each block's shortest bench at the crossings of the ranges. `doc/lmv_core_layout.png` shows the drawn core (285 um by 191 um). `signoff/pending` lists every row not met and every part of the specification not built yet.
+`doc/datasheet.rst` is the datasheet, with its curves in doc/*.png. `doc/design_review.rst` holds the review findings and the test or run that covers each. `doc/failures.rst` records each design failure met while building, with its cause and fix. `doc/crossings.rst` gives the figures of each block's shortest bench at the crossings of the ranges. `doc/lmv_core_layout.png` shows the drawn core (285 um by 191 um). `signoff/pending` lists every row not met and every part of the specification not built yet.
