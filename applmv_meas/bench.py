@@ -28,7 +28,7 @@ T_TONE        = 100e-9      # tone switched on, end of the tone-free part
 LO_CYCLES     = 100
 T_WINDOW      = 110e-9      # IF window start
 SPAN          = 1e-6        # IF window length
-STEP          = 16e-12
+STEP          = 20e-12
 KICK_SAMPLE   = 100e-12     # noise kick sample time
 KICK_SPAN     = 20e-9       # noise kick length, the LO is full by then
 KICK_SEED     = 1
@@ -46,6 +46,21 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+def run_folder(prefix):
+    """Header, netlist, run folder and temperature of a command bench's run.
+
+    Files that an earlier run left under the prefix are removed first.
+    """
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    directory = Path(environment("SIGNOFF_DIR")).resolve()
+    temperature = float(environment("SIGNOFF_TEMP"))
+    directory.mkdir(parents=True, exist_ok=True)
+    for stale in directory.glob(f"{prefix}_*"):
+        stale.unlink()
+    return header, netlist, directory, temperature
 
 
 # ==============================================================================
@@ -396,7 +411,7 @@ GAIN_DECK = """\
 * same before and after the tone and the IF lands near 2 MHz. The step,
 * KLU and reltol = 1e-3 keep the run within its time. Against 8 ps, KLU
 * and reltol = 1e-4 they moved the gain by less than 0.05 dB at tt, and
-* 16 ps against 10 ps moved the noise figure by 0.005 dB.
+* 20 ps against 10 ps moved the noise figure by 0.013 dB.
 
 {includes}
 

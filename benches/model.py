@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_IF, FEEDS, KICK_SAMPLE, P_TONE_DBM, SUPPLIES, BenchError,  # noqa: E402
                                core_block, environment, includes, instance_nets, printed_value,
-                               receive_run, run_ngspice)
+                               receive_run, run_folder, run_ngspice)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, mean_over,  # noqa: E402
                                  read_wrdata, report)
 
@@ -363,12 +363,7 @@ def model_run(directory, parameters):
 
 
 def bench():
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    directory = Path(environment("SIGNOFF_DIR")).resolve()
-    directory.mkdir(parents=True, exist_ok=True)
-    for stale in directory.glob("model_*"):
-        stale.unlink()
+    header, netlist, directory, _ = run_folder("model")
     text = netlist.read_text()
 
     # transistor gain over 1 us

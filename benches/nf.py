@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import nf as noise  # noqa: E402
 from applmv_meas.bench import (F_IF, FEEDS, SUPPLIES, BenchError, core_instances,  # noqa: E402
-                               environment, gate_network, includes, printed_value,
-                               probed_netlist, receive_run, run_ngspice)
+                               gate_network, includes, printed_value, probed_netlist,
+                               receive_run, run_folder, run_ngspice)
 from applmv_meas.measure import MeasureError, report  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -202,13 +202,7 @@ def breakdown(path, title, contributions, reference):
 
 
 def bench():
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    directory = Path(environment("SIGNOFF_DIR")).resolve()
-    temperature = float(environment("SIGNOFF_TEMP"))
-    directory.mkdir(parents=True, exist_ok=True)
-    for stale in directory.glob("nf_*"):
-        stale.unlink()
+    header, netlist, directory, temperature = run_folder("nf")
 
     text = netlist.read_text()
     instances = core_instances(text)

@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import pn as phase  # noqa: E402
 from applmv_meas.bench import (F_BAND, KICK_SAMPLE, KICK_SEED, KICK_SPAN, LO_CYCLES,  # noqa: E402
-                               PAIR_GATES, SUPPLIES, BenchError, core_block, environment,
-                               includes, instance_model, instance_nets, kick, kick_samples,
-                               printed_value, run_ngspice, search)
+                               PAIR_GATES, SUPPLIES, BenchError, core_block, includes,
+                               instance_model, instance_nets, kick, kick_samples, printed_value,
+                               run_folder, run_ngspice, search)
 from applmv_meas.measure import (MeasureError, lo_frequency, read_wrdata, report,  # noqa: E402
                                  trapezoidal_lo)
 from applmv_meas.nf import fundamental_amplitude  # noqa: E402
@@ -227,13 +227,7 @@ def check_log(log, name, temperature, sparse):
 
 
 def bench():
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    directory = Path(environment("SIGNOFF_DIR")).resolve()
-    temperature = float(environment("SIGNOFF_TEMP"))
-    directory.mkdir(parents=True, exist_ok=True)
-    for stale in directory.glob("pn_*"):
-        stale.unlink()
+    header, netlist, directory, temperature = run_folder("pn")
 
     text = netlist.read_text()
     cancelled, devices = cancelled_netlist(text)

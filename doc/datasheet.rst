@@ -157,7 +157,8 @@ the run named in section 3, and from `make model-sweep` for the last one.
 .. figure:: wake_up.png
 
    Wake-up at tt: tank voltage, enable, bias_en, osc_ok and ready over two
-   wake-ups.
+   wake-ups, the first at vtune = 0.1 V and the second at vdd - 0.1 V, where
+   the tank swings further.
 
 .. figure:: s11.png
 
