@@ -97,6 +97,193 @@ periodic noise analysis and its devices are silent in transient. The
 specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
+
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit ef1a03b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - tt
+     - Max
+     - Unit
+     - Netlist
+   * - Supply current, receiving
+     - 1.565
+     - 1.651
+     - 1.749
+     - mA
+     - extracted core, schematic others
+   * - Stage current, receiving
+     - 1.28
+     - 1.327
+     - 1.39
+     - mA
+     - extracted core, schematic others
+   * - Supply and reference current, power-down
+     - 0.3517
+     - 0.4016
+     - 1.484
+     - uA
+     - extracted core, schematic others, sequencer as kit cells
+   * - LO at vtune = 0.1 V
+     - 2.239
+     - 2.263
+     - 2.269
+     - GHz
+     - extracted core, schematic others
+   * - LO at vtune = vdd - 0.1 V
+     - 2.657
+     - 2.721
+     - 2.768
+     - GHz
+     - extracted core, schematic others
+   * - LO in the receive runs
+     - 2.434
+     - 2.447
+     - 2.457
+     - GHz
+     - extracted core, schematic others
+   * - vtune for that LO
+     - 0.3361
+     - 0.3636
+     - 0.4647
+     - V
+     - extracted core, schematic others
+   * - Oscillator start-up from power-down
+     - 0.2326
+     - 0.251
+     - 0.266
+     - us
+     - extracted core, schematic others
+   * - Conversion gain, 2 MHz IF
+     - 20.89
+     - 21.85
+     - 22.43
+     - dB
+     - extracted core, schematic others
+   * - IF of a tone at LO + 2 MHz
+     - 1.992
+     - 2.027
+     - 2.027
+     - MHz
+     - extracted core, schematic others
+   * - DSB noise figure (estimate)
+     - 5.285
+     - 5.376
+     - 6.234
+     - dB
+     - extracted core, schematic others
+   * - S11, worse frozen state, 2.400 to 2.4835 GHz
+     - -13.11
+     - -11.13
+     - -4.099
+     - dB
+     - extracted core, schematic others
+   * - LO leakage at rf_in
+     - -90.47
+     - -88.67
+     - -87.42
+     - dBm
+     - extracted core, schematic others
+   * - LO second harmonic at rf_in
+     - -47.88
+     - -45.14
+     - -43.22
+     - dBm
+     - extracted core, schematic others
+   * - Phase noise at 1 MHz (Leeson estimate)
+     - -119.3
+     - -119.3
+     - -119.1
+     - dBc/Hz
+     - extracted core, schematic others
+   * - Loaded tank Q
+     - 8.925
+     - 8.925
+     - 9.062
+     - 
+     - extracted core, schematic others
+   * - Wake-up, enable to ready
+     - 0.6865
+     - 0.6865
+     - 0.6865
+     - us
+     - extracted core, schematic others, RTL in d_cosim
+   * - LO amplitude at ready over final
+     - 0.9963
+     - 1.001
+     - 1.002
+     - 
+     - extracted core, schematic others, RTL in d_cosim
+   * - Largest tank-device voltage, start-up
+     - 1.274
+     - 1.349
+     - 1.482
+     - V
+     - extracted core, schematic others
+   * - Largest tank-device voltage, receiving
+     - 1.17
+     - 1.17
+     - 1.292
+     - V
+     - extracted core, schematic others
+   * - Model conversion gain
+     - 21.14
+     - 21.14
+     - 22
+     - dB
+     - model
+   * - Model gain error against transistors
+     - 0.7005
+     - 0.7005
+     - 1.123
+     - dB
+     - model and extracted core
+   * - Model Gm (Mcs, frozen pair)
+     - 40.25
+     - 42.79
+     - 51.71
+     - mS
+     - extracted core, schematic others
+   * - Model IF load per side
+     - 444.7
+     - 487.3
+     - 531.3
+     - ohm
+     - extracted core, schematic others
+   * - Model IF pole
+     - 9.963
+     - 11.95
+     - 14.51
+     - MHz
+     - extracted core, schematic others
+   * - Model LO amplitude, t1 - t2 peak
+     - 0.5757
+     - 0.6185
+     - 0.671
+     - V
+     - extracted core, schematic others
+   * - Model start-up time constant
+     - 32.31
+     - 37.49
+     - 53.82
+     - ns
+     - extracted core, schematic others
+   * - Model detector threshold, t1 - t2 peak
+     - 0.1151
+     - 0.1297
+     - 0.1514
+     - V
+     - schematic
+   * - Core alone, band covered beyond 2.400 to 2.4835 GHz
+     - 119.2
+     - 123.6
+     - 148.5
+     - MHz
+     - extracted core
+
 .. end of characteristics table
 
 4. Operating modes and wake-up timing
@@ -132,11 +319,12 @@ that runs in WAIT and SETTLE only.
      - timeout, bias off
      - enable low
 
-The LO starts during BIAS, about 170 ns after bias_en, because the
-precharge switches cannot hold the pair gates against Cg at the LO. It is
-full before WAIT begins, so ready follows the shortest path of the sequence,
-22 clock cycles after the enable edge is sampled, at every corner. The
-timeout comes 48 cycles after bias_en when osc_ok never qualifies.
+The LO starts during BIAS, 130 ns to 210 ns after bias_en (the model
+bench's t_delay over the corners), because the precharge switches cannot
+hold the pair gates against Cg at the LO. It is nearly full when WAIT
+begins, so ready follows the shortest path of the sequence, 0.6865 us or
+about 22 clock cycles after enable, at every corner. The timeout comes 48
+cycles after bias_en when osc_ok never qualifies.
 
 5. Typical curves
 =================
@@ -177,6 +365,35 @@ the run named in section 3, and from `make model-sweep` for the last one.
    stage current, which sets its compression.
 
 .. model sweep table: recorded from make model-sweep
+
+The record of `make model-sweep` on the tt parameters of the run named in section 3 is below. All 31 powers from -70 dBm to -10 dBm in 2 dB steps ran, and none failed. The gain falls by 1 dB near -23 dBm at the pin. This compression comes from the model's limit of the RF current to the stage current alone, and was not checked on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF power (dBm)
+     - Model conversion gain (dB)
+   * - -70
+     - 21.14
+   * - -50
+     - 21.14
+   * - -40
+     - 21.12
+   * - -30
+     - 20.92
+   * - -26
+     - 20.61
+   * - -24
+     - 20.32
+   * - -22
+     - 19.89
+   * - -20
+     - 19.27
+   * - -16
+     - 17.33
+   * - -10
+     - 12.68
+
 .. end of model sweep table
 
 6. Layout
@@ -198,4 +415,90 @@ top cell. The inductors lie outside the core.
 =======================
 
 .. verification summary: written after the run named in section 3
+
+The run named in section 3 (`make test` in a clean clone with an empty HOME,
+`.ci/run` exit 0) ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the
+drawn core. The macro's configuration holds 24 rows, 2 of them stretch rows.
+Every row is met at every corner where it applies, except input_match at
+ff_hot (-4.10 dB against -8 dB), which stands in signoff/pending with three
+recorded attempts. The core's configuration has zero DRC errors, an LVS match
+and its core_tuning row met at every corner.
+
+The specification's limits are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of the run
+   * - Tuning (tuning_low, tuning_high)
+     - covers 2.400 to 2.4835 GHz
+     - 2.269 to 2.657 GHz (ss_cold)
+   * - Conversion gain (conversion_gain, receive_typical)
+     - at least 18 dB
+     - 20.89 dB (ff_hot)
+   * - S11 (input_match)
+     - at most -8 dB
+     - -4.10 dB (ff_hot), pending
+   * - DSB noise figure (noise_figure)
+     - at most 10 dB
+     - 6.23 dB (ff_hot)
+   * - Wake-up to ready (wake_up)
+     - at most 2 us
+     - 0.6865 us
+   * - LO amplitude at ready (ready_amplitude, with mismatch)
+     - at least 0.8 of final
+     - 0.994 (tt, sample 3)
+   * - Power-down current (power_down)
+     - at most 2 uA
+     - 1.48 uA (ff_hot)
+   * - Active current (active_current, tt)
+     - at most 2.6 mA
+     - 1.65 mA
+   * - Model agreement (model_agreement)
+     - within 1.5 dB
+     - 1.12 dB (ff_hot)
+   * - Logic bench and reset test (logic_bench, logic_reset)
+     - no failure, no unknown output
+     - 0 and 0
+   * - Routed sequencer (logic_setup_slack, logic_hold_slack, logic_route)
+     - no negative slack, no violation
+     - 16.61 ns setup, 0.131 ns hold, 0 violations
+   * - Phase noise at 1 MHz, stretch (phase_noise)
+     - at most -108 dBc/Hz
+     - -119.1 dBc/Hz (estimate)
+   * - LO leakage, stretch (lo_leakage)
+     - at most -60 dBm
+     - -87.4 dBm (ss_cold)
+
+The planted faults below are patches that the sign-off applies to a copy of
+the project. In the run named in section 3 each one turned its passing row or
+check into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tests/faults/replica_fingers.patch
+     - the Mcs replica drawn with four fingers instead of two (moves the
+       model's Gm, stage current and receive current)
+     - stage_current (op bench)
+   * - tests/faults/vgp_switch_gate.patch
+     - the vgp branch switch's gate on vdd instead of en
+     - power_down (pd bench)
+   * - tests/faults/pair_drain_strap.patch
+     - the first drain finger of each pair unit left off its strap
+     - LVS of the drawn core
+   * - tests/faults/osc_ok_single.patch
+     - the osc_ok qualification reduced to one high
+     - logic_bench (seq bench)
+
+A fifth slip, Lg written as 1.2 nH (tests/faults/gate_inductor_decimal.patch),
+read S11 of -1.32 dB to -0.29 dB in a fault run of the working tree, but it is
+not entered while input_match misses at ff_hot without it. It stands in
+signoff/pending as a listed miss.
+
 .. end of verification summary

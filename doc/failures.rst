@@ -171,3 +171,26 @@ current (42.8 mS) times the load resistors' drop over the stage current
 of its equations. Gm is the RF current out of Mcs with the pair frozen, and
 the IF load is the impedance at the drains with the pair held off (487 ohm
 at tt). The first scratch run with those definitions read 21.15 dB at tt.
+
+16. The detector threshold read from the start-up run was the settling
+=======================================================================
+
+The model bench first took the osc_ok threshold as the LO amplitude at which
+vrect rose through vref in its start-up run. At tt that gave 12 mV, because
+vref, on its larger capacitor, was still falling after enable when the
+crossing came at 188 ns, before the LO had grown. The threshold now comes
+from the bias and rectifier blocks alone, settled at their operating point,
+with an LO of rising amplitude at the tank nodes (0.130 V at tt in a scratch
+run).
+
+17. Holding the pair gates at AC ground detuned the tank
+========================================================
+
+The phase-noise bench first removed the pair's cross-coupling by holding p1
+and p2 at AC ground through their taps. Each Cg then sat across the opposite
+tank node, and in a trial at tt the tank's impedance peak moved from
+2.412 GHz to 1.343 GHz and fell from 426 ohm to 212 ohm. The bench now
+cancels each pair device's transconductance with a controlled source in its
+own copy of the core, so every device still loads the tank as it does while
+running. The loaded tank's resonance then lies 0.8 % below the running LO at
+tt.

@@ -18,7 +18,7 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit f73e2c6 with an empty HOME. Every bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover (receive_typical and active_current hold at tt alone) or a row whose bench is not built yet. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts, as do the rows not built yet.
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit ef1a03b with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, and the fault check caught each of the four planted faults. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts.
 
 The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 123.6 MHz, 119.2 MHz and 148.5 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.276 GHz to 2.741 GHz at tt.
 
@@ -32,20 +32,20 @@ The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), rea
 | receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.027 | 2.011 | 1.992 |  | extracted core, schematic others |
 | conversion_gain | rx.gain_db | min 18 | dB | 21.85 | 22.43 | 20.89 |  | extracted core, schematic others |
 | input_match | s11.s11_db | max -8 | dB | -11.13 | -13.11 | -4.099 |  | extracted core, schematic others |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.369 | 5.278 | 6.218 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.376 | 5.285 | 6.234 |  | extracted core, schematic others |
 | active_current | rx.idd_ma | max 2.6 | mA | 1.651 |  |  |  | extracted core, schematic others |
 | lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -88.67 | -87.42 | -90.47 |  | extracted core, schematic others |
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
 | ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9963 | 1.002 |  | extracted core, schematic others |
 | ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.994 to 1.003 | extracted core, schematic others |
 | power_down | pd.idd_ua | max 2.0 | uA | 0.4016 | 0.3517 | 1.484 |  | extracted core, schematic others |
-| model_agreement | model.gain_error_db | max 1.5 |  |  |  |  |  | not run |
-| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 |  |  |  |  |  | not run |
-| logic_bench | seq.failures | max 0 |  |  |  |  |  | not run |
-| logic_reset | seq.unknown_outputs | max 0 |  |  |  |  |  | not run |
-| logic_setup_slack | flow.setup_slack_ns | min 0 |  |  |  |  |  | not run |
-| logic_hold_slack | flow.hold_slack_ns | min 0 |  |  |  |  |  | not run |
-| logic_route | flow.route_violations | max 0 |  |  |  |  |  | not run |
+| model_agreement | model.gain_error_db | max 1.5 | dB | 0.7005 | 1.082 | 1.123 |  | model, against the extracted core |
+| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -119.3 | -119.1 | -119.1 |  | extracted core, schematic others |
+| logic_bench | seq.failures | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
+| logic_reset | seq.unknown_outputs | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
+| logic_setup_slack | flow.setup_slack_ns | min 0 | ns | 16.61 |  |  |  | routed sequencer, OpenROAD |
+| logic_hold_slack | flow.hold_slack_ns | min 0 | ns | 0.131 |  |  |  | routed sequencer, OpenROAD |
+| logic_route | flow.route_violations | max 0 |  | 0 |  |  |  | routed sequencer, OpenROAD |
 | stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.327 | 1.28 | 1.39 |  | extracted core, schematic others |
 | tank_voltage | tune.vmax_v | max 1.6 | V | 1.349 | 1.274 | 1.482 |  | extracted core, schematic others |
 | tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.17 | 1.233 | 1.292 |  | extracted core, schematic others |
@@ -53,19 +53,34 @@ The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), rea
 
 ### CI time
 
-The same run took 23 minutes on 8 cores, with nothing else running beside it. scripts/bench_times.py printed the minutes of each run below; the budget is that of the architecture's CI-time section (160 CPU-minutes for these benches, at most 15 minutes for any run).
+The same run took 31 minutes on 8 cores, with nothing else running beside it. scripts/bench_times.py printed the minutes of each run of the specification below; the fault runs, which it does not list, were timed with the same script on their run folders. The budget is that of the architecture's CI-time section (200 CPU-minutes in all, at most 15 minutes for any run).
 
 | bench | runs | minutes per run, this run | minutes, this run | first circuit | budget |
 |---|---|---|---|---|---|
-| rx | 3 | 11.0 to 12.1 | 34.4 | 95 | 45 |
-| tune | 3 | 9.3 to 11.2 | 30.0 | 70 | 27 |
-| nf | 3 | 4.8 to 5.3 | 15.3 | 49 | 24 |
-| wake | 3 + 5 samples | 4.2 to 4.9 | 37.1 | 81 | 48 |
-| pd, s11, op | 9 | 0 to 3.6 | 12.3 | 8 | 8 |
-| core (extracted), with DRC, LVS and extraction | 3 | 3.2 to 3.3 | 9.8 | | 8 |
-| total | | | 139.2 | 303 | 160 |
+| rx | 3 | 10.1 to 11.2 | 31.6 | 95 | 45 |
+| tune | 3 | 8.9 to 10.1 | 28.4 | 70 | 27 |
+| nf | 3 | 3.9 to 4.7 | 12.8 | 49 | 24 |
+| wake | 3 + 5 samples | 4.2 to 4.8 | 35.8 | 81 | 48 |
+| pd, s11, op | 9 | 0 to 3.8 | 11.8 | 8 | 8 |
+| core (extracted), with DRC, LVS and extraction | 3 | 2.9 to 3.3 | 9.6 | | 8 |
+| model | 3 | 6.0 to 6.4 | 18.7 | | 20 |
+| pn | 3 | 0.8 to 1.0 | 2.7 | | |
+| four faults (op, pd, seq, LVS) | 8 | 0 to 3.5 | 9.1 | | 12 |
+| flow and seq | 2 | 0 to 2.8 | 2.8 | | 8 |
+| total | | | 163.5 | 303 | 200 |
 
-The whole is within its 160 CPU-minutes and the longest run, rx at ff_hot, took 12.1 minutes. tune and the short benches each take more than their own share of the budget, and rx and nf less. rx runs at a 20 ps step and nf's gain transient at 16 ps; at tt they read the gain within 0.01 dB of the 16 ps and 10 ps runs before them.
+The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 11.2 minutes. tune and the short benches each take a little more than their own share of the budget, and rx, nf and wake less. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run.
+
+### Open items
+
+signoff/pending holds the items below, as CI prints them.
+
+| key | item |
+|---|---|
+| applmv:spec:input_match | S11 at ff_hot reads -4.10 dB against -8 dB; three attempts on Lg are recorded there (doc/failures.rst, 13) |
+| fault_gate_inductor_decimal | a planted Lg slip that S11 catches but that cannot be a fault entry while input_match misses on the clean design |
+| seq_gds_fill | the routed sequencer's GDS has no metal fill, so the stock flow's DRC reports 15 density and fill items |
+| tool_netlist_label | signoff prints the applmv rows as "on the schematic" although the core is simulated as its extraction |
 
 ## 2. Commands
 
@@ -89,7 +104,7 @@ make test
 
 `.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst).
 
-`make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run and the sweep.
+`make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run and the sweep (it needs matplotlib, which CI does not use). `scripts/datasheet_table.py` rewrites the datasheet's table of characteristics from the same run.
 
 ## 3. Blocks and pins
 
