@@ -195,7 +195,11 @@ def gate_network(instances):
 # ==============================================================================
 # Deck pieces
 # ==============================================================================
-def includes(header, netlist, text):
+def includes(header, netlist, text, front=None):
+    """Include lines of a deck: kit, run netlist, missing cells and the front end.
+
+    front names a bench's own copy of applmv_front.spice in place of the project's.
+    """
     lines = [f".include {header}", f".include {netlist}"]
     present = defined_cells(text)
     if "lmv_core" not in present:
@@ -203,7 +207,7 @@ def includes(header, netlist, text):
     for cell in CELLS:
         if cell not in present:
             lines.append(f".include {ROOT / 'spice' / (cell + '.spice')}")
-    lines.append(f".include {ROOT / 'spice' / 'applmv_front.spice'}")
+    lines.append(f".include {front or ROOT / 'spice' / 'applmv_front.spice'}")
     return "\n".join(lines)
 
 
@@ -528,6 +532,40 @@ def run_ngspice(directory, deck, name):
     if line is not None:
         raise BenchError(f"{name}: {line!r} in {log}")
     return text
+
+
+def check_log(log, name, temperature, sparse):
+    """Every analysis of a run at the corner's temperature, and .noise on the sparse solver."""
+    # stderr notes can run into the number on the same line
+    found = re.findall(r"Doing analysis at TEMP = ([-+]?[0-9]+\.?[0-9]*)", log)
+    if not found:
+        raise BenchError(f"{name}: no analysis temperature in the log")
+    for value in found:
+        if abs(float(value) - temperature) > 1e-6:
+            raise BenchError(f"{name}: analysis at {value} C, corner is at {temperature:g} C")
+    if sparse and ("Using SPARSE" not in log or "Using KLU" in log):
+        raise BenchError(f"{name}: .noise did not run on the sparse solver")
+
+
+def read_sweep(path, names, min_rows=3):
+    """Frequency and the named columns of a wrdata file written with wr_singlescale
+    and wr_vecnames, whose header must be exactly frequency and the names."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != ["frequency"] + names:
+        raise BenchError(f"{path}: header is not frequency {' '.join(names)}")
+    rows = []
+    for fields in lines[1:]:
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}: unparsed line {' '.join(fields)!r}") from None
+        if len(rows[-1]) != len(names) + 1:
+            raise BenchError(f"{path}: {len(rows[-1])} columns, {len(names) + 1} expected")
+    if len(rows) < min_rows:
+        raise BenchError(f"{path}: fewer than {min_rows} rows")
+    return [list(column) for column in zip(*rows)]
 
 
 def printed_value(path, name):

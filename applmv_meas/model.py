@@ -2,10 +2,17 @@
 # model.py   model parameters from block simulations
 # ==============================================================================
 import math
+import os
+import subprocess
+from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+TESTBENCH = [ROOT / "rtl/applmv_seq.sv", ROOT / "model/applmv_model.sv", ROOT / "benches/model_tb.sv"]
 
 # Names of the model's parameter file, in the order written
 PARAMETERS = ("gm_s", "rl_ohm", "a_buffer", "f_pole_hz", "if_cm_v", "i_stage_a", "a_lo_v",
@@ -131,3 +138,43 @@ def write_parameters(path, values, source):
     for name in PARAMETERS:
         lines.append(f"{name:<14s} {_finite(values[name], name):.9e}")
     path.write_text("\n".join(lines) + "\n")
+
+
+# ==============================================================================
+# Receive testbench of the model
+# ==============================================================================
+def compile_testbench(directory):
+    """benches/model_tb.sv with the model and the sequencer RTL, as an Icarus image."""
+    directory = Path(directory).resolve()
+    vvp = directory / "model_tb.vvp"
+    log = directory / "model_tb.compile.log"
+    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", str(vvp)]
+    command += [str(source) for source in TESTBENCH]
+    command += ["-l", str(KIT_MODELS / "sg13g2_stdcell.v"), "-l", str(KIT_MODELS / "sg13g2_udp.v")]
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=directory, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"the model testbench does not compile (iverilog exited with "
+                           f"{result.returncode}), see {log}")
+    return vvp
+
+
+def run_testbench(vvp, parameters, f_if, amplitude, log):
+    """One receive run of the model; its figures as printed, or MeasureError."""
+    log = Path(log).resolve()
+    with open(log, "w") as output:
+        result = subprocess.run(["vvp", "-n", str(vvp), f"+params={parameters}", f"+f_if={f_if:.6e}",
+                                 f"+amplitude={amplitude:.6e}"], cwd=log.parent, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "fatal" in text.lower():
+        raise MeasureError(f"vvp exited with {result.returncode}, see {log}")
+    figures = {}
+    for line in text.splitlines():
+        name, sign, value = line.partition("=")
+        if sign and name.strip() in ("gain_db", "t_ready_us"):
+            figures[name.strip()] = float(value)
+    for name in ("gain_db", "t_ready_us"):
+        if name not in figures:
+            raise MeasureError(f"{log}: no {name} line")
+    return figures

@@ -6,8 +6,6 @@
 # this corner. The model then runs in Icarus on the receive stimulus, and its
 # conversion gain is compared with a receive transient of the transistors.
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_IF, FEEDS, KICK_SAMPLE, P_TONE_DBM, SUPPLIES, BenchError,  # noqa: E402
                                core_block, environment, includes, instance_nets, printed_value,
-                               receive_run, run_folder, run_ngspice)
+                               read_sweep, receive_run, run_folder, run_ngspice)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, mean_over,  # noqa: E402
                                  read_wrdata, report)
 
@@ -49,8 +47,6 @@ IF_STOP        = 300e6
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
-KIT_MODELS     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES        = [ROOT / "rtl/applmv_seq.sv", ROOT / "model/applmv_model.sv", ROOT / "benches/model_tb.sv"]
 AGREEMENT      = 0.1          # closed form against the model run, dB
 
 
@@ -276,14 +272,6 @@ def driven_front():
     return text.replace(end, "Gmodel_if d2 d1 ifdrive 0 1\n" + end)
 
 
-def front_includes(header, netlist, text, front):
-    lines = includes(header, netlist, text).splitlines()
-    original = f".include {ROOT / 'spice' / 'applmv_front.spice'}"
-    if original not in lines:
-        raise BenchError("includes: no applmv_front line to replace")
-    return "\n".join(front if line == original else line for line in lines)
-
-
 # ==============================================================================
 # Runs
 # ==============================================================================
@@ -309,29 +297,9 @@ def transconductor_probed(text):
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != ["frequency"] + names:
-        raise BenchError(f"{path}: header is not frequency {' '.join(names)}")
-    rows = []
-    for fields in lines[1:]:
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}: unparsed line {' '.join(fields)!r}") from None
-        if len(rows[-1]) != len(names) + 1:
-            raise BenchError(f"{path}: {len(rows[-1])} columns, {len(names) + 1} expected")
-    if len(rows) < 3:
-        raise BenchError(f"{path}: fewer than three rows")
-    return [list(column) for column in zip(*rows)]
-
-
 def if_response(directory):
-    frequency, drains, output = read_table(directory / "model_if.dat", ["drains", "output"])
-    load_frequency, load = read_table(directory / "model_load.dat", ["load"])
+    frequency, drains, output = read_sweep(directory / "model_if.dat", ["drains", "output"])
+    load_frequency, load = read_sweep(directory / "model_load.dat", ["load"])
     if load_frequency != frequency:
         raise BenchError("IF load and receive sweeps differ in frequency")
     response = [z * out / d for z, out, d in zip(load, output, drains)]
@@ -340,26 +308,9 @@ def if_response(directory):
 
 
 def model_run(directory, parameters):
-    vvp = directory / "model_tb.vvp"
-    compile_log = directory / "model_tb.compile.log"
-    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", str(vvp)]
-    command += [str(source) for source in SOURCES]
-    command += ["-l", str(KIT_MODELS / "sg13g2_stdcell.v"), "-l", str(KIT_MODELS / "sg13g2_udp.v")]
-    with open(compile_log, "w") as output:
-        result = subprocess.run(command, cwd=directory, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"model: iverilog exited with {result.returncode}, see {compile_log}")
-
-    a_pin = dbm_to_peak_volts(P_TONE_DBM)
-    log = directory / "model_tb.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["vvp", "-n", str(vvp), f"+params={parameters}", f"+f_if={F_IF:.6e}",
-                                 f"+amplitude={a_pin:.6e}"], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "FATAL" in text or "fatal" in text.lower().split("\n")[-1]:
-        raise BenchError(f"model: vvp exited with {result.returncode}, see {log}")
-    return {name: printed_value(log, name) for name in ("gain_db", "t_ready_us")}
+    vvp = model.compile_testbench(directory)
+    return model.run_testbench(vvp, parameters, F_IF, dbm_to_peak_volts(P_TONE_DBM),
+                               directory / "model_tb.log")
 
 
 def bench():
@@ -376,8 +327,7 @@ def bench():
     front = directory / "model_front.spice"
     front.write_text(driven_front())
     deck = AC_DECK.format(
-        includes=front_includes(header, probed, text, f".include {front}"), supplies=SUPPLIES,
-        feeds=FEEDS,
+        includes=includes(header, probed, text, front), supplies=SUPPLIES, feeds=FEEDS,
         vtune=receive["vtune"], amplitude=receive["gate_amplitude"] / 2.0, f_lo=receive["lo"],
         core=CORE, if_start=IF_START, if_stop=IF_STOP)
     run_ngspice(directory, deck, "model_ac")

@@ -8,7 +8,6 @@
 # A held gate never crosses, so the gate network's IF noise is taken in the
 # receive state and added through the switching gain of the same transient.
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from applmv_meas import nf as noise  # noqa: E402
-from applmv_meas.bench import (F_IF, FEEDS, SUPPLIES, BenchError, core_instances,  # noqa: E402
-                               gate_network, includes, printed_value, probed_netlist,
-                               receive_run, run_folder, run_ngspice)
+from applmv_meas.bench import (F_IF, FEEDS, SUPPLIES, BenchError, check_log,  # noqa: E402
+                               core_instances, gate_network, includes, printed_value,
+                               probed_netlist, receive_run, run_folder, run_ngspice)
 from applmv_meas.measure import MeasureError, report  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -177,18 +176,6 @@ def gate_noise(listing, resistors):
     return sum(kept.values()), kept
 
 
-def check_temperature(log, expected):
-    # stderr notes can run into the number on the same line
-    found = re.findall(r"Doing analysis at TEMP = ([-+]?[0-9]+\.?[0-9]*)", log)
-    if not found:
-        raise BenchError("nf_noise: no analysis temperature in the log")
-    for value in found:
-        if abs(float(value) - expected) > 1e-6:
-            raise BenchError(f"nf_noise: analysis at {value} C, corner is at {expected:g} C")
-    if "Using SPARSE" not in log or "Using KLU" in log:
-        raise BenchError("nf_noise: .noise did not run on the sparse solver")
-
-
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -226,7 +213,7 @@ def bench():
         includes=includes(header, probed, text), supplies=SUPPLIES, feeds=FEEDS, vtune=vtune,
         amplitude=amplitude, dtemp=noise.T0 - 273.15 - temperature, analyses=analyses)
     log = run_ngspice(directory, deck, "nf_noise")
-    check_temperature(log, temperature)
+    check_log(log, "nf_noise", temperature, sparse=True)
 
     report = directory / "nf_breakdown.txt"
     report.write_text("")

@@ -5,7 +5,6 @@
 # The figure is an estimate. ngspice has no periodic noise analysis, so the
 # tank's Q and noise come from AC and .noise at the receive operating point,
 # and the amplitude from a short receive run.
-import re
 import sys
 from pathlib import Path
 
@@ -14,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import pn as phase  # noqa: E402
 from applmv_meas.bench import (F_BAND, KICK_SAMPLE, KICK_SEED, KICK_SPAN, LO_CYCLES,  # noqa: E402
-                               PAIR_GATES, SUPPLIES, BenchError, core_block, includes,
-                               instance_model, instance_nets, kick, kick_samples, printed_value,
-                               run_folder, run_ngspice, search)
+                               PAIR_GATES, SUPPLIES, BenchError, check_log, core_block,
+                               includes, instance_model, instance_nets, kick, kick_samples,
+                               printed_value, read_sweep, run_folder, run_ngspice, search)
 from applmv_meas.measure import (MeasureError, lo_frequency, read_wrdata, report,  # noqa: E402
                                  trapezoidal_lo)
 from applmv_meas.nf import fundamental_amplitude  # noqa: E402
@@ -199,33 +198,6 @@ def cancel_lines(devices):
 # ==============================================================================
 # Runs
 # ==============================================================================
-def read_sweep(path, name):
-    """Frequency and one real vector of a wrdata file of an AC or noise plot."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = [word.lower() for word in rows[0]] if rows else []
-    if len(rows) < 2 or header[0] != "frequency" or name not in header:
-        raise BenchError(f"{path}: no frequency and {name} columns")
-    column = header.index(name)
-    try:
-        data = [(float(row[0]), float(row[column])) for row in rows[1:]]
-    except (ValueError, IndexError):
-        raise BenchError(f"{path}: garbled row") from None
-    return [row[0] for row in data], [row[1] for row in data]
-
-
-def check_log(log, name, temperature, sparse):
-    found = re.findall(r"Doing analysis at TEMP = ([-+]?[0-9]+\.?[0-9]*)", log)
-    if not found:
-        raise BenchError(f"{name}: no analysis temperature in the log")
-    for value in found:
-        if abs(float(value) - temperature) > 1e-6:
-            raise BenchError(f"{name}: analysis at {value} C, corner is at {temperature:g} C")
-    if sparse and ("Using SPARSE" not in log or "Using KLU" in log):
-        raise BenchError(f"{name}: .noise did not run on the sparse solver")
-
-
 def bench():
     header, netlist, directory, temperature = run_folder("pn")
 
@@ -247,9 +219,9 @@ def bench():
         if not printed_value(directory / "pn_gm.txt", f"gm_{index}") > 0.0:
             raise BenchError(f"pair device {devices[index - 1]}: no transconductance")
 
-    frequency, impedance = read_sweep(directory / "pn_impedance.txt", "tank_z")
+    frequency, impedance = read_sweep(directory / "pn_impedance.txt", ["tank_z"])
     f0, q_loaded, r_p = phase.tank_resonance(frequency, impedance)
-    frequency, density = read_sweep(directory / "pn_noise.txt", "onoise_spectrum")
+    frequency, density = read_sweep(directory / "pn_noise.txt", ["onoise_spectrum"])
     v_noise = phase.density_at(frequency, density, f0)
 
     # LO amplitude

@@ -25,7 +25,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from applmv_meas.bench import BenchError, read_sweep  # noqa: E402
 from applmv_meas.measure import MeasureError, read_wrdata  # noqa: E402
+from datasheet_table import TableError, value  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VDD = {"tt": 1.2, "ss_cold": 1.14, "ff_hot": 1.32}
@@ -35,37 +37,6 @@ SIZE = (5.0, 3.2)
 
 class PlotError(Exception):
     pass
-
-
-def printed(path, name):
-    """A figure printed as 'name = value' in a run's log."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    for line in path.read_text(errors="replace").splitlines():
-        key, sign, value = line.partition("=")
-        if sign and key.strip() == name:
-            try:
-                return float(value.split()[0])
-            except (ValueError, IndexError):
-                raise PlotError(f"{path}: {name} is not a number") from None
-    raise PlotError(f"{path}: no {name} line")
-
-
-def frequency_table(path, name):
-    """Frequency and one vector of an AC wrdata file with its names."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["frequency", name]:
-        raise PlotError(f"{path}: header is not frequency {name}")
-    try:
-        rows = [(float(first), float(second)) for first, second in lines[1:]]
-    except ValueError:
-        raise PlotError(f"{path}: unparsed line") from None
-    if len(rows) < 4:
-        raise PlotError(f"{path}: fewer than four points")
-    frequency, value = zip(*rows)
-    return np.array(frequency), np.array(value)
 
 
 def save(figure, path, source):
@@ -83,11 +54,11 @@ def save(figure, path, source):
 def lo_tuning(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        tune = spec / "tune" / corner / "run.log"
+        tune = spec / "tune" / corner
         receive = spec / "rx" / corner
-        points = [(0.1, printed(tune, "f_low_ghz")),
-                  (printed(receive / "run.log", "vtune_v"), printed(receive / "post.log", "lo_ghz")),
-                  (VDD[corner] - 0.1, printed(tune, "f_high_ghz"))]
+        points = [(0.1, value(tune, "f_low_ghz")),
+                  (value(receive, "vtune_v"), value(receive, "lo_ghz")),
+                  (VDD[corner] - 0.1, value(tune, "f_high_ghz"))]
         points.sort()
         axes.plot(*zip(*points), marker="o", label=corner)
     axes.axhspan(*BAND, color="0.85", label="band")
@@ -149,9 +120,9 @@ def s11(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         for state in (1, 2):
-            frequency, value = frequency_table(spec / "s11" / corner / f"s11_state{state}.dat",
-                                               "s11_db")
-            axes.plot(frequency / 1e9, value, linestyle="-" if state == 1 else "--",
+            frequency, s11_db = read_sweep(spec / "s11" / corner / f"s11_state{state}.dat",
+                                           ["s11_db"], min_rows=4)
+            axes.plot(np.array(frequency) / 1e9, s11_db, linestyle="-" if state == 1 else "--",
                       label=f"{corner}, state {state}")
     axes.axhline(-8.0, color="k", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
@@ -167,21 +138,21 @@ def s11(spec, out):
 def noise_breakdown(spec, out):
     labels, parts = [], {}
     for corner in CORNERS:
-        log = spec / "nf" / corner / "command.log"
-        rf = 10.0 ** (printed(log, "nf_rf_db") / 10.0)
-        if_part = 10.0 ** (printed(log, "nf_if_db") / 10.0)
-        gate = 10.0 ** (printed(log, "nf_gate_db") / 10.0)
+        folder = spec / "nf" / corner
+        rf = 10.0 ** (value(folder, "nf_rf_db") / 10.0)
+        if_part = 10.0 ** (value(folder, "nf_if_db") / 10.0)
+        gate = 10.0 ** (value(folder, "nf_gate_db") / 10.0)
         parts.setdefault("source and transconductor (RF)", []).append(rf)
         parts.setdefault("IF: load, pair flicker, buffer", []).append(if_part)
         parts.setdefault("gate network", []).append(gate)
         labels.append(corner)
     figure, axes = plt.subplots(figsize=SIZE)
     bottom = np.zeros(len(labels))
-    for name, values in parts.items():
-        axes.bar(labels, values, bottom=bottom, label=name)
-        bottom += np.array(values)
-    for index, value in enumerate(bottom):
-        axes.text(index, value, f"{10 * math.log10(value):.2f} dB", ha="center", va="bottom",
+    for name, factors in parts.items():
+        axes.bar(labels, factors, bottom=bottom, label=name)
+        bottom += np.array(factors)
+    for index, total in enumerate(bottom):
+        axes.text(index, total, f"{10 * math.log10(total):.2f} dB", ha="center", va="bottom",
                   fontsize=7)
     axes.set_ylabel("noise factor")
     axes.legend(fontsize=6)
@@ -221,7 +192,7 @@ def main(argv):
         noise_breakdown(spec, out)
         if len(argv) == 4:
             gain_sweep(Path(argv[3]), out)
-    except (PlotError, MeasureError, OSError, ValueError, KeyError) as error:
+    except (PlotError, TableError, BenchError, MeasureError, OSError, ValueError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
