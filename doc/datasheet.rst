@@ -319,8 +319,8 @@ that runs in WAIT and SETTLE only.
      - timeout, bias off
      - enable low
 
-The LO starts during BIAS, 130 ns to 210 ns after bias_en (the model
-bench's t_delay over the corners), because the precharge switches cannot
+The LO starts during BIAS, 130 ns to 206 ns after bias_en (the model
+bench's t_delay over the corners in the run named in section 3), because the precharge switches cannot
 hold the pair gates against Cg at the LO. It is nearly full when WAIT
 begins, so ready follows the shortest path of the sequence, 0.6865 us or
 about 22 clock cycles after enable, at every corner. The timeout comes 48

@@ -69,7 +69,7 @@ The same run took 31 minutes on 8 cores, with nothing else running beside it. sc
 | flow and seq | 2 | 0 to 2.8 | 2.8 | | 8 |
 | total | | | 163.5 | 303 | 200 |
 
-The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 11.2 minutes. tune and the short benches each take a little more than their own share of the budget, and rx, nf and wake less. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run.
+The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 11.2 minutes. tune and the short benches each take a little more than their own share of the budget, and rx, nf and wake less. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run (`signoff sim` at tt against the clean-clone run of commit 348ddbc).
 
 ### Open items
 
