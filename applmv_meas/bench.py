@@ -238,7 +238,7 @@ Cosc_ok    osc_ok   0        3f
 Cif_p      if_p     0        1p
 Cif_n      if_n     0        1p
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs
 + applmv_front
 """
 # Regula falsi with the Illinois step on the small-signal resonance less the
@@ -328,7 +328,8 @@ FEEDS = """\
 * frozen-state feeds
 * ------------------------------------------------------------------------------
 * The series resistors open the feeds (1 Tohm) for the receive state and
-* close them (1 mohm) for the frozen states.
+* close them (1 mohm) for the frozen states. The gate feeds have no choke,
+* so a frozen state holds the pair gates at RF as an LO driver would.
 Vtap1      vdd      tap1     0
 Rtap1      tap1     tapl1    1e12
 Ltap1      tapl1    t1       1u
@@ -336,11 +337,9 @@ Vtap2      vdd      tap2     0
 Rtap2      tap2     tapl2    1e12
 Ltap2      tapl2    t2       1u
 Vgate1     gate1    0        {vdd}
-Rgate1     gate1    gatel1   1e12
-Lgate1     gatel1   p1       1u
+Rgate1     gate1    p1       1e12
 Vgate2     gate2    0        {vdd}
-Rgate2     gate2    gatel2   1e12
-Lgate2     gatel2   p2       1u
+Rgate2     gate2    p2       1e12
 """
 
 KICK = """\

@@ -198,6 +198,35 @@ def tone(t, v, t_start, t_stop, f_min, f_max, step=10e-12, padding=8):
     return float(frequency), float(amplitude)
 
 
+def phasor(t, v, t_start, t_stop, frequency):
+    """Complex amplitude P of a tone of known frequency, v = Re(P exp(j w t)).
+
+    The projection is summed on the record's own points with trapezoidal
+    weights and a Hann window. Resampling onto a grid first would lose
+    about 0.5 % of a 2.4 GHz amplitude to linear interpolation.
+    """
+    t, v = _as_record(t, v)
+    _check_window(t, t_start, t_stop)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency!r} is not positive")
+    if (t_stop - t_start) * frequency < 4:
+        raise MeasureError("window holds fewer than 4 cycles of the tone")
+
+    inside = (t > t_start) & (t < t_stop)
+    if np.count_nonzero(inside) < 16:
+        raise MeasureError("window holds fewer than 16 points")
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    weights = np.zeros(times.size)
+    weights[:-1] += 0.5 * np.diff(times)
+    weights[1:] += 0.5 * np.diff(times)
+    weights *= 0.5 - 0.5 * np.cos(2.0 * math.pi * (times - t_start) / (t_stop - t_start))
+
+    values = values - np.dot(weights, values) / weights.sum()
+    projection = np.dot(weights * values, np.exp(-2j * math.pi * frequency * times))
+    return complex(2.0 * projection / weights.sum())
+
+
 # ------------------------------------------------------------------------------
 # power and voltage
 # ------------------------------------------------------------------------------

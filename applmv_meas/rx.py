@@ -7,8 +7,11 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, read_wrdata, report, tone,
-                      trapezoidal_lo)
+import numpy as np
+
+from .bench import BenchError, read_sweep
+from .measure import (MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, phasor, read_wrdata, report,
+                      tone, trapezoidal_lo)
 
 SETTLE = 0.5e-6
 SPAN = 2.0e-6
@@ -18,16 +21,19 @@ IF_MIN = 0.5e6
 IF_MAX = 10e6
 RF_HALF_WIDTH = 0.5e6
 LO_HALF_WIDTH = 0.1
+H2_SPAN = 50e-9
+H2_BAND = (4.80e9, 4.97e9)
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m applmv_meas.rx",
-                                     description="Conversion gain, IF, supply current and LO leakage.")
+                                     description="Conversion gain, IF, supply current, match at the tone and LO leakage.")
     parser.add_argument("directory", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--t-tone", type=float, help="tone start time in s, else read from rx_tone.txt")
     parser.add_argument("--start", type=float, help="FFT window start in s, default 0.5 us after the tone")
     parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
+    parser.add_argument("--a-emf", type=float, help="source EMF amplitude in V, else read from rx_tone.txt")
     parser.add_argument("--if-p", default="v(if_p)")
     parser.add_argument("--if-n", default="v(if_n)")
     parser.add_argument("--rf", default="v(rf_in)")
@@ -40,6 +46,8 @@ def parse(argv):
 
 def printed_value(path, wanted):
     """A value that the deck printed as 'name = value'."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
     for line in path.read_text().splitlines():
         name, _, value = line.partition("=")
         if name.strip() == wanted:
@@ -54,11 +62,64 @@ def tone_frequency(path):
     return printed_value(path, "f_rf")
 
 
+def path_gain(frequency, gain, f_wanted):
+    """|gain| at f_wanted by linear interpolation on a sweep that holds it."""
+    if not frequency[0] <= f_wanted <= frequency[-1]:
+        raise MeasureError(f"{f_wanted:g} Hz lies outside the sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+    return float(np.interp(f_wanted, frequency, gain))
+
+
+def second_harmonic(directory):
+    """Second harmonic at the pin over the band, in dBm, with its parts.
+
+    The 5 ps tone-free record gives the harmonic at its own frequency. The AC
+    path from cs to the pin scales it to the worst frequency of the band, as
+    if the ripple that feeds the path stayed the same across the band.
+    """
+    time, (tank_p, tank_n, rf) = read_wrdata(directory / "rx_h2.dat", ["v(t1)", "v(t2)", "v(rf_in)"])
+    f_lo = lo_frequency(time, tank_p - tank_n, cycles=LO_CYCLES)
+    f_lo = trapezoidal_lo(time, f_lo, time[-1] - LO_CYCLES / f_lo, time[-1])
+    _, pin = tone(time, rf, time[-1] - H2_SPAN, time[-1],
+                  2 * f_lo * (1 - LO_HALF_WIDTH), 2 * f_lo * (1 + LO_HALF_WIDTH))
+
+    frequency, gain = read_sweep(directory / "rx_h2_path.dat", ["h2_path"])
+    frequency, gain = np.array(frequency), np.array(gain)
+    if not (np.isfinite(gain).all() and (gain > 0).all()):
+        raise MeasureError("rx_h2_path.dat: path gain not finite and positive")
+    if (np.diff(frequency) <= 0).any():
+        raise MeasureError("rx_h2_path.dat: frequency not strictly increasing")
+    inside = (frequency > H2_BAND[0]) & (frequency < H2_BAND[1])
+    band = max([path_gain(frequency, gain, edge) for edge in H2_BAND] + list(gain[inside]))
+    excess = 20.0 * math.log10(band / path_gain(frequency, gain, 2 * f_lo))
+    at_lo = peak_volts_to_dbm(pin)
+    return {"lo2_leak_dbm": at_lo + excess, "lo2_pin_dbm": at_lo, "lo2_band_db": excess,
+            "lo2_ghz": 2 * f_lo / 1e9}
+
+
+def match_at_tone(time, rf, start, stop, f_rf, a_emf, t_tone):
+    """S11 at the tone in dB, from the pin's complex amplitude against the source's.
+
+    The source is a_emf sin(w (t - t_tone)) behind 50 ohm, so the reflection is
+    2 V_pin / V_emf - 1.
+    """
+    if not a_emf > 0:
+        raise MeasureError(f"source EMF {a_emf!r} is not positive")
+    pin = phasor(time, rf, start, stop, f_rf)
+    emf = a_emf * np.exp(-1j * (2.0 * math.pi * f_rf * t_tone + math.pi / 2.0))
+    reflection = abs(2.0 * pin / emf - 1.0)
+    if not reflection > 0:
+        raise MeasureError("no reflection at the tone")
+    return 20.0 * math.log10(reflection)
+
+
 def measure(args):
+    tone_file = args.directory / "rx_tone.txt"
     if args.f_rf is None:
-        args.f_rf = tone_frequency(args.directory / "rx_tone.txt")
-    if args.t_tone is None and args.start is None:
-        args.t_tone = printed_value(args.directory / "rx_tone.txt", "t_tone")
+        args.f_rf = tone_frequency(tone_file)
+    if args.t_tone is None:
+        args.t_tone = printed_value(tone_file, "t_tone")
+    if args.a_emf is None:
+        args.a_emf = printed_value(tone_file, "a_emf")
 
     # LO from the tone-free record
     time, (tank_p, tank_n, rf) = read_wrdata(args.directory / "rx_lo.dat",
@@ -67,8 +128,6 @@ def measure(args):
     lo = trapezoidal_lo(time, f_lo, time[-1] - LO_CYCLES / f_lo, time[-1])
     _, leak = tone(time, rf, time[-1] - LO_SPAN, time[-1],
                    f_lo * (1 - LO_HALF_WIDTH), f_lo * (1 + LO_HALF_WIDTH))
-    _, leak2 = tone(time, rf, time[-1] - LO_SPAN, time[-1],
-                    2 * f_lo * (1 - LO_HALF_WIDTH), 2 * f_lo * (1 + LO_HALF_WIDTH))
 
     # IF and RF over the same window
     time, (if_p, if_n, rf, supply) = read_wrdata(args.directory / "rx.dat",
@@ -78,15 +137,18 @@ def measure(args):
     f_if, a_if = tone(time, if_p - if_n, start, stop, IF_MIN, IF_MAX)
     _, a_rf = tone(time, rf, start, stop, args.f_rf - RF_HALF_WIDTH, args.f_rf + RF_HALF_WIDTH)
     idd = mean_over(time, -supply, start, stop)
+    s11_rx = match_at_tone(time, rf, start, stop, args.f_rf, args.a_emf, args.t_tone)
 
-    return {
+    figures = {
         "if_mhz": f_if / 1e6,
         "gain_db": 20.0 * math.log10(a_if / a_rf),
         "idd_ma": idd * 1e3,
         "lo_leak_dbm": peak_volts_to_dbm(leak),
-        "lo2_leak_dbm": peak_volts_to_dbm(leak2),
         "lo_ghz": lo / 1e9,
+        "s11_rx_db": s11_rx,
     }
+    figures.update(second_harmonic(args.directory))
+    return figures
 
 
 def main(argv=None):
@@ -96,7 +158,7 @@ def main(argv=None):
         return 1
     try:
         figures = measure(args)
-    except (MeasureError, OSError, ValueError, ZeroDivisionError) as error:
+    except (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError) as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1
     return report("rx", figures)

@@ -29,19 +29,23 @@ Vpre_b     pre_b    0        {vdd}
 Xbias      ibias en en_b g vgp nb_buf nb_det vdd 0 bias
 
 * ------------------------------------------------------------------------------
-* tank, input and drain loads
+* tank, input, tail and drain loads
 * ------------------------------------------------------------------------------
 Xlt1       vdd      t1       inductor  l=2n   q=12.5
 Xlt2       vdd      t2       inductor  l=2n   q=12.5
 Xls        s        0        inductor  l=1n   q=12.5
-Xlg        rf_in    gin      inductor  l=12n  q=12.5
+Xlg        rf_in    gin      inductor  l=13.5n q=12.5
 Cblk       gin      g        3p
+Xltail     md       cs       inductor  l=2n   q=12.5
+XCtail     md       cs       cap_cmim  w=19.1u l=19.1u
+Xltrap     md       ntrap    inductor  l=10n  q=12.5
+XCtrap     ntrap    0        cap_cmim  w=8.25u l=8.25u
 Rrf        rf_in    0        50
 Xfilter    d1 d2 f1 f2 0 if_filter
 Cf1        f1       0        50f
 Cf2        f2       0        50f
 
-Xdut d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd 0 lmv_core
+Xdut d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s cs md vdd 0 lmv_core
 
 * ------------------------------------------------------------------------------
 * start-up kick

@@ -60,9 +60,9 @@ applmv noise figure: gate noise and frozen switching states
 * ==============================================================================
 * The gate noise is taken in the receive state with the feeds open. Each
 * frozen state then holds the pair gates at vgp plus and minus the gate's LO
-* amplitude, {amplitude:.4f} V, and the tank taps at vdd, through 1 uH feeds
-* that are open at RF. The probe output of the on device is the RF noise
-* output. The source resistor's noise is taken at 290 K.
+* amplitude, {amplitude:.4f} V, at DC and at RF, and the tank taps at vdd
+* through 1 uH feeds that are open at RF. The probe output of the on device
+* is the RF noise output. The source resistor's noise is taken at 290 K.
 
 {includes}
 

@@ -32,14 +32,14 @@ Cosc_ok    osc_ok   0        3f
 Cif_p      if_p     0        1p
 Cif_n      if_n     0        1p
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 applmv_front
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs applmv_front
 
 .control
 op
 let stage_ma = @l.xdut.xls.l1[i]*1e3
-let cs_v = v(xdut.xcore.cs)
+let cs_v = v(cs)
 let vgp_v = v(xdut.vgp)
-let vds_pair_v = (v(xdut.d1) + v(xdut.d2))/2 - v(xdut.xcore.cs)
+let vds_pair_v = (v(xdut.d1) + v(xdut.d2))/2 - v(cs)
 let idd_ma = -i(vdd_src)*1e3
 print stage_ma
 print cs_v

@@ -6,8 +6,9 @@ applmv input match: S11 across the band in both frozen switching states
 * resonance at 2.413 GHz. The running LO sits 0.9 % to 1.8 % above it, so near
 * the band centre. The gate's LO amplitude is read from a 100 ns start there.
 * Each frozen state then holds the pair gates at vgp plus and minus that
-* amplitude, and the tank taps at vdd, through 1 uH feeds that are open at
-* RF. One pair device carries the stage current and the other is off.
+* amplitude, at DC and at RF as an LO driver would, and the tank taps at vdd
+* through 1 uH feeds that are open at RF. One pair device carries the stage
+* current and the other is off.
 
 .include spice/applmv_front.spice
 
@@ -47,7 +48,9 @@ Ioffset    t1       t2       pwl(0 0 20n 80u)
 * operating point and the amplitude run, and close them (1 mohm) for the
 * frozen states. A closed tap feed takes the whole drain current of its side,
 * because the tank inductor from vdd has 2.4 ohm of loss, so each 0 V source
-* reads a pair device.
+* reads a pair device. The gate feeds have no choke: a gate left free at RF
+* follows the opposite tank node through Cg, and the on device then rings
+* the tank, which the running receiver does not.
 Vtap1      vdd      tap1     0
 Rtap1      tap1     tapl1    1e12
 Ltap1      tapl1    t1       1u
@@ -55,13 +58,11 @@ Vtap2      vdd      tap2     0
 Rtap2      tap2     tapl2    1e12
 Ltap2      tapl2    t2       1u
 Vgate1     gate1    0        {vdd}
-Rgate1     gate1    gatel1   1e12
-Lgate1     gatel1   p1       1u
+Rgate1     gate1    p1       1e12
 Vgate2     gate2    0        {vdd}
-Rgate2     gate2    gatel2   1e12
-Lgate2     gatel2   p2       1u
+Rgate2     gate2    p2       1e12
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs
 + applmv_front
 
 .options method=trap trtol=1000

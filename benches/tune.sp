@@ -60,7 +60,7 @@ Ioffset    t1       t2       pwl(0 0 5n 0 25n 80u)
 Xnoise     t1       t2       tank_noise density={noise_density}
 Iprobe     t1       t2       dc 0 ac 0
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 applmv_front
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs applmv_front
 
 * trtol = 1000 lets the maximum step set every step. reltol = 1e-3 moved no
 * figure by more than 5 ppm against 1e-4.
@@ -89,7 +89,7 @@ alterparam enl = 0
 
 * terminals of the devices on the tank nodes and the pair gates
 save v(t1) v(t2) v(p1) v(p2) v(vtune) v(vdd) v(xdut.d1) v(xdut.d2)
-+    v(xdut.xcore.cs) v(xdut.vgp) v(xdut.pre_b)
++    v(cs) v(xdut.vgp) v(xdut.pre_b)
 
 * both ends of the control range
 let f_ghz = vector(2)
@@ -116,7 +116,7 @@ foreach sel 0 1
   * every terminal pair of each device over the whole run
   let d1 = v(xdut.d1)
   let d2 = v(xdut.d2)
-  let cs = v(xdut.xcore.cs)
+  let cs = v(cs)
   let vgp = v(xdut.vgp)
   let pre_b = v(xdut.pre_b)
   let varactor = larger(abs(v(t1) - v(vtune)), abs(v(t2) - v(vtune)))

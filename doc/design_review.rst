@@ -7,8 +7,9 @@ and who worked concrete cases through it. A second review of the plan added
 three cases (S1 to S3). Revision 2 of the stage (AC-coupled pair gates and a
 cascode stage bias) was reviewed in the same way (R10 to R14), and three
 faults of the first benches were found by reading them and their waveforms
-(B1 to B3). The table below gives each failing case, its severity, the fix
-and the test or run that covers it.
+(B1 to B3). Reading revision 2 as built found four more (B4 to B7), and the
+review of revision 3 three (R15 to R17). The table below gives each failing
+case, its severity, the fix and the test or run that covers it.
 
 1. Findings
 ===========
@@ -136,8 +137,10 @@ The findings are listed in the order of the review.
        measured the balanced state twice.
      - high
      - The pair gates are brought out as taps p1 and p2. s11 and nf hold
-       them at vgp plus and minus the gate amplitude through 1 uH feeds,
-       with the tank taps at vdd, and read each pair device's current.
+       them at vgp plus and minus the gate amplitude, with the tank taps at
+       vdd through 1 uH feeds, and read each pair device's current. Since
+       revision 3 the gate feeds have no choke and hold the gates at RF
+       too (B4).
      - s11 and nf fail where the on device carries under 90 % of the pair
        current in either state.
    * - R12
@@ -187,3 +190,65 @@ The findings are listed in the order of the review.
      - medium
      - As R14.
      - scripts/bench_times.py in the CI log.
+   * - B4
+     - s11 and nf held the pair gates through 1 uH feeds that are open at
+       RF, so each gate followed the opposite tank node through Cg and the
+       on device rang the tank, a path that the running receiver does not
+       have. input_match read -4.10 dB at ff_hot.
+     - high
+     - The gate feeds have no choke, so a frozen state holds the gates at
+       DC and at RF, as an LO driver would. The model bench's frozen
+       states use the same feeds.
+     - s11 and nf at every corner and crossing, with the on-device share
+       check kept.
+   * - B5
+     - With the gates held at RF the input resonance sat above the band at
+       ff_hot (-52 ohm of reactance at the band centre, Lg = 12 nH).
+     - high
+     - Lg = 13.5 nH with the tail filter and trap of B6 in place, which
+       put the receive state's input reactance near zero at tt and both
+       frozen states near -11 dB at every corner.
+     - s11 at every corner and crossing; rx prints s11_rx_db, the match
+       at the tone with the LO running.
+   * - B6
+     - The LO's second harmonic reached -43 dBm at the pin at ff_hot.
+     - medium
+     - A tail filter (2 nH parallel 0.57 pF, open near 4.72 GHz) between
+       the Mcs drain md and the pair's sources cs, and a trap (10 nH series
+       0.10 pF, near 4.95 GHz) from md to vss. A trap on cs itself cut the
+       harmonic as well but took 4 dB of conversion gain (doc/failures.rst).
+       Project row lo2_leakage at -60 dBm.
+     - rx at every corner, taken as R16 describes; rx once at the crossing
+       where the harmonic is worst.
+   * - B7
+     - A strong tone pushes the free-running LO, and the datasheet's gain
+       against input level came from the model alone.
+     - medium
+     - make large-signal runs rx at tt with the tone at -40, -30 and
+       -25 dBm and records the gain, the IF and the LO shift.
+     - That record, named in the datasheet's large-signal section.
+   * - R15
+     - A shunt trap between Lg and Cblk divides the real part of the match
+       by about five, and no Lg restores it.
+     - high
+     - No shunt element on the gate side of the input network. The cure
+       sits between Mcs and the pair's sources.
+     - s11 and rx at every corner.
+   * - R16
+     - The receive run's 20 ps step makes a network answer at 4.9 GHz as it
+       would at 3.3 % more, so the second harmonic was read off its true
+       frequency by more than a trap's width.
+     - medium
+     - rx reads the harmonic from a tone-free run of its own at 5 ps (0.2 %
+       shift), and scales it by the AC path from cs to the pin to the
+       worst frequency of 4.80 to 4.97 GHz at the receive operating point.
+     - rx at every corner prints lo2_leak_dbm, lo2_pin_dbm, lo2_band_db
+       and lo2_ghz; tests/test_measure.py checks the scaling both ways.
+   * - R17
+     - The planned drawn-block rows of the bias and the detector cannot
+       fail for a layout that passes LVS.
+     - medium
+     - The detector's row is a wake-up with the oscillator held off, and
+       the bias's row the input match with the drawn bias.
+     - Not built yet: the drawn blocks of the architecture's layout
+       section are still to come, and signoff/pending lists them.

@@ -2,8 +2,8 @@
 applmv design failures
 ====================
 
-Each failure met while building the first circuit and its revision 2 is listed
-with its cause and fix. Figures name the run that showed them.
+Each failure met while building the first circuit and its revisions 2 and 3
+is listed with its cause and fix. Figures name the run that showed them.
 
 1. LO shifted by the tone under gear integration
 ================================================
@@ -132,18 +132,22 @@ device for each set of parallel fingers with the summed width, areas and
 perimeters, and keeps every wiring capacitance. The core bench on that
 netlist took 3 minutes at tt.
 
-13. The frozen-state match misses at ff_hot (open)
-==================================================
+13. The frozen-state match missed at ff_hot
+===========================================
 
-The input match of the frozen switching states reads -11.1 dB at tt and
--13.1 dB at ss_cold but -4.10 dB at ff_hot on the extracted core (clean-clone
-run of commit 348ddbc), and -7.36 dB on the schematic core. A held pair gate
-still follows the opposite tank through Cg at RF, and that loop loads the
-common-source node. Sweeps of Lg on the extracted core (scratch s11 runs)
-met -8 dB at ff_hot from 14.5 nH, but the receive-state transconductance
-then fell by 2.7 dB to 3.4 dB, and the receive bench read 18.2 dB at
-ss_cold with 14.7 nH. Lg stays at 12 nH for the gain, and the row stands in
-signoff/pending with these attempts.
+The input match of the frozen switching states read -11.1 dB at tt,
+-13.1 dB at ss_cold and -4.10 dB at ff_hot on the extracted core with
+Lg = 12 nH, in the clean-clone runs of commits 348ddbc, f73e2c6 and ef1a03b,
+and -7.36 dB at ff_hot on the schematic core in a scratch s11 run. Scratch
+sweeps of Lg on the extracted core met -8 dB at ff_hot from 14.5 nH. The
+figure of 18.2 dB of conversion gain at ss_cold with 14.7 nH came from a
+scratch rx run whose folder was not kept. It was not borne out: a trial rx
+run of the same netlist with 14.7 nH read 20.8 dB at ss_cold (design
+review, B5). The cause was the bench, not Lg alone. The frozen states held
+the pair gates through 1 uH feeds that are open at RF, so each gate followed
+the opposite tank node through Cg (failure 18). With the gates held at RF
+and the second-harmonic cure in place, Lg = 13.5 nH meets the row at every
+corner (revision 3).
 
 14. Singular-matrix warnings on the extracted gate resistors
 ============================================================
@@ -194,3 +198,54 @@ cancels each pair device's transconductance with a controlled source in its
 own copy of the core, so every device still loads the tank as it does while
 running. The loaded tank's resonance then lies 0.8 % below the running LO at
 tt.
+
+18. The frozen states were not frozen at RF
+===========================================
+
+s11, nf and the model bench held the pair gates through 1 uH feeds, which
+are open at RF. Each gate then followed the opposite tank node through its
+5 pF Cg, and the on device's drain current rang the tank and returned to
+the common-source node, which the running receiver does not do: its
+switching pair's differential drain current has no component at the RF. The
+gate feeds now have no choke, so the frozen states hold the gates at RF as
+an LO driver would. With that change alone, s11 at ff_hot read -6.75 dB
+instead of -4.10 dB (scratch s11 run, Lg = 12 nH).
+
+19. A trap at the common-source node took 4 dB of conversion gain
+=================================================================
+
+A series trap of 4 nH and 0.25 pF from cs to vss, tuned to 5.05 GHz,
+lowered the second harmonic at the pin by 13 dB to 21 dB in scratch 5 ps
+runs, and its AC load at the RF cost only 0.4 dB of RF current. The nf
+bench's transient read 17.1 dB of conversion gain at tt against 21.3 dB
+without it (scratch nf runs, Lg = 14.5 nH). The pair's sources follow the
+higher gate, and that ripple keeps one device conducting through each
+crossing. A node held at twice the LO drops both devices' VGS at the
+crossing, so the RF current flows into the node's capacitance instead of
+the pair. A tail filter between the Mcs drain and cs, open at twice the LO,
+does the opposite and raised the gain to 23.5 dB. The cure keeps cs free and
+traps the Mcs drain behind the filter instead.
+
+20. Larger tail inductors detuned the running receiver's match
+==============================================================
+
+A tail filter of 4 nH (resonant at 4.88 GHz) cut the second harmonic by
+another 6 dB and read 24.5 dB of conversion gain at tt, but the AC match of
+the balanced receive state fell to -5.8 dB at tt and -4.6 dB at ss_cold
+(scratch AC runs, Lg = 14.5 nH), while the frozen states stayed near
+-14 dB. The filter's reactance at the RF (j82 ohm) lifts the Mcs drain at
+the RF, which reaches the gate through Cgd. The filter stays at 2 nH
+(j42 ohm), and a trap at the Mcs drain supplies the rest of the rejection.
+
+21. A trap of 0.25 pF at the Mcs drain loaded the RF
+====================================================
+
+A trap of 4 nH and 0.25 pF from the Mcs drain to vss behind the 2 nH tail
+filter took the harmonic to -79 dBm to -83 dBm at the band centre, but the
+conversion gain fell from 23.5 dB to 20.3 dB at tt and 18.4 dB at ss_cold,
+and a plain 0.3 pF there cost as much (scratch nf runs). Below resonance the
+trap is a capacitor of about 0.3 pF at the RF, which takes RF current from
+the filter. A trap of 10 nH and 0.10 pF has a third of that load at the RF
+and read 23.1 dB at tt and 21.4 dB at ss_cold (scratch nf runs, Lg =
+13.5 nH).
+

@@ -139,12 +139,13 @@ rect m2 -19.1 -11.55 19.1 -10.95
 rect m2 -19.1 -12.86 19.1 -12.32
 rect m1 -19.1 -13.205 19.1 -13.045
 
-# drains up to the common-source strap
+# drains to a strap of their own, md, which the tail filter joins to cs
 foreach x {-14.0 -2.0 2.0 14.0} {
   stack $x -11.24 2 3 0.4
-  vwire m3 $x -11.24 -0.59
-  stack $x -0.59 2 3 0.4
+  vwire m3 $x -11.24 -8.0
+  stack $x -8.0 3 4 0.6
 }
+hwire m4 -8.0 -14.4 14.4 0.8
 
 # gate bus g
 both {
@@ -321,8 +322,8 @@ pin g     m2  -18.0 -14.3
 pin s     m3  -18.0 -17.0
 pin vdd   m4    0.0 -128.0
 pin vss   m4    0.0 -132.0
-box -18um -0.6um -18um -0.6um
-label cs c m2
+pin cs    m2  -18.0   -0.6
+pin md    m4  -10.0   -8.0
 
 save lmv_core
 gds write lmv_core

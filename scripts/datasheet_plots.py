@@ -4,11 +4,12 @@
 # ==============================================================================
 """Writes the datasheet's PNG curves from the run folders of `signoff run`.
 
-usage: datasheet_plots.py SPEC_DIR OUT_DIR [SWEEP_CSV]
+usage: datasheet_plots.py SPEC_DIR OUT_DIR [SWEEP_CSV [LARGE_SIGNAL_CSV]]
 
 SPEC_DIR is build/signoff/applmv/spec of a whole run. SWEEP_CSV is the
 record of `make model-sweep` (conversion gain against RF power from the
-model). Every PNG that this script writes says in its caption line that it
+model), and LARGE_SIGNAL_CSV that of `make large-signal` (rx at tt against
+tone power, on transistors). Every PNG that this script writes says in its caption line that it
 was generated from that run.
 """
 import csv
@@ -27,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas.bench import BenchError, read_sweep  # noqa: E402
 from applmv_meas.measure import MeasureError, read_wrdata  # noqa: E402
+from applmv_meas.rx import printed_value  # noqa: E402
 from datasheet_table import TableError, value  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -122,14 +124,39 @@ def s11(spec, out):
         for state in (1, 2):
             frequency, s11_db = read_sweep(spec / "s11" / corner / f"s11_state{state}.dat",
                                            ["s11_db"], min_rows=4)
-            axes.plot(np.array(frequency) / 1e9, s11_db, linestyle="-" if state == 1 else "--",
-                      label=f"{corner}, state {state}")
+            line, = axes.plot(np.array(frequency) / 1e9, s11_db, linestyle="-" if state == 1 else "--",
+                              label=f"{corner}, state {state}")
+        receive = spec / "rx" / corner
+        axes.plot(printed_value(receive / "rx_tone.txt", "f_rf") / 1e9, value(receive, "s11_rx_db"), marker="o",
+                  color=line.get_color(), linestyle="none", label=f"{corner}, LO running")
     axes.axhline(-8.0, color="k", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
-    save(figure, out / "s11.png", "the s11 runs")
+    save(figure, out / "s11.png", "the s11 and rx runs")
+
+
+# ------------------------------------------------------------------------------
+# LO second harmonic at the pin
+# ------------------------------------------------------------------------------
+def second_harmonic(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        receive = spec / "rx" / corner
+        frequency, path = read_sweep(receive / "rx_h2_path.dat", ["h2_path"], min_rows=4)
+        frequency, path = np.array(frequency), np.array(path)
+        f_2lo = value(receive, "lo2_ghz") * 1e9
+        level = value(receive, "lo2_pin_dbm") + 20 * np.log10(path / np.interp(f_2lo, frequency, path))
+        line, = axes.plot(frequency / 1e9, level, label=corner)
+        axes.plot(f_2lo / 1e9, value(receive, "lo2_pin_dbm"), marker="o", color=line.get_color())
+    axes.axvspan(4.80, 4.97, color="0.9")
+    axes.axhline(-60.0, color="k", linewidth=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("power into 50 ohm (dBm)")
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3)
+    save(figure, out / "lo2.png", "the rx runs")
 
 
 # ------------------------------------------------------------------------------
@@ -162,7 +189,7 @@ def noise_breakdown(spec, out):
 # ------------------------------------------------------------------------------
 # conversion gain against RF power, model
 # ------------------------------------------------------------------------------
-def gain_sweep(path, out):
+def gain_sweep(path, out, transistors=None, receive=None):
     with open(path) as handle:
         rows = [row for row in csv.DictReader(handle) if row["status"] == "ok"]
     if len(rows) < 3:
@@ -170,16 +197,26 @@ def gain_sweep(path, out):
     power = [float(row["p_dbm"]) for row in rows]
     gain = [float(row["gain_db"]) for row in rows]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(power, gain, marker=".")
+    axes.plot(power, gain, marker=".", label="model, tt parameters")
+    source = "make model-sweep"
+    if transistors is not None:
+        with open(transistors) as handle:
+            points = list(csv.DictReader(handle))
+        if not points:
+            raise PlotError(f"{transistors}: no points")
+        levels = [-50.0] + [float(point["p_tone_dbm"]) for point in points]
+        gains = [value(receive, "gain_db")] + [float(point["gain_db"]) for point in points]
+        axes.plot(levels, gains, marker="o", linestyle="none", label="transistors, rx at tt")
+        source += ", make large-signal and the rx run at tt"
     axes.set_xlabel("RF power at a matched pin (dBm)")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("real-number model, tt parameters", fontsize=8)
+    axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
-    save(figure, out / "gain_power.png", "make model-sweep")
+    save(figure, out / "gain_power.png", source)
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (3, 4, 5):
         print(__doc__, file=sys.stderr)
         return 2
     spec, out = Path(argv[1]), Path(argv[2])
@@ -189,9 +226,12 @@ def main(argv):
         if_spectrum(spec, out)
         wake_up(spec, out)
         s11(spec, out)
+        second_harmonic(spec, out)
         noise_breakdown(spec, out)
         if len(argv) == 4:
             gain_sweep(Path(argv[3]), out)
+        if len(argv) == 5:
+            gain_sweep(Path(argv[3]), out, Path(argv[4]), spec / "rx" / "tt")
     except (PlotError, TableError, BenchError, MeasureError, OSError, ValueError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

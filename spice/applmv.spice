@@ -8,7 +8,7 @@
 + t1 t2 p1 p2
 
 Xfront  vdd vss rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2
-+ p1 p2 applmv_front
++ p1 p2 cs applmv_front
 Xseq    clk rst_n enable osc_ok bias_en det_en pre clk_det ready timeout vdd vss
 + applmv_seq
 

@@ -5,7 +5,7 @@
 * through Rg. The tank nodes are at vdd at DC and at the IF, so the pair has
 * no loop gain there and cannot latch while the tail current ramps up.
 
-.subckt lmv_core d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss
+.subckt lmv_core d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s cs md vdd vss
 
 * cross-coupled pair
 * 48 x 2 um: full switching on a 0.25 V swing, and low VGS for drain headroom
@@ -25,7 +25,7 @@ XSp2 p2 pre_b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * transconductor
 * 72 x 2 um: gm/ID near 13 at 1.3 mA, Cgs near 0.2 pF
-XMcs cs g s vss sg13_lv_nmos w=144u l=0.13u ng=72
+XMcs md g s vss sg13_lv_nmos w=144u l=0.13u ng=72
 * 9 x 9 um, 0.12 pF: with Cgs, sets Q_in and the real part of the match
 XCex g s cap_cmim w=9u l=9u
 

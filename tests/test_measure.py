@@ -11,7 +11,7 @@ import pytest
 
 from applmv_meas import rx
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over,
-                                 peak_volts_to_dbm, read_wrdata, tone, trapezoidal_lo, worst)
+                                 peak_volts_to_dbm, phasor, read_wrdata, tone, trapezoidal_lo, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -243,6 +243,38 @@ def test_mean_over_outside_record_fails():
 
 
 # ------------------------------------------------------------------------------
+# tone phasor
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("amplitude, phase", [(1.0e-3, 0.7), (3.0e-3, -2.1)])
+def test_phasor_amplitude_and_phase(amplitude, phase):
+    # steps as a simulation at a binding 10 ps maximum step takes them
+    time = uneven_time(0.2e-6, 1.2e-6, 9.5e-12, 10e-12, seed=4)
+    frequency = 2.442e9
+    signal = (amplitude * np.cos(2 * np.pi * frequency * time + phase) + 0.4
+              + 0.05 * amplitude * np.cos(2 * np.pi * (frequency - 10e6) * time))
+    value = phasor(time, signal, 0.3e-6, 1.1e-6, frequency)
+    assert abs(abs(value) / amplitude - 1) < 2e-3
+    assert abs(np.angle(value * np.exp(-1j * phase))) < 2e-3
+
+
+def test_phasor_of_a_sine_lags_a_quarter_turn():
+    time = np.linspace(0.0, 0.5e-6, 60001)
+    value = phasor(time, np.sin(2 * np.pi * 1e9 * time), 0.1e-6, 0.4e-6, 1e9)
+    assert abs(np.angle(value) + np.pi / 2) < 1e-3
+
+
+def test_phasor_bad_input_fails():
+    time = np.linspace(0.0, 0.5e-6, 60001)
+    signal = np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(MeasureError, match="not positive"):
+        phasor(time, signal, 0.1e-6, 0.4e-6, -1e9)
+    with pytest.raises(MeasureError, match="fewer than 4 cycles"):
+        phasor(time, signal, 0.1e-6, 0.1e-6 + 2e-9, 1e9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        phasor(time, signal, 0.1e-6, 0.6e-6, 1e9)
+
+
+# ------------------------------------------------------------------------------
 # receive bench script
 # ------------------------------------------------------------------------------
 F_LO = 2.44e9
@@ -253,11 +285,52 @@ IF_PEAK = 12e-3
 LEAK_DBM = -60.0
 LEAK2_DBM = -75.0
 IDD = 1.48e-3
+Z_IN = 100.0 - 30.0j
+
+
+def source_emf(z_in=Z_IN):
+    """EMF amplitude that puts RF_PEAK on a pin of impedance z_in."""
+    return RF_PEAK * abs(z_in + 50.0) / abs(z_in)
+
+
+def pin_wave(time, z_in=Z_IN):
+    """Pin voltage of a 50-ohm source a sin(w (t - T_TONE)) on z_in."""
+    omega = 2 * np.pi * (F_LO + F_IF)
+    emf = source_emf(z_in) * np.exp(-1j * (omega * T_TONE + np.pi / 2))
+    return np.real(emf * z_in / (z_in + 50.0) * np.exp(1j * omega * time))
+
+
+def reflection_db(z_in):
+    return db(abs((z_in - 50.0) / (z_in + 50.0)))
+
+
+def write_path(path, frequency, gain):
+    np.savetxt(path, np.column_stack([frequency, gain]), fmt="% .10e",
+               header=f"{'frequency':<17s} {'h2_path':<17s}", comments=" ")
+
+
+def write_second_harmonic(directory, ramp_db=0.0):
+    """A 5 ps tone-free record with the LO and its second harmonic at the pin,
+    and a path gain that ramps by ramp_db from 4.88 GHz to 4.97 GHz."""
+    leak2 = dbm_to_peak_volts(LEAK2_DBM)
+    time = uneven_time(0.0, 150e-9, 4.9e-12, 5.0e-12, seed=11)
+    phase = trapezoidal_phase(time, F_LO)
+    swing = 0.25 * np.sin(phase)
+    write_wrdata(directory / "rx_h2.dat", {
+        "time": time,
+        "v(t1)": 1.2 + swing,
+        "v(t2)": 1.2 - swing,
+        "v(rf_in)": leak2 * np.sin(2 * phase + 0.2),
+    })
+    frequency = np.linspace(4.70e9, 5.05e9, 71)
+    write_path(directory / "rx_h2_path.dat", frequency,
+               1e-3 * 10 ** (ramp_db * (frequency - 2 * F_LO) / 0.09e9 / 20))
 
 
 def write_rx_records(directory):
     leak = dbm_to_peak_volts(LEAK_DBM)
     leak2 = dbm_to_peak_volts(LEAK2_DBM)
+    write_second_harmonic(directory)
 
     # An LO integrated by the trapezoidal rule at about 8 ps, so that it runs
     # 0.12 % slow. The leakage is three times larger before 0.35 us, as if
@@ -274,39 +347,116 @@ def write_rx_records(directory):
     })
 
     # The record starts late to keep the file small; the window is 1.0 to 3.0 us.
-    time = uneven_time(0.95e-6, 3.02e-6, 5e-12, 15e-12, seed=10)
+    time = uneven_time(0.95e-6, 3.02e-6, 19.5e-12, 20e-12, seed=10)
     half = 0.5 * IF_PEAK * np.sin(2 * np.pi * F_IF * time + 0.4)
     write_wrdata(directory / "rx.dat", {
         "time": time,
         "v(if_p)": 0.55 + half,
         "v(if_n)": 0.55 - half,
-        "v(rf_in)": (RF_PEAK * np.sin(2 * np.pi * (F_LO + F_IF) * time)
-                     + leak * np.sin(2 * np.pi * F_LO * time + 1.0)),
+        "v(rf_in)": pin_wave(time) + leak * np.sin(2 * np.pi * F_LO * time + 1.0),
         "i(vdd_src)": -IDD + 20e-6 * np.sin(2 * np.pi * 32e6 * time),
     })
 
 
-def test_rx_figures(tmp_path, capsys):
-    write_rx_records(tmp_path)
-    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF)])
+def rx_figures(directory, capsys, *extra):
+    status = rx.main([str(directory), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                      "--a-emf", str(source_emf()), *extra])
     output = capsys.readouterr().out.splitlines()
     assert status == 0
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output}
 
-    names = [line.split(" = ")[0] for line in output]
-    assert names == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm", "lo2_leak_dbm", "lo_ghz"]
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output}
+
+def test_rx_figures(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    figures = rx_figures(tmp_path, capsys)
+    assert list(figures) == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm", "lo_ghz", "s11_rx_db",
+                             "lo2_leak_dbm", "lo2_pin_dbm", "lo2_band_db", "lo2_ghz"]
     assert abs(figures["if_mhz"] - 2.0) < 0.005
     assert abs(figures["gain_db"] - db(IF_PEAK / RF_PEAK)) < 0.1
     assert figures["idd_ma"] == pytest.approx(1.48, abs=0.002)
     assert abs(figures["lo_leak_dbm"] - LEAK_DBM) < 0.1
-    assert abs(figures["lo2_leak_dbm"] - LEAK2_DBM) < 0.1
     assert abs(figures["lo_ghz"] * 1e9 / F_LO - 1) < 10e-6
+    assert abs(figures["s11_rx_db"] - reflection_db(Z_IN)) < 0.05
+    assert abs(figures["lo2_leak_dbm"] - LEAK2_DBM) < 0.1
+    assert abs(figures["lo2_band_db"]) < 0.01
+    assert abs(figures["lo2_ghz"] * 1e9 / (2 * F_LO) - 1) < 20e-6
+
+
+@pytest.mark.parametrize("z_in", [100.0, 20.0, 30.0 + 40.0j])
+def test_rx_match_at_tone(tmp_path, capsys, z_in):
+    write_rx_records(tmp_path)
+    time, (if_p, if_n, _, supply) = read_wrdata(tmp_path / "rx.dat",
+                                                ["v(if_p)", "v(if_n)", "v(rf_in)", "i(vdd_src)"])
+    write_wrdata(tmp_path / "rx.dat", {"time": time, "v(if_p)": if_p, "v(if_n)": if_n,
+                                       "v(rf_in)": pin_wave(time, z_in), "i(vdd_src)": supply})
+    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                      "--a-emf", str(source_emf(z_in))])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert abs(float(figures["s11_rx_db"]) - reflection_db(z_in)) < 0.05
+
+
+def test_match_at_tone_sees_the_sign_and_the_tone_time():
+    time = np.linspace(0.4e-6, 1.6e-6, 240001)
+    pin = pin_wave(time, 100.0)
+    good = rx.match_at_tone(time, pin, 0.5e-6, 1.5e-6, F_LO + F_IF, source_emf(100.0), T_TONE)
+    assert abs(good - reflection_db(100.0)) < 0.05
+    inverted = rx.match_at_tone(time, -pin, 0.5e-6, 1.5e-6, F_LO + F_IF, source_emf(100.0), T_TONE)
+    assert inverted > 5.0
+    late = rx.match_at_tone(time, pin, 0.5e-6, 1.5e-6, F_LO + F_IF, source_emf(100.0), T_TONE + 0.1e-9)
+    assert abs(late - good) > 3.0
+    with pytest.raises(MeasureError, match="not positive"):
+        rx.match_at_tone(time, pin, 0.5e-6, 1.5e-6, F_LO + F_IF, 0.0, T_TONE)
+
+
+@pytest.mark.parametrize("ramp_db, excess_db", [(6.0, 6.0), (-6.0, 6.0 * 0.08 / 0.09)])
+def test_rx_second_harmonic_takes_the_band_worst(tmp_path, capsys, ramp_db, excess_db):
+    # The path rises towards one band edge or the other, so the figure is the
+    # harmonic at its own frequency plus the rise to that edge.
+    write_rx_records(tmp_path)
+    write_second_harmonic(tmp_path, ramp_db)
+    figures = rx_figures(tmp_path, capsys)
+    assert abs(figures["lo2_band_db"] - excess_db) < 0.02
+    assert abs(figures["lo2_leak_dbm"] - (LEAK2_DBM + excess_db)) < 0.1
+    assert abs(figures["lo2_pin_dbm"] - LEAK2_DBM) < 0.1
+
+
+def test_rx_second_harmonic_outside_the_sweep_fails(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    frequency = np.linspace(4.90e9, 5.05e9, 31)
+    write_path(tmp_path / "rx_h2_path.dat", frequency, np.full(frequency.size, 1e-3))
+    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                    "--a-emf", str(source_emf())]) == 1
+    assert "outside the sweep" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("rx_h2_path.dat", " frequency h2_path\n 4.7e9 1e-3\n 4.8e9 1e-3x\n 4.9e9 1e-3\n", "unparsed line"),
+    ("rx_h2_path.dat", " frequency gain\n 4.7e9 1e-3\n 4.8e9 1e-3\n 4.9e9 1e-3\n", "header"),
+    ("rx_h2_path.dat", " frequency h2_path\n 4.7e9 1e-3\n 4.8e9 0\n 5.1e9 1e-3\n", "finite and positive"),
+    ("rx_h2.dat", " time v(t1)\n", "no column"),
+])
+def test_rx_second_harmonic_garbled_input_fails(tmp_path, capsys, name, text, message):
+    write_rx_records(tmp_path)
+    (tmp_path / name).write_text(text)
+    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                    "--a-emf", str(source_emf())]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_rx_fails_without_second_harmonic_record(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_h2.dat").unlink()
+    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                    "--a-emf", str(source_emf())]) == 1
+    assert "rx_h2.dat" in capsys.readouterr().err
 
 
 def test_rx_fails_without_lo_record(tmp_path, capsys):
     write_rx_records(tmp_path)
     (tmp_path / "rx_lo.dat").unlink()
-    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF)])
+    status = rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
+                      "--a-emf", str(source_emf())])
     assert status != 0
     assert "rx_lo.dat" in capsys.readouterr().err
 
@@ -323,11 +473,12 @@ def test_rx_command_exits_nonzero(tmp_path):
 
 def test_rx_reads_tone_file(tmp_path, capsys):
     write_rx_records(tmp_path)
-    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\n")
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\na_emf = {source_emf():.10e}\n")
     status = rx.main([str(tmp_path), "--t-tone", str(T_TONE)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert status == 0
     assert abs(float(figures["if_mhz"]) - 2.0) < 0.005
+    assert abs(float(figures["s11_rx_db"]) - reflection_db(Z_IN)) < 0.05
 
 
 def test_rx_fails_without_tone_file(tmp_path, capsys):
@@ -336,10 +487,18 @@ def test_rx_fails_without_tone_file(tmp_path, capsys):
     assert "rx_tone.txt" in capsys.readouterr().err
 
 
+def test_rx_fails_without_source_emf(tmp_path, capsys):
+    write_rx_records(tmp_path)
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\nt_tone = {T_TONE:.6e}\n")
+    assert rx.main([str(tmp_path)]) == 1
+    assert "no a_emf line" in capsys.readouterr().err
+
+
 def test_rx_reads_tone_time(tmp_path, capsys):
     # The IF record starts at 0.95 us, so a tone time read as zero would fail.
     write_rx_records(tmp_path)
-    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\nt_tone = {T_TONE:.6e}\n")
+    (tmp_path / "rx_tone.txt").write_text(
+        f"f_rf = {F_LO + F_IF:.10e}\nt_tone = {T_TONE:.6e}\na_emf = {source_emf():.10e}\n")
     status = rx.main([str(tmp_path)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert status == 0
@@ -348,13 +507,14 @@ def test_rx_reads_tone_time(tmp_path, capsys):
 
 def test_rx_fails_without_tone_time(tmp_path, capsys):
     write_rx_records(tmp_path)
-    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\n")
+    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\na_emf = {source_emf():.10e}\n")
     assert rx.main([str(tmp_path)]) == 1
     assert "no t_tone line" in capsys.readouterr().err
 
 
 def test_rx_garbled_tone_time_fails(tmp_path, capsys):
     write_rx_records(tmp_path)
-    (tmp_path / "rx_tone.txt").write_text(f"f_rf = {F_LO + F_IF:.10e}\nt_tone = 5e-7x\n")
+    (tmp_path / "rx_tone.txt").write_text(
+        f"f_rf = {F_LO + F_IF:.10e}\nt_tone = 5e-7x\na_emf = {source_emf():.10e}\n")
     assert rx.main([str(tmp_path)]) == 1
     assert "t_tone is not a number" in capsys.readouterr().err

@@ -112,19 +112,19 @@ Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv
 
 | block | file | contents |
 |---|---|---|
-| lmv_core | spice/lmv_core.spice, layout/lmv_core.tcl | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors, Cg, Rg, precharge switches; drawn in Magic |
+| lmv_core | spice/lmv_core.spice, layout/lmv_core.tcl | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors, Cg, Rg, precharge switches; the Mcs drain md and the pair sources cs are ports of their own; drawn in Magic |
 | inductor | spice/inductor.spice | lumped inductor, series loss for Q = 12.5 at 2.4 GHz |
 | if_filter | spice/if_filter.spice | differential rppd and cap_cmim low-pass |
 | if_buffer | spice/if_buffer.spice | NMOS followers with mirror loads and off switches |
 | bias | spice/bias.spice | reference mirror, stage replica, Mcs gate feed, vgp, branch biases, power-down switches |
 | rectifier | spice/rectifier.spice | source-coupled pair AC-coupled to t1, t2 and an offset replica |
 | comparator | spice/comparator.spice | dynamic latch with an SR output latch cleared while disabled |
-| applmv_front | spice/applmv_front.spice | the analog blocks and inductors, sequencer pins exposed |
+| applmv_front | spice/applmv_front.spice | the analog blocks and inductors, Cblk, the tail filter and the trap, sequencer pins and test taps exposed |
 | applmv | spice/applmv.spice | applmv_front and the sequencer |
 | applmv_seq | rtl/applmv_seq.sv | wake-up sequencer |
 | applmv_model | model/applmv_model.sv | real-number model around the sequencer RTL |
 
-The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up.
+The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up, and the common-source node cs as a test tap, into which the receive bench injects an AC current to read the path of the LO's second harmonic to the pin.
 
 | pin | direction | function |
 |---|---|---|
@@ -157,10 +157,12 @@ The circuit departs from the architecture in the points below, each for the reas
 | vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 12.4 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
 | detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
 | LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
-| Lg | about 9 nH | 12 nH | sets the receive-state input resonance with Cex = 0.12 pF |
+| lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
+| second-harmonic cure | a shunt trap on cs, a series filter between Mcs and cs, or less ripple | a tail filter of 2 nH parallel 0.57 pF between md and cs and a trap of 10 nH series 0.10 pF from md to vss | a trap on cs cut the harmonic but took 4 dB of conversion gain, and a tail filter alone missed -60 dBm at ss_cold and ff_hot (section 6 and doc/failures.rst, 19 to 21) |
+| common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
-| integration | gear, 10 ps | trapezoidal: tune 5 ps, rx, nf and model 20 ps, wake 60 ps; tune, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
+| integration | gear, 10 ps | trapezoidal: tune 5 ps, rx, nf and model 20 ps, rx's second-harmonic run 5 ps, wake 60 ps; tune, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
