@@ -1,6 +1,7 @@
 # ==============================================================================
 # model.py   model parameters from block simulations
 # ==============================================================================
+import cmath
 import math
 import os
 import subprocess
@@ -115,6 +116,116 @@ def if_pole(frequency, response):
     f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
     r0, r1 = math.log(response[index - 1]), math.log(response[index])
     return low, float(math.exp(f0 + (level - r0) * (f1 - f0) / (r1 - r0)))
+
+
+def fall_to(frequency, response, f_target):
+    """|response| at f_target over its value at the sweep's first frequency, on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.abs(np.asarray(response, dtype=float))
+    if frequency.size < 2 or frequency.shape != response.shape:
+        raise MeasureError("fall: too few points or unequal lengths")
+    if np.any(np.diff(frequency) <= 0.0) or not frequency[0] > 0.0:
+        raise MeasureError("fall: frequencies do not rise from above zero")
+    if not frequency[0] <= f_target <= frequency[-1]:
+        raise MeasureError(f"fall: {f_target:g} Hz lies outside the sweep")
+    low = _positive(response[0], "response at the first frequency")
+    return float(np.interp(math.log(f_target), np.log(frequency), response)) / low
+
+
+def if_window(f_if, t_start, cycles):
+    """End of a window of whole IF cycles from t_start."""
+    f_if = _positive(f_if, "IF frequency")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"IF window: {cycles!r} is not a whole number of cycles")
+    return t_start + cycles / f_if
+
+
+def phasor(time, signal, frequency, t_start, t_stop, f_lo, harmonics=3):
+    """Complex amplitude P of signal = Re(P exp(j w t)) + ... at a known frequency.
+
+    A least-squares fit from t_start to t_stop, weighted by each sample's
+    share of the window, of an offset, a linear drift, the tone and the
+    first LO harmonics at f_lo. The window should hold whole IF cycles, over
+    which an RF tone and the LO are apart. The drift column takes up the
+    settling of a node, which a plain projection would leak into the tone by
+    a third of its change. The LO columns take up a ripple that would
+    otherwise leak by up to 1 / (pi f_lo T) of its amplitude.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("phasor: time and signal differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("phasor: record is not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0.0):
+        raise MeasureError("phasor: time must rise strictly")
+    frequency = _positive(frequency, "phasor frequency")
+    f_lo = _positive(f_lo, "LO frequency")
+    if not t_start < t_stop:
+        raise MeasureError(f"phasor: window {t_start:g} s to {t_stop:g} s is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"phasor: window {t_start:g} s to {t_stop:g} s lies outside the "
+                           f"record {time[0]:g} s to {time[-1]:g} s")
+    span = t_stop - t_start
+
+    inside = (time >= t_start) & (time <= t_stop)
+    points = time[inside]
+    values = signal[inside]
+    if np.diff(points).max() > 0.25 / (max(harmonics, 1) * f_lo):
+        raise MeasureError("phasor: time step too coarse for the LO")
+
+    weights = np.zeros(points.size)
+    steps = np.diff(points)
+    weights[:-1] += 0.5 * steps
+    weights[1:] += 0.5 * steps
+    tone_phase = 2.0 * math.pi * frequency * points
+    lo_phase = 2.0 * math.pi * f_lo * points
+    columns = [np.ones(points.size), (points - t_start) / span - 0.5,
+               np.cos(tone_phase), np.sin(tone_phase)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.cos(harmonic * lo_phase), np.sin(harmonic * lo_phase)]
+    root = np.sqrt(weights)
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns) * root[:, None], values * root, rcond=None)
+    return complex(fit[2], -fit[3])
+
+
+def if_load(time, drains, drive, frequency, t_start, cycles, f_lo):
+    """IF load per side: half the differential drain voltage per amp of differential drive.
+
+    drive is the current driven into the first drain and out of the second,
+    so the drains follow it in phase. A drain response more than 30 degrees
+    off the drive's phase means a swapped or wrong signal, and fails.
+    """
+    t_stop = if_window(frequency, t_start, cycles)
+    current = phasor(time, drive, frequency, t_start, t_stop, f_lo)
+    if not abs(current) > 0.0:
+        raise MeasureError("IF load: no drive current at the IF")
+    impedance = phasor(time, drains, frequency, t_start, t_stop, f_lo) / current
+    phase = math.degrees(cmath.phase(impedance))
+    if abs(phase) > 30.0:
+        raise MeasureError(f"IF load: the drains lie {phase:.1f} degrees off the drive")
+    return abs(impedance) / 2.0
+
+
+def running_gm(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles):
+    """RF-to-IF transconductance of the running stage, drains held at IF ground.
+
+    branch is the current through a short at the IF between the drains, and
+    pin the voltage at the RF pin, from one receive run. The model's ideal
+    switch turns the RF current Gm v into a differential drain current of
+    (2/pi) Gm v at the IF, of which the short carries half, so
+    Gm = pi |I_branch| / |V_pin|. The branch is open at the LO and the pin
+    carries little IF, so a record with more RF than IF in the branch, or
+    more IF than RF at the pin, was swapped or wrong, and fails.
+    """
+    t_stop = if_window(f_if, t_start, cycles)
+    current = phasor(time, branch, f_if, t_start, t_stop, f_lo)
+    voltage = phasor(time, pin, f_rf, t_start, t_stop, f_lo)
+    if not abs(current) > abs(phasor(time, branch, f_rf, t_start, t_stop, f_lo)):
+        raise MeasureError("running Gm: the branch carries more RF than IF")
+    if not abs(voltage) > abs(phasor(time, pin, f_if, t_start, t_stop, f_lo)):
+        raise MeasureError("running Gm: the pin carries more IF than RF")
+    return math.pi * abs(current) / _positive(abs(voltage), "RF amplitude at the pin")
 
 
 def conversion_gain_db(gm, rl, a_buffer, f_pole, f_if):

@@ -13,11 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from applmv_meas import model  # noqa: E402
-from applmv_meas.bench import (F_IF, FEEDS, KICK_SAMPLE, P_TONE_DBM, SUPPLIES, BenchError,  # noqa: E402
-                               core_block, environment, includes, instance_nets, printed_value,
+from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_CYCLES,  # noqa: E402
+                               P_TONE_DBM, STEP as RECEIVE_STEP, SUPPLIES, T_TONE, BenchError,
+                               environment, includes, kick_samples, printed_value, probed_netlist,
                                read_sweep, receive_run, run_folder, run_ngspice)
-from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, mean_over,  # noqa: E402
-                                 read_wrdata, report)
+from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
+                                 mean_over, read_wrdata, report)
 
 CORE           = "xdut.xcore"
 
@@ -45,6 +46,22 @@ IF_START       = 10e3
 IF_STOP        = 300e6
 
 # ------------------------------------------------------------------------------
+# Gm run
+# ------------------------------------------------------------------------------
+L_SHORT        = 1e-6         # IF short between the drains, series with C_SHORT
+T_GM           = 130e-9       # the tone has settled, IF window start
+GM_CYCLES      = 1            # IF cycles in the window
+IF_LOW         = 0.8          # lowest IF the run holds a window for, of F_IF
+GM_LO_CYCLES   = 1000         # LO cycles counted in the window
+
+# ------------------------------------------------------------------------------
+# IF load run
+# ------------------------------------------------------------------------------
+I_IF           = 20e-6        # differential IF drive, A peak
+T_LOAD         = 150e-9       # the LO has settled, IF window start
+LOAD_CYCLES    = 1            # IF cycles in the window
+
+# ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
 AGREEMENT      = 0.1          # closed form against the model run, dB
@@ -54,18 +71,15 @@ AGREEMENT      = 0.1          # closed form against the model run, dB
 # Decks
 # ==============================================================================
 AC_DECK        = """\
-applmv model: transconductance and IF load
+applmv model: stage current, filter and buffer
 * ==============================================================================
-* model_ac.sp   frozen-state Gm at the LO, IF load, filter and buffer
+* model_ac.sp   stage current, filter and buffer, IF load shape
 * ==============================================================================
-* The model takes the pair as an ideal current switch. Its Gm is the RF
-* current out of Mcs per volt at the pin, with the pair frozen at each LO
-* peak: the gates held at vgp plus and minus the gate's LO amplitude,
-* {amplitude:.4f} V, and the tank taps at vdd, through 1 uH feeds that are
-* open at RF. Its IF load is the impedance at the drains with the pair held
-* off, and the filter and buffer gain is taken in the receive state. A
-* differential current between the drains is drawn through the global node
-* ifdrive by the front end's copy.
+* The stage current is the pair's drain current at the receive operating
+* point, and the filter and buffer gain is taken in that state. The IF pole
+* takes the load's shape with the pair held off: the gates at 0 V and the
+* tank taps at vdd through the feeds. A differential current between the
+* drains is drawn through the global node ifdrive by the front end's copy.
 
 .global ifdrive
 {includes}
@@ -74,9 +88,9 @@ applmv model: transconductance and IF load
 
 {supplies}
 * ------------------------------------------------------------------------------
-* RF source and IF drive
+* RF input terminated, IF drive
 * ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 0
+Vrf        rf_src   0        dc 0
 Rrf        rf_src   rf_in    50
 Vifdrive   ifdrive  0        dc 0 ac 1
 
@@ -86,14 +100,13 @@ set wr_singlescale
 set wr_vecnames
 
 * ------------------------------------------------------------------------------
-* receive state: filter and buffer
+* receive state: stage current, filter and buffer
 * ------------------------------------------------------------------------------
 op
 set result = $curplot
 setplot const
 let if_cm = ({{$result}}.v(if_p) + {{$result}}.v(if_n))/2
-let i_stage = abs({{$result}}.i(v.{core}.vmodel_probe))
-let vgp = {{$result}}.v(xdut.vgp)
+let i_stage = {{$result}}.i(v.{core}.vnf_probe1) + {{$result}}.i(v.{core}.vnf_probe2)
 print if_cm i_stage > model_op.txt
 ac dec 20 {if_start:.6e} {if_stop:.6e}
 let drains = mag(v(xdut.d1) - v(xdut.d2))
@@ -101,45 +114,118 @@ let output = mag(v(if_p) - v(if_n))
 wrdata model_if.dat drains output
 
 * ------------------------------------------------------------------------------
-* frozen states: RF current out of Mcs
+* pair held off: IF load shape
 * ------------------------------------------------------------------------------
 setplot const
-alter @vifdrive[acmag] = 0
-alter @vrf[acmag] = 1
 alter rtap1 = 1e-3
 alter rtap2 = 1e-3
 alter rgate1 = 1e-3
 alter rgate2 = 1e-3
-let gm_state = vector(2)
-let run = 0
-foreach sign 1 -1
-  let first = vgp + {amplitude:.6f}*$sign
-  let second = vgp - {amplitude:.6f}*$sign
-  alter @vgate1[dc] = first
-  alter @vgate2[dc] = second
-  op
-  ac lin 1 {f_lo:.9e} {f_lo:.9e}
-  let gm = mag(i(v.{core}.vmodel_probe))/mag(v(rf_in))
-  set result = $curplot
-  setplot const
-  let gm_state[run] = {{$result}}.gm
-  let run = run + 1
-end
-let gm_a = gm_state[0]
-let gm_b = gm_state[1]
-print gm_a gm_b > model_gm.txt
-
-* ------------------------------------------------------------------------------
-* pair held off: IF load
-* ------------------------------------------------------------------------------
-alter @vrf[acmag] = 0
-alter @vifdrive[acmag] = 1
 alter @vgate1[dc] = 0
 alter @vgate2[dc] = 0
 op
 ac dec 20 {if_start:.6e} {if_stop:.6e}
 let load = mag(v(xdut.d1) - v(xdut.d2))
-wrdata model_load.dat load
+wrdata model_held_off.dat load
+.endc
+
+.end
+"""
+
+GM_DECK        = """\
+applmv model: RF-to-IF transconductance of the running stage
+* ==============================================================================
+* model_gm.sp   receive run with the drains held at IF ground
+* ==============================================================================
+* The receive run, as the gain run sets it up, with a series {l_short_uh:g} uH and
+* {c_short_nf:.3f} nF between the drains in the front end's copy. The branch is a
+* short at {f_if_mhz:g} MHz and open at the LO, so the pair switches as in receive
+* while its IF current flows in the branch, through the 0 V Vif_short. The
+* tone is set {f_if_mhz:g} MHz above the LO of the {cycles} cycles before {t_tone_ns:g} ns.
+
+{includes}
+
+.param vtune_set={vtune:.6f} ksigma={ksigma:.6e}
+
+{supplies}
+* ------------------------------------------------------------------------------
+* RF source, 50 ohm, silent until the tone is set
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0 sin(0 0 2.4e9 0)
+Rrf        rf_src   rf_in    50
+
+* ------------------------------------------------------------------------------
+* start-up kick
+* ------------------------------------------------------------------------------
+Ioffset    t1       t2       pwl(0 0 20n 80u)
+Vkick      kick     0        pwl({kick_samples})
+Gkick      t1       t2       kick     0        {{ksigma}}
+
+.options method=trap reltol=1e-3 trtol=1000 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ------------------------------------------------------------------------------
+* tone-free part, then the tone
+* ------------------------------------------------------------------------------
+save v(t1) v(t2) v(rf_in) i(v.xdut.vif_short)
+stop when time > {t_tone:.6e}
+tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
+let vtank = v(t1) - v(t2)
+meas tran t_lo trig vtank val=0 rise=1 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
+let f_rf = {cycles}/t_lo + {f_if:.6e}
+print f_rf > model_gm_tone.txt
+alter @vrf[sin] = [ 0 {a_emf:.6e} $&f_rf {t_tone:.6e} ]
+delete all
+resume
+wrdata model_gm.dat v(t1) v(t2) v(rf_in) i(v.xdut.vif_short)
+.endc
+
+.end
+"""
+
+LOAD_DECK      = """\
+applmv model: IF load with the LO running
+* ==============================================================================
+* model_load.sp   drain response to a known IF current, LO running
+* ==============================================================================
+* The run starts with the bias on and the receive run's kick, and with no RF
+* tone. The front end's copy draws {i_if_ua:g} uA at {f_if_mhz:g} MHz between the
+* drains through the global node ifdrive, which moves the drains by about as
+* much as the -50 dBm tone does. With the LO running, the pair's channels
+* load the drains as they do while receiving, which the held-off AC load
+* cannot show. The step and options are those of the receive run.
+
+.global ifdrive
+{includes}
+
+.param vtune_set={vtune:.6f} ksigma={ksigma:.6e}
+
+{supplies}
+* ------------------------------------------------------------------------------
+* RF input terminated, IF drive of 1 A per volt
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0
+Rrf        rf_src   rf_in    50
+Vifdrive   ifdrive  0        dc 0 sin(0 {i_if:.6e} {f_if:.6e} 0)
+
+* ------------------------------------------------------------------------------
+* start-up kick
+* ------------------------------------------------------------------------------
+Ioffset    t1       t2       pwl(0 0 20n 80u)
+Vkick      kick     0        pwl({kick_samples})
+Gkick      t1       t2       kick     0        {{ksigma}}
+
+.options method=trap reltol=1e-3 trtol=1000 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(t1) v(t2) v(xdut.d1) v(xdut.d2) v(ifdrive)
+tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
+wrdata model_drive.dat v(t1) v(t2) v(xdut.d1) v(xdut.d2) v(ifdrive)
 .endc
 
 .end
@@ -199,7 +285,7 @@ Cosc_ok    osc_ok   0        3f
 Ioffset    t1       t2       pwl(0 0 {t_release:.4e} 0 {t_kick:.4e} 80u)
 Xnoise     t1       t2       tank_noise density={{noise_density}}
 
-Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2
+Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs
 + applmv_front
 
 .options method=trap reltol=1e-3 trtol=1000
@@ -272,39 +358,78 @@ def driven_front():
     return text.replace(end, "Gmodel_if d2 d1 ifdrive 0 1\n" + end)
 
 
+def shorted_front():
+    """The front end with a series LC between its drains, a short at the IF only."""
+    text = (ROOT / "spice/applmv_front.spice").read_text()
+    end = ".ends applmv_front"
+    if text.count(end) != 1:
+        raise BenchError("applmv_front.spice: no single .ends applmv_front")
+    branch = (f"Lif_short d1 if_short1 {L_SHORT:.6e}\n"
+              f"Cif_short if_short1 if_short2 {c_short():.6e}\n"
+              f"Vif_short if_short2 d2 0\n")
+    return text.replace(end, branch + end)
+
+
+def c_short():
+    """The capacitance that tunes L_SHORT to F_IF."""
+    return 1.0 / ((2.0 * math.pi * F_IF) ** 2 * L_SHORT)
+
+
 # ==============================================================================
 # Runs
 # ==============================================================================
-def transconductor_probed(text):
-    """The netlist with a 0 V probe in the drain of Mcs, the device whose gate is port g."""
-    lines, start, end = core_block(text)
-    body = []
-    found = 0
-    for line in lines[start + 1:end]:
-        fields = line.split()
-        if fields and fields[0][0].lower() in "xm":
-            nets = [net.lower() for net in instance_nets(fields)]
-            if len(nets) == 4 and nets[1] == "g" and "s" in (nets[0], nets[2]):
-                drain = 0 if nets[2] == "s" else 2
-                probe_net = fields[1 + drain]
-                fields[1 + drain] = "model_probe"
-                line = " ".join(fields)
-                found += 1
-        body.append(line)
-    if found != 1:
-        raise BenchError(f"lmv_core: {found} devices with their gate on g and a source on s")
-    body.append(f"Vmodel_probe {probe_net} model_probe 0")
-    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
-
-
 def if_response(directory):
+    """Filter and buffer gain, IF pole, and the held-off load's fall to the IF."""
     frequency, drains, output = read_sweep(directory / "model_if.dat", ["drains", "output"])
-    load_frequency, load = read_sweep(directory / "model_load.dat", ["load"])
+    load_frequency, load = read_sweep(directory / "model_held_off.dat", ["load"])
     if load_frequency != frequency:
         raise BenchError("IF load and receive sweeps differ in frequency")
     response = [z * out / d for z, out, d in zip(load, output, drains)]
     _, f_pole = model.if_pole(frequency, response)
-    return {"rl": load[0] / 2.0, "a_buffer": output[0] / drains[0], "f_pole": f_pole}
+    return {"a_buffer": output[0] / drains[0], "f_pole": f_pole,
+            "load_fall": model.fall_to(frequency, load, F_IF)}
+
+
+def running_transconductance(directory, includes_text, receive):
+    """Gm of the running stage, drains held at IF ground, from its own receive run."""
+    t_lo_start = T_TONE - 1.15 * LO_CYCLES / F_BAND
+    deck = GM_DECK.format(
+        includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
+        ksigma=receive["ksigma"], kick_samples=kick_samples(KICK_SEED), l_short_uh=L_SHORT * 1e6,
+        c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
+        t_tone_ns=T_TONE * 1e9, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
+        a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM), step=RECEIVE_STEP,
+        t_stop=T_GM + GM_CYCLES / (IF_LOW * F_IF))
+    run_ngspice(directory, deck, "model_gm")
+    f_rf = printed_value(directory / "model_gm_tone.txt", "f_rf")
+    time, (tank_p, tank_n, pin, branch) = read_wrdata(
+        directory / "model_gm.dat", ["v(t1)", "v(t2)", "v(rf_in)", "i(v.xdut.vif_short)"])
+
+    # IF from the LO counted in the window
+    window = time >= T_GM
+    f_lo = lo_frequency(time[window], (tank_p - tank_n)[window], cycles=GM_LO_CYCLES)
+    f_if = f_rf - f_lo
+    if not IF_LOW * F_IF <= f_if <= (2.0 - IF_LOW) * F_IF:
+        raise BenchError(f"Gm run: tone at {f_rf:g} Hz lies {f_if:g} Hz from the LO, "
+                         f"not near {F_IF:g} Hz")
+    return model.running_gm(time, branch, pin, f_if, f_rf, f_lo, T_GM, GM_CYCLES)
+
+
+def running_load(directory, includes_text, receive):
+    """IF load per side at the IF with the LO running, from its own short transient."""
+    t_stop = T_LOAD + LOAD_CYCLES / F_IF
+    deck = LOAD_DECK.format(
+        includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
+        ksigma=receive["ksigma"], kick_samples=kick_samples(KICK_SEED), i_if=I_IF,
+        i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=RECEIVE_STEP,
+        t_stop=t_stop + 1e-9)
+    run_ngspice(directory, deck, "model_load")
+    time, (tank_p, tank_n, drain_p, drain_n, drive) = read_wrdata(
+        directory / "model_drive.dat",
+        ["v(t1)", "v(t2)", "v(xdut.d1)", "v(xdut.d2)", "v(ifdrive)"])
+    window = time >= T_LOAD
+    f_lo = lo_frequency(time[window], (tank_p - tank_n)[window])
+    return model.if_load(time, drain_p - drain_n, drive, F_IF, T_LOAD, LOAD_CYCLES, f_lo)
 
 
 def model_run(directory, parameters):
@@ -321,21 +446,31 @@ def bench():
     receive = receive_run(directory, header, netlist, text, "model", "applmv model")
     transistor_gain_db = 20.0 * math.log10(receive["gain"])
 
-    # Gm, IF load and pole
+    # stage current, filter and buffer
     probed = directory / "model_core_probed.spice"
-    probed.write_text(transconductor_probed(text))
+    probed.write_text(probed_netlist(text))
     front = directory / "model_front.spice"
     front.write_text(driven_front())
     deck = AC_DECK.format(
         includes=includes(header, probed, text, front), supplies=SUPPLIES, feeds=FEEDS,
-        vtune=receive["vtune"], amplitude=receive["gate_amplitude"] / 2.0, f_lo=receive["lo"],
-        core=CORE, if_start=IF_START, if_stop=IF_STOP)
+        vtune=receive["vtune"], core=CORE, if_start=IF_START, if_stop=IF_STOP)
     run_ngspice(directory, deck, "model_ac")
-    listing = directory / "model_gm.txt"
-    gm = 0.5 * (printed_value(listing, "gm_a") + printed_value(listing, "gm_b"))
     if_cm = printed_value(directory / "model_op.txt", "if_cm")
     i_stage = printed_value(directory / "model_op.txt", "i_stage")
-    load = if_response(directory)
+    response = if_response(directory)
+    a_buffer, f_pole = response["a_buffer"], response["f_pole"]
+
+    # IF load with the LO running
+    # The IF pole holds the load's own fall to the IF, so the running load is
+    # referred to the sweep's start by the held-off load's fall, a few
+    # hundredths of a dB.
+    rl_if = running_load(directory, includes(header, netlist, text, front), receive)
+    rl = rl_if / response["load_fall"]
+
+    # Gm of the running stage
+    shorted = directory / "model_front_shorted.spice"
+    shorted.write_text(shorted_front())
+    gm = running_transconductance(directory, includes(header, netlist, text, shorted), receive)
 
     # start-up and currents
     deck = START_DECK.format(
@@ -363,14 +498,14 @@ def bench():
     idd_rx = mean_over(time, -(supply + reference), T_STOP - FINAL_SPAN, T_STOP)
 
     # parameter file and model run
-    values = {"gm_s": gm, "rl_ohm": load["rl"], "a_buffer": load["a_buffer"],
-              "f_pole_hz": load["f_pole"], "if_cm_v": if_cm, "i_stage_a": i_stage, "a_lo_v": a_lo,
+    values = {"gm_s": gm, "rl_ohm": rl, "a_buffer": a_buffer, "f_pole_hz": f_pole,
+              "if_cm_v": if_cm, "i_stage_a": i_stage, "a_lo_v": a_lo,
               "t_delay_s": delay, "tau_start_s": tau, "a_threshold_v": a_threshold,
               "idd_rx_a": idd_rx, "idd_pd_a": idd_pd}
     parameters = directory / "model.params"
     model.write_parameters(parameters, values, f"benches/model.py at {environment('SIGNOFF_CORNER')}")
     run = model_run(directory, parameters)
-    closed = model.conversion_gain_db(gm, load["rl"], load["a_buffer"], load["f_pole"], F_IF)
+    closed = model.conversion_gain_db(gm, rl, a_buffer, f_pole, F_IF)
     if abs(run["gain_db"] - closed) > AGREEMENT:
         raise BenchError(f"model run reads {run['gain_db']:.3f} dB, its equations "
                          f"{closed:.3f} dB")
@@ -381,9 +516,9 @@ def bench():
         "transistor_gain_db": transistor_gain_db,
         "model_t_ready_us": run["t_ready_us"],
         "gm_ms": gm * 1e3,
-        "rl_ohm": load["rl"],
-        "a_buffer": load["a_buffer"],
-        "f_pole_mhz": load["f_pole"] / 1e6,
+        "rl_ohm": rl,
+        "a_buffer": a_buffer,
+        "f_pole_mhz": f_pole / 1e6,
         "if_cm_v": if_cm,
         "i_stage_ma": i_stage * 1e3,
         "a_lo_v": a_lo,

@@ -56,19 +56,86 @@ every block by pd.
 2. Figures
 ==========
 
-The figures below come from four runs of `signoff sim` on the circuits and
-layout of commit 348ddbc, with the crossing corners and `--samples 0`:
+The circuit of revision 3 (Lg = 13.5 nH, the tail filter and the trap on the
+Mcs drain, cs at 0.28 V) was run at the crossings on the working tree that
+became commit 85acc5e, with `--samples 0`:
 
-- op, s11, wake, pd and nf by `make crossings CROSSING_BENCHES="op s11 wake
-  pd nf"`. Four of its nf runs stopped on a singular-matrix warning that
-  gmin or source stepping had recovered, on the rppd chain of the extracted
-  Rg, and the nf bench was mended to accept such a recovered warning.
-- tune, by `signoff sim crossings/applmv.toml tune nf --corner ...`.
-- nf and s11 again, once their vtune search aimed at 2.413 GHz
-  (`signoff sim crossings/applmv.toml nf s11 --corner ...`). The s11 and nf
-  figures are those of this run, but for nf at ss_hot, which stopped on a
-  singular-matrix warning printed inside another log line.
-- nf at ss_hot, after that line was read too.
+- op and s11 by `make crossings CROSSING_BENCHES="op s11 nf"`. Its nf runs
+  ran beside other simulations and four of them passed their 12-minute
+  time-out, so nf was run again alone.
+- nf by `signoff sim crossings/applmv.toml nf --corner ...`, two at a time,
+  after crossings/applmv.toml doubled every time-out for runs outside CI.
+- rx once, at ff_hot_wcs, where the second harmonic is worst: it takes the
+  fast corner's ripple, the largest, with the capacitor corner that moves
+  the tail filter and the trap below the band. Trial rx runs of the same
+  netlist with the filter at 4.72 GHz read -60.0 dBm there and -69.7 dBm at
+  ss_cold_bcs.
+
+tune, wake and pd were not run again at the crossings for revision 3. Their
+rows below come from the circuit of commit 348ddbc (revision 2, Lg = 12 nH,
+no cure), and are kept to show the earlier run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - stage_current (mA)
+     - 1.17 to 1.43
+     - 1.299
+     - 1.352
+     - 1.361
+     - 1.278
+     - 1.380
+   * - input_match (dB)
+     - max -8
+     - -12.59
+     - -9.799
+     - -12.94
+     - -10.76
+     - -15.40
+   * - noise_figure (dB)
+     - max 10
+     - 6.654
+     - 5.939
+     - 4.388
+     - 4.452
+     - 5.784
+   * - conversion gain, nf's own transient (dB)
+     - min 18
+     - 21.46
+     - 22.97
+     - 24.92
+     - 24.43
+     - 23.12
+   * - conversion_gain, rx (dB)
+     - min 18
+     -
+     -
+     -
+     -
+     - 23.12
+   * - lo2_leakage, rx (dBm)
+     - max -60
+     -
+     -
+     -
+     -
+     - -60.61
+   * - S11 at the tone, LO running, rx (dB)
+     -
+     -
+     -
+     -
+     -
+     - -13.95
+
+The rows of commit 348ddbc, not run again:
 
 .. list-table::
    :header-rows: 1
@@ -108,20 +175,6 @@ layout of commit 348ddbc, with the crossing corners and `--samples 0`:
      - 1.479
      - 1.295
      - 1.465
-   * - input_match (dB)
-     - max -8
-     - -13.22
-     - -8.424
-     - -3.227 (missed)
-     - -6.949 (missed)
-     - -14.15
-   * - noise_figure (dB)
-     - max 10
-     - 6.574
-     - 6.544
-     - 4.869
-     - 4.998
-     - 6.027
    * - wake_up (us)
      - max 2.0
      - 0.6865
@@ -143,24 +196,13 @@ layout of commit 348ddbc, with the crossing corners and `--samples 0`:
      - 0.510
      - 0.355
      - 1.484
-   * - stage_current (mA)
-     - 1.17 to 1.43
-     - 1.304
-     - 1.357
-     - 1.366
-     - 1.283
-     - 1.390
 
 3. Findings
 ===========
 
-Every block keeps working at every crossing, and every row but input_match
-holds. The receive-state conversion gain that nf measures in its own
-transient lies between 20.0 dB (ff_hot_low) and 22.5 dB (ff_hot_wcs).
-
-input_match misses at ff_cold_high and ss_cold_bcs, as it misses at the
-locked corner ff_hot. In the frozen switching states the held pair gates
-still follow the opposite tank through Cg at RF, and that loop loads the
-common-source node. The match then moves with both the transistor and the
-passive corners, and only the worst states are short of -8 dB. The row stands in signoff/pending with its attempts; the
-crossings add no row of their own, because the locked row already fails.
+Every block that was run keeps working at every crossing, and every row
+holds. input_match, which missed at ff_cold_high and ss_cold_bcs on
+revision 2, now reads -9.8 dB at worst (ff_hot_low), with the frozen states
+held at RF. The second harmonic at ff_hot_wcs meets -60 dBm by 0.6 dB, the
+smallest margin of any row at the crossings. The crossings add no row of
+their own.

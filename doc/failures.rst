@@ -218,13 +218,15 @@ A series trap of 4 nH and 0.25 pF from cs to vss, tuned to 5.05 GHz,
 lowered the second harmonic at the pin by 13 dB to 21 dB in scratch 5 ps
 runs, and its AC load at the RF cost only 0.4 dB of RF current. The nf
 bench's transient read 17.1 dB of conversion gain at tt against 21.3 dB
-without it (scratch nf runs, Lg = 14.5 nH). The pair's sources follow the
-higher gate, and that ripple keeps one device conducting through each
-crossing. A node held at twice the LO drops both devices' VGS at the
-crossing, so the RF current flows into the node's capacitance instead of
-the pair. A tail filter between the Mcs drain and cs, open at twice the LO,
-does the opposite and raised the gain to 23.5 dB. The cure keeps cs free and
-traps the Mcs drain behind the filter instead.
+without it (scratch nf runs, Lg = 14.5 nH). AC runs of the balanced and
+frozen states did not show the loss, so it lies in the switching itself.
+The likely cause is that the pair's sources follow the higher gate, and
+that ripple keeps one device conducting through each crossing. Held at
+twice the LO, cs drops both devices' VGS at the crossing, and the RF
+current flows into the node's capacitance instead of the pair. A tail
+filter between the Mcs drain and cs, open at twice the LO, does the
+opposite and raised the gain to 23.5 dB. The cure keeps cs free and traps
+the Mcs drain behind the filter instead.
 
 20. Larger tail inductors detuned the running receiver's match
 ==============================================================

@@ -91,6 +91,144 @@ def test_conversion_gain_rejects_a_negative_load():
         model.conversion_gain_db(0.05, -480.0, 0.8, 8e6, 2e6)
 
 
+def test_fall_of_a_first_order_response():
+    frequency = np.logspace(4, 8.5, 91)
+    response = 480.0 / np.abs(1.0 + 1j * frequency / 7.5e6)
+    expected = 1.0 / math.sqrt(1.0 + (2e6 / 7.5e6) ** 2)
+    assert model.fall_to(frequency, response, 2e6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_fall_outside_the_sweep_fails():
+    frequency = np.logspace(4, 6, 21)
+    with pytest.raises(MeasureError):
+        model.fall_to(frequency, np.full_like(frequency, 2.0), 2e6)
+
+
+# ------------------------------------------------------------------------------
+# IF load with the LO running
+# ------------------------------------------------------------------------------
+F_IF = 2e6
+I_IF = 20e-6
+T_LOAD = 150e-9
+
+
+def drains_and_drive(load, sign=1.0, stop=700e-9):
+    """Drains of a load per side driven at the IF, under the LO ripple, an offset and a drift."""
+    steps = np.random.default_rng(3).uniform(12e-12, 20e-12, int(stop / 12e-12))
+    time = np.cumsum(steps)
+    time = time[time <= stop]
+    drive = I_IF * np.sin(2 * math.pi * F_IF * time)
+    ripple = 0.6 * np.sin(2 * math.pi * F_LO * time) + 0.05 * np.cos(6 * math.pi * F_LO * time)
+    drains = sign * 2.0 * load * np.sin(2 * math.pi * F_IF * time - 0.05) * I_IF
+    drains += ripple + 3e-3 + 4e-3 * time / stop
+    return time, drains, drive
+
+
+def test_if_load_known_answer():
+    time, drains, drive = drains_and_drive(450.0)
+    load = model.if_load(time, drains, drive, F_IF, T_LOAD, 1, F_LO)
+    assert load == pytest.approx(450.0, rel=2e-3)
+
+
+def test_if_load_tells_loads_apart():
+    high = model.if_load(*drains_and_drive(450.0), F_IF, T_LOAD, 1, F_LO)
+    low = model.if_load(*drains_and_drive(300.0), F_IF, T_LOAD, 1, F_LO)
+    assert high / low == pytest.approx(1.5, rel=3e-3)
+
+
+def test_if_load_with_swapped_drains_fails():
+    time, drains, drive = drains_and_drive(450.0, sign=-1.0)
+    with pytest.raises(MeasureError):
+        model.if_load(time, drains, drive, F_IF, T_LOAD, 1, F_LO)
+
+
+def test_if_load_without_drive_fails():
+    time, drains, drive = drains_and_drive(450.0)
+    with pytest.raises(MeasureError):
+        model.if_load(time, drains, np.zeros_like(drive), F_IF, T_LOAD, 1, F_LO)
+
+
+def test_if_load_past_the_record_fails():
+    time, drains, drive = drains_and_drive(450.0, stop=600e-9)
+    with pytest.raises(MeasureError):
+        model.if_load(time, drains, drive, F_IF, T_LOAD, 1, F_LO)
+
+
+def test_if_load_of_a_garbled_record_fails():
+    time, drains, drive = drains_and_drive(450.0)
+    drains[5000] = float("nan")
+    with pytest.raises(MeasureError):
+        model.if_load(time, drains, drive, F_IF, T_LOAD, 1, F_LO)
+    with pytest.raises(MeasureError):
+        model.if_load(time, drains[:-1], drive, F_IF, T_LOAD, 1, F_LO)
+
+
+# ------------------------------------------------------------------------------
+# Gm of the running stage
+# ------------------------------------------------------------------------------
+GM = 0.079
+F_RECEIVED = 1.93e6
+T_GM = 130e-9
+A_PIN = 1.2e-3
+
+
+def branch_and_pin(stop=700e-9):
+    """IF short current of a stage of Gm GM and its pin, under LO leakage, an offset and a drift."""
+    steps = np.random.default_rng(5).uniform(12e-12, 20e-12, int(stop / 12e-12))
+    time = np.cumsum(steps)
+    time = time[time <= stop]
+    f_rf = F_LO + F_RECEIVED
+    pin = A_PIN * np.cos(2 * math.pi * f_rf * time + 0.4) + 0.05 * np.cos(2 * math.pi * F_LO * time)
+    pin += 2e-6 * np.sin(2 * math.pi * F_RECEIVED * time)
+    branch = GM / math.pi * A_PIN * np.cos(2 * math.pi * F_RECEIVED * time - 1.0)
+    branch += 1e-5 * np.sin(2 * math.pi * F_LO * time) + 2e-6 + 3e-6 * time / stop
+    return time, branch, pin, f_rf
+
+
+def test_running_gm_known_answer():
+    time, branch, pin, f_rf = branch_and_pin()
+    gm = model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    assert gm == pytest.approx(GM, rel=2e-3)
+
+
+def test_running_gm_reproduces_the_open_drains():
+    # Open, the short's current flows in the two loads in series: 2 RL.
+    time, branch, pin, f_rf = branch_and_pin()
+    gm = model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    drains = 2.0 * 400.0 * GM / math.pi * A_PIN
+    gain_db = model.conversion_gain_db(gm, 400.0, 1.0, 1e15, F_RECEIVED)
+    assert gain_db == pytest.approx(20.0 * math.log10(drains / A_PIN), abs=0.02)
+
+
+def test_running_gm_with_swapped_records_fails():
+    time, branch, pin, f_rf = branch_and_pin()
+    with pytest.raises(MeasureError):
+        model.running_gm(time, pin, branch, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_running_gm_without_a_tone_fails():
+    time, branch, pin, f_rf = branch_and_pin()
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch, np.zeros_like(pin), F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_running_gm_past_the_record_fails():
+    time, branch, pin, f_rf = branch_and_pin(stop=600e-9)
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_running_gm_of_a_garbled_record_fails():
+    time, branch, pin, f_rf = branch_and_pin()
+    pin[7000] = float("nan")
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch[:-1], pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1.5)
+
+
 # ------------------------------------------------------------------------------
 # parameter file
 # ------------------------------------------------------------------------------

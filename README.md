@@ -1,6 +1,6 @@
 # applmv
 
-applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node through a 5 pF Cg and biased at vgp through a 300 kohm Rg, so the pair has no loop gain at DC or at the IF and its headroom does not depend on the supply. A precharge switch across each Rg is closed during the sequencer's bias step. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. A wide-swing cascode mirror from a 10 uA reference biases the stage, with Mcs as the mirrored device and the pair as its cascode, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
+applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node through a 5 pF Cg and biased at vgp through a 300 kohm Rg, so the pair has no loop gain at DC or at the IF and its headroom does not depend on the supply. A precharge switch across each Rg is closed during the sequencer's bias step. The Mcs drain md reaches the pair's sources cs through a tail filter that is open near twice the LO, and a trap from md to vss shorts it there, so the ripple that the pair's sources carry at twice the LO does not reach the RF pin through Mcs, while cs stays free to follow the higher gate. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. A wide-swing cascode mirror from a 10 uA reference biases the stage, with Mcs as the mirrored device and the pair as its cascode, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
 
 ```
              vdd (centre tap)
@@ -12,6 +12,8 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
      d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
       M1 \_____ cs ______/ M2
                 |
+       2 nH || 0.55 pF tail filter
+                | md --- 10 nH - 0.10 pF --- vss (trap)
  rf_in - Lg - Mcs (Cex g-s) - Ls - vss        sequencer: clk (32 MHz, one clock gate),
                 ^ vg from bias mirror          enable -> bias_en, det_en, ready, timeout
 ```
@@ -77,8 +79,7 @@ signoff/pending holds the items below, as CI prints them.
 
 | key | item |
 |---|---|
-| applmv:spec:input_match | S11 at ff_hot reads -4.10 dB against -8 dB; three attempts on Lg are recorded there (doc/failures.rst, 13) |
-| fault_gate_inductor_decimal | a planted Lg slip that S11 catches but that cannot be a fault entry while input_match misses on the clean design |
+| drawn_blocks | the bias, the IF path and the detector are still schematics, to be drawn with a row each as the architecture's layout section plans (design review R17) |
 | seq_gds_fill | the routed sequencer's GDS has no metal fill, so the stock flow's DRC reports 15 density and fill items |
 | tool_netlist_label | signoff prints the applmv rows as "on the schematic" although the core is simulated as its extraction |
 
@@ -102,9 +103,9 @@ The tests: the sequencer's Icarus tests, the Python tests of the measurement cod
 make test
 ```
 
-`.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst).
+`.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst). `make large-signal` runs the receive bench at tt with the tone at -45 dBm to -25 dBm, outside CI, and writes its gain, IF and LO shift to build/large_signal/large_signal.csv (the datasheet's large-signal record).
 
-`make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run and the sweep (it needs matplotlib, which CI does not use). `scripts/datasheet_table.py` rewrites the datasheet's table of characteristics from the same run.
+`make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run, the sweep and the large-signal record (it needs matplotlib, which CI does not use). `scripts/datasheet_table.py` rewrites the datasheet's table of characteristics from the same run.
 
 ## 3. Blocks and pins
 
