@@ -328,8 +328,9 @@ FEEDS = """\
 * frozen-state feeds
 * ------------------------------------------------------------------------------
 * The series resistors open the feeds (1 Tohm) for the receive state and
-* close them (1 mohm) for the frozen states. The gate feeds have no choke,
-* so a frozen state holds the pair gates at RF as an LO driver would.
+* close them (1 mohm) for the frozen and held-off states. The gate feeds
+* have no choke, so a frozen state holds the pair gates at RF as an LO
+* driver would.
 Vtap1      vdd      tap1     0
 Rtap1      tap1     tapl1    1e12
 Ltap1      tapl1    t1       1u

@@ -15,7 +15,10 @@ the pair is a single-balanced mixer loaded by RL, and the IF is taken at the
 drains. The pair's tail is an inductively degenerated transconductor (Mcs)
 with a gate-source Cex, which sets the input match and the noise together.
 Each pair gate is driven from the opposite tank node through Cg and biased
-through Rg, so the pair has no loop gain at DC or at the IF.
+through Rg, so the pair has no loop gain at DC or at the IF. The Mcs drain
+reaches the pair's sources through a tail filter that is open near twice the
+LO, and a trap on the Mcs drain shorts it there, which keeps the LO's second
+harmonic off the RF pin (section 8).
 
 An rppd and cap_cmim low-pass removes the LO from the drains, and NMOS
 source followers drive the ADC's 1 pF per side. A wide-swing cascode mirror
@@ -35,6 +38,8 @@ bias release, a qualified osc_ok, a settling count and ready.
          d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
           M1 \_____ cs ______/ M2
                     |
+           2 nH || 0.55 pF tail filter
+                    | md --- 10 nH - 0.10 pF --- vss (trap)
      rf_in - Lg - Mcs (Cex g-s) - Ls - vss        sequencer: clk 32 MHz, one clock gate
                     ^ vg from the bias mirror      enable -> bias_en, det_en, ready, timeout
 
@@ -98,7 +103,7 @@ specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
 
-Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit ef1a03b.
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 6e925e1.
 
 .. list-table::
    :header-rows: 1
@@ -110,99 +115,111 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - Unit
      - Netlist
    * - Supply current, receiving
-     - 1.565
-     - 1.651
-     - 1.749
+     - 1.571
+     - 1.644
+     - 1.724
      - mA
      - extracted core, schematic others
    * - Stage current, receiving
-     - 1.28
-     - 1.327
-     - 1.39
+     - 1.275
+     - 1.322
+     - 1.384
      - mA
      - extracted core, schematic others
    * - Supply and reference current, power-down
-     - 0.3517
-     - 0.4016
+     - 0.3555
+     - 0.4014
      - 1.484
      - uA
      - extracted core, schematic others, sequencer as kit cells
    * - LO at vtune = 0.1 V
-     - 2.239
-     - 2.263
-     - 2.269
+     - 2.224
+     - 2.254
+     - 2.265
      - GHz
      - extracted core, schematic others
    * - LO at vtune = vdd - 0.1 V
-     - 2.657
-     - 2.721
-     - 2.768
+     - 2.665
+     - 2.732
+     - 2.783
      - GHz
      - extracted core, schematic others
    * - LO in the receive runs
-     - 2.434
-     - 2.447
-     - 2.457
+     - 2.444
+     - 2.453
+     - 2.454
      - GHz
      - extracted core, schematic others
    * - vtune for that LO
-     - 0.3361
-     - 0.3636
-     - 0.4647
+     - 0.3356
+     - 0.363
+     - 0.4642
      - V
      - extracted core, schematic others
    * - Oscillator start-up from power-down
-     - 0.2326
-     - 0.251
-     - 0.266
+     - 0.2208
+     - 0.2508
+     - 0.2692
      - us
      - extracted core, schematic others
    * - Conversion gain, 2 MHz IF
-     - 20.89
-     - 21.85
-     - 22.43
+     - 22.16
+     - 23.77
+     - 23.96
      - dB
      - extracted core, schematic others
    * - IF of a tone at LO + 2 MHz
-     - 1.992
-     - 2.027
-     - 2.027
+     - 2.004
+     - 2.035
+     - 2.035
      - MHz
      - extracted core, schematic others
    * - DSB noise figure (estimate)
-     - 5.285
-     - 5.376
-     - 6.234
+     - 4.938
+     - 4.938
+     - 5.705
      - dB
      - extracted core, schematic others
    * - S11, worse frozen state, 2.400 to 2.4835 GHz
-     - -13.11
-     - -11.13
-     - -4.099
+     - -13.47
+     - -12.25
+     - -11.4
      - dB
      - extracted core, schematic others
    * - LO leakage at rf_in
-     - -90.47
-     - -88.67
-     - -87.42
+     - -87.97
+     - -84.87
+     - -83.35
      - dBm
      - extracted core, schematic others
-   * - LO second harmonic at rf_in
-     - -47.88
-     - -45.14
-     - -43.22
+   * - S11 at the tone, LO running
+     - -23.5
+     - -17.24
+     - -14.6
+     - dB
+     - extracted core, schematic others
+   * - LO second harmonic at rf_in, 4.80 to 4.97 GHz
+     - -74.1
+     - -74.1
+     - -61.87
+     - dBm
+     - extracted core, schematic others
+   * - LO second harmonic at rf_in, at twice the LO
+     - -79.77
+     - -79.77
+     - -65.8
      - dBm
      - extracted core, schematic others
    * - Phase noise at 1 MHz (Leeson estimate)
-     - -119.3
-     - -119.3
-     - -119.1
+     - -119
+     - -118.8
+     - -118.2
      - dBc/Hz
      - extracted core, schematic others
    * - Loaded tank Q
-     - 8.925
-     - 8.925
-     - 9.062
+     - 9.006
+     - 9.012
+     - 9.144
      - 
      - extracted core, schematic others
    * - Wake-up, enable to ready
@@ -212,45 +229,45 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - us
      - extracted core, schematic others, RTL in d_cosim
    * - LO amplitude at ready over final
-     - 0.9963
-     - 1.001
+     - 0.9948
      - 1.002
+     - 1.005
      - 
      - extracted core, schematic others, RTL in d_cosim
    * - Largest tank-device voltage, start-up
-     - 1.274
-     - 1.349
-     - 1.482
+     - 1.26
+     - 1.329
+     - 1.463
      - V
      - extracted core, schematic others
    * - Largest tank-device voltage, receiving
-     - 1.17
-     - 1.17
-     - 1.292
+     - 1.133
+     - 1.133
+     - 1.272
      - V
      - extracted core, schematic others
    * - Model conversion gain
-     - 21.14
-     - 21.14
-     - 22
+     - 22.96
+     - 24.17
+     - 24.17
      - dB
      - model
    * - Model gain error against transistors
-     - 0.7005
-     - 0.7005
-     - 1.123
+     - 0.185
+     - 0.3778
+     - 0.815
      - dB
      - model and extracted core
-   * - Model Gm (Mcs, frozen pair)
-     - 40.25
-     - 42.79
-     - 51.71
+   * - Model Gm (running stage, drains at IF ground)
+     - 78.61
+     - 79.33
+     - 79.67
      - mS
      - extracted core, schematic others
-   * - Model IF load per side
-     - 444.7
-     - 487.3
-     - 531.3
+   * - Model IF load per side, LO running
+     - 324.4
+     - 372.5
+     - 375.1
      - ohm
      - extracted core, schematic others
    * - Model IF pole
@@ -260,27 +277,27 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - MHz
      - extracted core, schematic others
    * - Model LO amplitude, t1 - t2 peak
-     - 0.5757
-     - 0.6185
-     - 0.671
+     - 0.5708
+     - 0.5913
+     - 0.6106
      - V
      - extracted core, schematic others
    * - Model start-up time constant
-     - 32.31
-     - 37.49
-     - 53.82
+     - 34.91
+     - 40.53
+     - 54.26
      - ns
      - extracted core, schematic others
    * - Model detector threshold, t1 - t2 peak
-     - 0.1151
-     - 0.1297
-     - 0.1514
+     - 0.1146
+     - 0.1293
+     - 0.1512
      - V
      - schematic
    * - Core alone, band covered beyond 2.400 to 2.4835 GHz
-     - 119.2
-     - 123.6
-     - 148.5
+     - 122.6
+     - 134.3
+     - 164.4
      - MHz
      - extracted core
 
@@ -319,7 +336,7 @@ that runs in WAIT and SETTLE only.
      - timeout, bias off
      - enable low
 
-The LO starts during BIAS, 130 ns to 206 ns after bias_en (the model
+The LO starts during BIAS, 130 ns to 205 ns after bias_en (the model
 bench's t_delay over the corners in the run named in section 3), because the precharge switches cannot
 hold the pair gates against Cg at the LO. It is nearly full when WAIT
 begins, so ready follows the shortest path of the sequence, 0.6865 us or
@@ -350,7 +367,16 @@ the run named in section 3, and from `make model-sweep` for the last one.
 
 .. figure:: s11.png
 
-   S11 across the band in both frozen switching states at each corner.
+   S11 across the band in both frozen switching states at each corner, with
+   the pair gates held at DC and at RF, and the match at the tone with the LO
+   running from the receive run at each corner (points).
+
+.. figure:: lo2.png
+
+   The LO's second harmonic at rf_in against frequency at each corner: the
+   5 ps tone-free run's harmonic (point) scaled by the AC path from cs to
+   the pin, with 4.80 to 4.97 GHz shaded. lo2_leakage is the worst point of
+   the shaded band.
 
 .. figure:: nf_breakdown.png
 
@@ -361,12 +387,13 @@ the run named in section 3, and from `make model-sweep` for the last one.
 .. figure:: gain_power.png
 
    Conversion gain against RF power from the real-number model with the
-   model bench's tt parameters. The model limits the RF current to the
-   stage current, which sets its compression.
+   model bench's tt parameters, and the transistor points of the receive
+   bench at tt. The model limits the RF current to the stage current, which
+   sets its compression, and it has no LO pulling.
 
 .. model sweep table: recorded from make model-sweep
 
-The record of `make model-sweep` on the tt parameters of the run named in section 3 is below. All 31 powers from -70 dBm to -10 dBm in 2 dB steps ran, and none failed. The gain falls by 1 dB near -23 dBm at the pin. This compression comes from the model's limit of the RF current to the stage current alone, and was not checked on transistors.
+The record of `make model-sweep` on the tt parameters of the run named in section 3 is below. All 31 powers from -70 dBm to -10 dBm in 2 dB steps ran, and none failed. The gain falls by 1 dB near -28 dBm at the pin. This compression comes from the model's limit of the RF current to the stage current alone.
 
 .. list-table::
    :header-rows: 1
@@ -374,33 +401,79 @@ The record of `make model-sweep` on the tt parameters of the run named in sectio
    * - RF power (dBm)
      - Model conversion gain (dB)
    * - -70
-     - 21.14
+     - 24.17
    * - -50
-     - 21.14
+     - 24.17
    * - -40
-     - 21.12
+     - 24.10
    * - -30
-     - 20.92
+     - 23.45
+   * - -28
+     - 23.06
    * - -26
-     - 20.61
+     - 22.51
    * - -24
-     - 20.32
+     - 21.74
    * - -22
-     - 19.89
+     - 20.72
    * - -20
-     - 19.27
+     - 19.45
    * - -16
-     - 17.33
+     - 16.25
    * - -10
-     - 12.68
+     - 10.61
 
 .. end of model sweep table
+
+A strong tone pulls the free-running LO, which the model does not show. The
+record below is `make large-signal` (rx at tt with the tone at -45, -40,
+-35, -30 and -25 dBm) on the circuit of commit 85acc5e, beside the -50 dBm
+point of the run named in section 3. The LO shift is that of the last 100
+LO cycles of each run against the count before the tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone at the pin (dBm)
+     - Conversion gain (dB)
+     - IF (MHz)
+     - LO shift (ppm)
+   * - -50
+     - 23.77
+     - 2.035
+     - -21
+   * - -45
+     - 23.77
+     - 2.080
+     - -47
+   * - -40
+     - 23.78
+     - 2.215
+     - -38
+   * - -35
+     - 23.75
+     - 2.631
+     - -86
+   * - -30
+     - 23.42
+     - 3.924
+     - -468
+   * - -25
+     - 21.68
+     - 8.025
+     - -2736
+
+The IF stays within 10 % of 2 MHz up to -45 dBm, and the gain within 1 dB
+of its -50 dBm value up to -30 dBm. At -40 dBm the tone pulls the IF to
+2.2 MHz, and at -25 dBm the gain has fallen by 2 dB and the IF lies at
+8 MHz.
 
 6. Layout
 =========
 
 The core (pair, Mcs, varactors, RL, Ccpl, Cex, tank capacitors, Cg, Rg and
-the precharge switches) is drawn by layout/lmv_core.tcl in Magic from the
+the precharge switches, with the Mcs drain md and the pair sources cs as
+ports of their own for the tail filter) is drawn by layout/lmv_core.tcl in Magic from the
 kit's device generators, 285 um by 191 um. The pair is a common-centroid
 array (dummy A B B A dummy), and every other device is a mirrored pair about
 the core's vertical axis, so that the tank nodes, the pair gates and the
@@ -417,12 +490,10 @@ top cell. The inductors lie outside the core.
 .. verification summary: written after the run named in section 3
 
 The run named in section 3 (`make test` in a clean clone with an empty HOME,
-`.ci/run` exit 0) ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the
-drawn core. The macro's configuration holds 24 rows, 2 of them stretch rows.
-Every row is met at every corner where it applies, except input_match at
-ff_hot (-4.10 dB against -8 dB), which stands in signoff/pending with three
-recorded attempts. The core's configuration has zero DRC errors, an LVS match
-and its core_tuning row met at every corner.
+`.ci/run` exit 0) ended SIGNOFF PASS for the macro and for the drawn core.
+The macro's configuration holds 25 rows, 2 of them stretch rows, and every
+row is met at every corner where it applies. The core's configuration has
+zero DRC errors, an LVS match and its core_tuning row met at every corner.
 
 The specification's limits are these.
 
@@ -434,31 +505,31 @@ The specification's limits are these.
      - Worst of the run
    * - Tuning (tuning_low, tuning_high)
      - covers 2.400 to 2.4835 GHz
-     - 2.269 to 2.657 GHz (ss_cold)
+     - 2.265 to 2.665 GHz (ss_cold)
    * - Conversion gain (conversion_gain, receive_typical)
      - at least 18 dB
-     - 20.89 dB (ff_hot)
+     - 22.16 dB (ss_cold)
    * - S11 (input_match)
      - at most -8 dB
-     - -4.10 dB (ff_hot), pending
+     - -11.40 dB (ff_hot)
    * - DSB noise figure (noise_figure)
      - at most 10 dB
-     - 6.23 dB (ff_hot)
+     - 5.71 dB (ff_hot)
    * - Wake-up to ready (wake_up)
      - at most 2 us
      - 0.6865 us
    * - LO amplitude at ready (ready_amplitude, with mismatch)
      - at least 0.8 of final
-     - 0.994 (tt, sample 3)
+     - 0.991 (tt, mismatch samples)
    * - Power-down current (power_down)
      - at most 2 uA
      - 1.48 uA (ff_hot)
    * - Active current (active_current, tt)
      - at most 2.6 mA
-     - 1.65 mA
+     - 1.64 mA
    * - Model agreement (model_agreement)
      - within 1.5 dB
-     - 1.12 dB (ff_hot)
+     - 0.82 dB (ss_cold)
    * - Logic bench and reset test (logic_bench, logic_reset)
      - no failure, no unknown output
      - 0 and 0
@@ -467,10 +538,28 @@ The specification's limits are these.
      - 16.61 ns setup, 0.131 ns hold, 0 violations
    * - Phase noise at 1 MHz, stretch (phase_noise)
      - at most -108 dBc/Hz
-     - -119.1 dBc/Hz (estimate)
+     - -118.2 dBc/Hz (ff_hot, estimate)
    * - LO leakage, stretch (lo_leakage)
      - at most -60 dBm
-     - -87.4 dBm (ss_cold)
+     - -83.3 dBm (ff_hot)
+
+The project's own rows are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of the run
+   * - Stage current (stage_current)
+     - 1.17 to 1.43 mA
+     - 1.275 mA (ss_cold) to 1.384 mA (ff_hot)
+   * - Tank-device voltage (tank_voltage, tank_voltage_receive)
+     - at most 1.6 V
+     - 1.463 V (ff_hot, start-up)
+   * - LO second harmonic at rf_in, 4.80 to 4.97 GHz (lo2_leakage)
+     - at most -60 dBm
+     - -61.87 dBm (ss_cold)
 
 The planted faults below are patches that the sign-off applies to a copy of
 the project. In the run named in section 3 each one turned its passing row or
@@ -489,6 +578,9 @@ check into a failing one.
    * - tests/faults/vgp_switch_gate.patch
      - the vgp branch switch's gate on vdd instead of en
      - power_down (pd bench)
+   * - tests/faults/gate_inductor_decimal.patch
+     - Lg written as 1.35 nH instead of 13.5 nH
+     - input_match (s11 bench)
    * - tests/faults/pair_drain_strap.patch
      - the first drain finger of each pair unit left off its strap
      - LVS of the drawn core
@@ -496,9 +588,77 @@ check into a failing one.
      - the osc_ok qualification reduced to one high
      - logic_bench (seq bench)
 
-A fifth slip, Lg written as 1.2 nH (tests/faults/gate_inductor_decimal.patch),
-read S11 of -1.32 dB to -0.29 dB in a fault run of the working tree, but it is
-not entered while input_match misses at ff_hot without it. It stands in
-signoff/pending as a listed miss.
-
 .. end of verification summary
+
+8. Second-harmonic cure
+=======================
+
+The pair's sources follow the higher gate, so the common-source node cs
+carries a ripple at twice the LO, which reaches the RF pin through the Cgd of
+Mcs, Cblk and Lg. A tail filter of 2 nH in parallel with 0.55 pF between the
+Mcs drain md and cs is open near 4.80 GHz and passes the RF current, and a
+trap of 10 nH in series with 0.10 pF from md to vss shorts md near 4.95 GHz.
+cs itself stays free at twice the LO. Both inductors are lumped models with a
+Q of 12.5 at 2.4 GHz, outside the drawn core, and both capacitors are
+cap_cmim in applmv_front.
+
+Three cures were compared at the two capacitor corners, ss_cold (wcs) and
+ff_hot (bcs), with Lg = 13.5 nH and the common-source node at 0.33 V, from
+scratch runs of the rx, nf, s11 and tune benches on the extracted core. The
+chosen cure then had its filter retuned from 4.72 GHz to 4.80 GHz and cs
+lowered to 0.28 V, and section 3 gives its figures. Each cell gives ss_cold
+and then ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Trap on cs (4 nH, 0.25 pF, 5.05 GHz)
+     - Tail filter alone (2 nH, 0.57 pF, 4.72 GHz)
+     - Tail filter and trap on md (10 nH, 0.10 pF, 4.95 GHz)
+   * - Conversion gain (dB)
+     - 17.04, 18.46
+     - 23.61, 24.56
+     - 21.41, 23.83
+   * - DSB noise figure (dB)
+     - 7.83, 7.46
+     - 4.90, 5.57
+     - 5.62, 5.72
+   * - S11, worse frozen state (dB)
+     - -10.09, -8.05
+     - -12.80, -10.41
+     - -12.89, -10.95
+   * - S11 at the tone, LO running (dB)
+     - -12.44, -12.57
+     - -16.78, -15.81
+     - -14.93, -23.74
+   * - LO second harmonic, 4.80 to 4.97 GHz (dBm)
+     - -61.74, -52.10
+     - -55.03, -56.42
+     - -61.87, -69.24
+   * - LO at vtune = 0.1 V (GHz)
+     - 2.280, 2.252
+     - 2.266, 2.229
+     - 2.266, 2.225
+   * - LO at vtune = vdd - 0.1 V (GHz)
+     - 2.642, 2.747
+     - 2.661, 2.779
+     - 2.661, 2.781
+   * - Start-up from power-down (us)
+     - 0.258, 0.235
+     - 0.267, 0.222
+     - 0.267, 0.222
+   * - Added parts
+     - 4 nH, 164 um2 of MIM
+     - 2 nH, 376 um2 of MIM
+     - 2 nH and 10 nH, 444 um2 of MIM
+
+The trap on cs cuts the harmonic at ss_cold but costs 6.1 dB to 6.6 dB of
+gain against the tail filter and 1.9 dB to 2.9 dB of noise figure, and misses
+-60 dBm at ff_hot, where the MIM corner moves it above the band. The tail
+filter alone raises the gain and lowers the noise figure but leaves the
+harmonic near -55 dBm. With the trap on md behind it the harmonic meets
+-60 dBm at both corners for 0.7 dB to 2.2 dB of the filter's gain. The
+trap on cs also narrows the tuning range by 14 MHz to 32 MHz at each end,
+while the trap on md leaves the range and the start-up as the filter alone
+has them. doc/failures.rst (19) records why a trap on cs costs gain.

@@ -207,13 +207,13 @@ The findings are listed in the order of the review.
      - high
      - Lg = 13.5 nH with the tail filter and trap of B6 in place, which
        put the receive state's input reactance near zero at tt and both
-       frozen states near -11 dB at every corner.
+       frozen states at -11.4 dB to -13.5 dB over the corners.
      - s11 at every corner and crossing; rx prints s11_rx_db, the match
        at the tone with the LO running.
    * - B6
      - The LO's second harmonic reached -43 dBm at the pin at ff_hot.
      - medium
-     - A tail filter (2 nH parallel 0.57 pF, open near 4.72 GHz) between
+     - A tail filter (2 nH parallel 0.55 pF, open near 4.80 GHz) between
        the Mcs drain md and the pair's sources cs, and a trap (10 nH series
        0.10 pF, near 4.95 GHz) from md to vss. A trap on cs itself cut the
        harmonic as well but took 4 dB of conversion gain (doc/failures.rst).

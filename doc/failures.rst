@@ -251,3 +251,22 @@ the filter. A trap of 10 nH and 0.10 pF has a third of that load at the RF
 and read 23.1 dB at tt and 21.4 dB at ss_cold (scratch nf runs, Lg =
 13.5 nH).
 
+22. The frozen-state Gm did not go with the running mixer
+=========================================================
+
+With the tail filter and trap in place, the model bench's Gm (the RF current
+out of Mcs with the pair frozen) and IF load (the drains with the pair held
+off) read the model 3.0 dB high at ss_cold and within 0.8 dB elsewhere
+(scratch model runs). At 1.14 V the on device is in triode at the LO peaks
+and feeds the drain IF back to cs and md as RF, which cut the pair's net IF
+current by 2.3 dB, and at tt the old agreement came from that loss
+cancelling the extra RF current of the running tail network. Taking the
+on device's frozen drain current and an IF load measured with the LO running
+read the model 2.0 dB to 2.5 dB low at every corner, because a frozen state
+is not the running mixer. Gm is now the RF-to-IF transconductance of the
+running stage, pi times the IF current between drains held at IF ground
+over the pin's RF amplitude, from a receive transient of its own, and the IF
+load is taken with the LO running and a known IF current between the
+drains. The model then agreed within 0.19 dB to 0.82 dB (scratch model runs
+of the same netlist).
+

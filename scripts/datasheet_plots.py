@@ -120,15 +120,16 @@ def wake_up(spec, out):
 # ------------------------------------------------------------------------------
 def s11(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
         for state in (1, 2):
             frequency, s11_db = read_sweep(spec / "s11" / corner / f"s11_state{state}.dat",
                                            ["s11_db"], min_rows=4)
-            line, = axes.plot(np.array(frequency) / 1e9, s11_db, linestyle="-" if state == 1 else "--",
-                              label=f"{corner}, state {state}")
+            axes.plot(np.array(frequency) / 1e9, s11_db, linestyle="-" if state == 1 else "--",
+                      color=colour, label=f"{corner}, state {state}")
         receive = spec / "rx" / corner
-        axes.plot(printed_value(receive / "rx_tone.txt", "f_rf") / 1e9, value(receive, "s11_rx_db"), marker="o",
-                  color=line.get_color(), linestyle="none", label=f"{corner}, LO running")
+        axes.plot(printed_value(receive / "rx_tone.txt", "f_rf") / 1e9, value(receive, "s11_rx_db"),
+                  marker="o", color=colour, linestyle="none", label=f"{corner}, LO running")
     axes.axhline(-8.0, color="k", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB)")

@@ -20,58 +20,61 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit ef1a03b with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, and the fault check caught each of the four planted faults. One row misses its limit: input_match at ff_hot (-4.10 dB), which stands in `signoff/pending` with its three attempts.
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 6e925e1 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margin is lo2_leakage at ss_cold (-61.87 dBm against -60 dBm).
 
-The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 123.6 MHz, 119.2 MHz and 148.5 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.276 GHz to 2.741 GHz at tt.
+The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 134.3 MHz, 122.6 MHz and 164.4 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.266 GHz to 2.753 GHz at tt.
+
+The receive bench also prints two figures without a row. The match at the tone with the LO running (s11_rx_db, from the pin's complex amplitude against the source's EMF) read -17.2 dB, -14.6 dB and -23.5 dB, and the LO's second harmonic at its own frequency (lo2_pin_dbm, before the scaling to the worst frequency of the band) -79.8 dBm, -65.8 dBm and -73.6 dBm at tt, ss_cold and ff_hot.
 
 <!-- results table: written by scripts/results_table.py -->
 | row | figure (bench.name) | limit | unit | tt | ss_cold | ff_hot | samples | netlist |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.263 | 2.269 | 2.239 |  | extracted core, schematic others |
-| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.721 | 2.657 | 2.768 |  | extracted core, schematic others |
-| startup | tune.t_start_us | max 2.0 | us | 0.251 | 0.266 | 0.2326 |  | extracted core, schematic others |
-| receive_typical | rx.gain_db | min 18 | dB | 21.85 |  |  |  | extracted core, schematic others |
-| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.027 | 2.011 | 1.992 |  | extracted core, schematic others |
-| conversion_gain | rx.gain_db | min 18 | dB | 21.85 | 22.43 | 20.89 |  | extracted core, schematic others |
-| input_match | s11.s11_db | max -8 | dB | -11.13 | -13.11 | -4.099 |  | extracted core, schematic others |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.376 | 5.285 | 6.234 |  | extracted core, schematic others |
-| active_current | rx.idd_ma | max 2.6 | mA | 1.651 |  |  |  | extracted core, schematic others |
-| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -88.67 | -87.42 | -90.47 |  | extracted core, schematic others |
+| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.254 | 2.265 | 2.224 |  | extracted core, schematic others |
+| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.732 | 2.665 | 2.783 |  | extracted core, schematic others |
+| startup | tune.t_start_us | max 2.0 | us | 0.2508 | 0.2692 | 0.2208 |  | extracted core, schematic others |
+| receive_typical | rx.gain_db | min 18 | dB | 23.77 |  |  |  | extracted core, schematic others |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.035 | 2.004 | 2.01 |  | extracted core, schematic others |
+| conversion_gain | rx.gain_db | min 18 | dB | 23.77 | 22.16 | 23.96 |  | extracted core, schematic others |
+| input_match | s11.s11_db | max -8 | dB | -12.25 | -13.47 | -11.4 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 4.938 | 5.306 | 5.705 |  | extracted core, schematic others |
+| active_current | rx.idd_ma | max 2.6 | mA | 1.644 |  |  |  | extracted core, schematic others |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -84.87 | -87.97 | -83.35 |  | extracted core, schematic others |
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
-| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9963 | 1.002 |  | extracted core, schematic others |
-| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.994 to 1.003 | extracted core, schematic others |
-| power_down | pd.idd_ua | max 2.0 | uA | 0.4016 | 0.3517 | 1.484 |  | extracted core, schematic others |
-| model_agreement | model.gain_error_db | max 1.5 | dB | 0.7005 | 1.082 | 1.123 |  | model, against the extracted core |
-| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -119.3 | -119.1 | -119.1 |  | extracted core, schematic others |
+| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.002 | 1.005 | 0.9948 |  | extracted core, schematic others |
+| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9912 to 1.002 | extracted core, schematic others |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.4014 | 0.3555 | 1.484 |  | extracted core, schematic others |
+| model_agreement | model.gain_error_db | max 1.5 | dB | 0.3778 | 0.815 | 0.185 |  | model, against the extracted core |
+| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -118.8 | -119 | -118.2 |  | extracted core, schematic others |
 | logic_bench | seq.failures | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_reset | seq.unknown_outputs | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_setup_slack | flow.setup_slack_ns | min 0 | ns | 16.61 |  |  |  | routed sequencer, OpenROAD |
 | logic_hold_slack | flow.hold_slack_ns | min 0 | ns | 0.131 |  |  |  | routed sequencer, OpenROAD |
 | logic_route | flow.route_violations | max 0 |  | 0 |  |  |  | routed sequencer, OpenROAD |
-| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.327 | 1.28 | 1.39 |  | extracted core, schematic others |
-| tank_voltage | tune.vmax_v | max 1.6 | V | 1.349 | 1.274 | 1.482 |  | extracted core, schematic others |
-| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.17 | 1.233 | 1.292 |  | extracted core, schematic others |
+| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.322 | 1.275 | 1.384 |  | extracted core, schematic others |
+| tank_voltage | tune.vmax_v | max 1.6 | V | 1.329 | 1.26 | 1.463 |  | extracted core, schematic others |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.133 | 1.175 | 1.272 |  | extracted core, schematic others |
+| lo2_leakage | rx.lo2_leak_dbm | max -60 | dBm | -74.1 | -61.87 | -66.22 |  | extracted core, schematic others |
 <!-- end of results table -->
 
 ### CI time
 
-The same run took 31 minutes on 8 cores, with nothing else running beside it. scripts/bench_times.py printed the minutes of each run of the specification below; the fault runs, which it does not list, were timed with the same script on their run folders. The budget is that of the architecture's CI-time section (200 CPU-minutes in all, at most 15 minutes for any run).
+The same run took 37 minutes on 8 cores and 181.6 CPU-minutes in all, as `time` printed for the whole of `.ci/run`, with only short scripts beside it. scripts/bench_times.py printed the minutes of each run of the specification below. The fault runs, which it does not list, were timed with the same script on their run folders. The budget is that of the architecture's CI-time section (200 CPU-minutes in all, at most 15 minutes for any run).
 
-| bench | runs | minutes per run, this run | minutes, this run | first circuit | budget |
+| bench | runs | minutes per run, this run | minutes, this run | revision 2 | budget |
 |---|---|---|---|---|---|
-| rx | 3 | 10.1 to 11.2 | 31.6 | 95 | 45 |
-| tune | 3 | 8.9 to 10.1 | 28.4 | 70 | 27 |
-| nf | 3 | 3.9 to 4.7 | 12.8 | 49 | 24 |
-| wake | 3 + 5 samples | 4.2 to 4.8 | 35.8 | 81 | 48 |
-| pd, s11, op | 9 | 0 to 3.8 | 11.8 | 8 | 8 |
-| core (extracted), with DRC, LVS and extraction | 3 | 2.9 to 3.3 | 9.6 | | 8 |
-| model | 3 | 6.0 to 6.4 | 18.7 | | 20 |
-| pn | 3 | 0.8 to 1.0 | 2.7 | | |
-| four faults (op, pd, seq, LVS) | 8 | 0 to 3.5 | 9.1 | | 12 |
-| flow and seq | 2 | 0 to 2.8 | 2.8 | | 8 |
-| total | | | 163.5 | 303 | 200 |
+| rx | 3 | 12.2 to 13.0 | 37.4 | 31.6 | 33 |
+| tune | 3 | 8.8 to 11.2 | 29.1 | 28.4 | 24 |
+| nf | 3 | 4.0 to 4.4 | 12.7 | 12.8 | 14 |
+| wake | 3 + 5 samples | 3.4 to 4.7 | 36.2 | 35.8 | 37 |
+| pd, s11, op | 9 | 0 to 2.9 | 9.7 | 11.8 | 12 |
+| model | 3 | 10.2 to 11.3 | 32.6 | 18.7 | 19 |
+| pn | 3 | 0.9 | 2.7 | 2.7 | 3 |
+| five faults (op, pd, seq, s11, LVS) | 11 | 0 to 3.0 | 10.9 | 9.1 | 10 |
+| flow and seq | 2 | 0 to 3.0 | 3.0 | 2.8 | 3 |
+| core (extracted), with DRC, LVS and extraction | 3 | 3.3 to 3.6 | 10.5 | 9.6 | 10 |
+| total | | | 184.8 | 163.5 | 200 |
 
-The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 11.2 minutes. tune and the short benches each take a little more than their own share of the budget, and rx, nf and wake less. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run (`signoff sim` at tt against the clean-clone run of commit 348ddbc).
+The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 13.0 minutes. rx now adds its 150 ns second-harmonic run at 5 ps (about 1.5 minutes), and the model bench its two transients of the running stage (about 4.5 minutes), so rx and the model bench take more than their own shares of the budget, which the smaller benches make up. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run (`signoff sim` at tt against the clean-clone run of commit 348ddbc).
 
 ### Open items
 
@@ -142,7 +145,7 @@ The macro has the pins of the architecture. The tank taps t1, t2 and the pair ga
 
 The sequencer is simulated in three views. The wake bench runs the RTL in ngspice's d_cosim through Icarus (`make rtl-cosim` builds the image), and the power-down bench runs the netlist that Yosys maps onto the kit's standard cells (`make rtl-synth`), as kit-cell transistors. The logic bench (benches/seq.sh) runs the model, with the RTL inside it, in Icarus, and flow/run.sh places and routes the RTL with the stock OpenROAD flow.
 
-The real-number model computes the IF from rf_in, which carries the RF pin voltage as its envelope about the LO: the RF current Gm rf_in, limited by tanh to the stage current, switched with the gain (2/pi) RL into the drains, then the filter and buffer gain and one IF pole. The LO amplitude rises as 1 - exp(-t / tau) after a delay from bias release, the detector decides osc_ok on each comparator clock edge against its threshold, and the supply current follows bias_en. Its parameters come from a file that the model bench (benches/model.py) writes at each corner from block simulations: Gm from AC of Mcs with the pair frozen, the IF load from AC at the drains with the pair held off, the filter and buffer gain and pole from AC in the receive state, the LO start-up from a transient from power-down, the threshold from the bias and rectifier blocks on an LO of rising amplitude, and the currents from that transient.
+The real-number model computes the IF from rf_in, which carries the RF pin voltage as its envelope about the LO: the RF current Gm rf_in, limited by tanh to the stage current, switched with the gain (2/pi) RL into the drains, then the filter and buffer gain and one IF pole. The LO amplitude rises as 1 - exp(-t / tau) after a delay from bias release, the detector decides osc_ok on each comparator clock edge against its threshold, and the supply current follows bias_en. Its parameters come from a file that the model bench (benches/model.py) writes at each corner from block simulations: Gm from a receive transient with the drains held at IF ground, the IF load from a transient with the LO running and a known IF current between the drains, the filter and buffer gain and pole from AC in the receive state, the LO start-up from a transient from power-down, the threshold from the bias and rectifier blocks on an LO of rising amplitude, and the currents from that transient.
 
 ## 4. Changes from the architecture
 
@@ -159,7 +162,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
 | LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
-| second-harmonic cure | a shunt trap on cs, a series filter between Mcs and cs, or less ripple | a tail filter of 2 nH parallel 0.57 pF between md and cs and a trap of 10 nH series 0.10 pF from md to vss | a trap on cs cut the harmonic but took 4 dB of conversion gain, and a tail filter alone missed -60 dBm at ss_cold and ff_hot (section 6 and doc/failures.rst, 19 to 21) |
+| second-harmonic cure | a shunt trap on cs, a series filter between Mcs and cs, or less ripple | a tail filter of 2 nH parallel 0.55 pF between md and cs and a trap of 10 nH series 0.10 pF from md to vss | a trap on cs cut the harmonic but took 4 dB of conversion gain, and a tail filter alone missed -60 dBm at ss_cold and ff_hot (datasheet, section 8, and doc/failures.rst, 19 to 21) |
 | common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
@@ -167,7 +170,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
-| model Gm and IF load | Gm from AC of the frozen transconductor, IF load from AC at the drains | Gm as the RF current out of Mcs, IF load with the pair held off | the pair's drain current in a frozen state and the balanced-state load read the gain 4.7 dB low (doc/failures.rst, 15) |
+| model Gm and IF load | Gm from AC of the frozen transconductor, IF load from AC at the drains | Gm as pi times the IF current between drains held at IF ground over the pin's RF amplitude, from a receive transient of its own; IF load from a transient with the LO running and a known 2 MHz current between the drains | frozen states are not the running mixer: with the tail filter the frozen definitions read the model 3.0 dB high at ss_cold, where the pair is in triode at the LO peaks (doc/failures.rst, 15 and 22) |
 | pn loaded tank | loaded tank Q from AC at the oscillating operating point | AC and .noise with each pair device's gm cancelled by a controlled source in the bench's copy of the core | holding the pair gates at AC ground puts Cg across the tank and moved its resonance from 2.41 GHz to 1.34 GHz |
 | wake schedule | fixed times | enable falls 16 clock cycles after the first ready and rises 4 cycles later; the run ends 16 cycles after the second ready | each wake-up then lasts 0.5 us past ready and no longer |
 
