@@ -435,15 +435,7 @@ Rrf        rf_src   rf_in    50
 * from .noise over the first {kick_ns:g} ns. The noise is a PWL of unit
 * samples scaled by ksigma, because trrandom cut the step at each of its
 * samples after the resume at the tone.
-Ioffset    t1       t2       pwl(0 0 20n 80u)
-Vkick      kick     0        pwl({kick_samples})
-Gkick      t1       t2       kick     0        {{ksigma}}
-
-.options method=trap reltol=1e-3 trtol=1000 klu
-
-.control
-set wr_singlescale
-set wr_vecnames
+{kick_sources}
 
 * ------------------------------------------------------------------------------
 * tone-free part, then the tone
@@ -463,6 +455,24 @@ wrdata {prefix}_gain.dat v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) 
 
 .end
 """
+
+
+# Shared by every deck that starts the LO from the receive operating point.
+KICK_SOURCES = """\
+Ioffset    t1       t2       pwl(0 0 20n 80u)
+Vkick      kick     0        pwl({samples})
+Gkick      t1       t2       kick     0        {{ksigma}}
+
+.options method=trap reltol=1e-3 trtol=1000 klu
+
+.control
+set wr_singlescale
+set wr_vecnames"""
+
+
+def kick_sources(seed):
+    """Kick sources, options and control preamble with seeded samples."""
+    return KICK_SOURCES.format(samples=kick_samples(seed))
 
 
 def kick_samples(seed):
@@ -626,7 +636,7 @@ def receive_run(directory, header, netlist, text, prefix, title):
     t_lo_start = T_TONE - 1.15 * LO_CYCLES / F_BAND
     deck = GAIN_DECK.format(
         title=title, prefix=prefix, includes=includes(header, netlist, text), supplies=SUPPLIES,
-        vtune=vtune, ksigma=ksigma, kick_ns=KICK_SPAN * 1e9, kick_samples=kick_samples(KICK_SEED),
+        vtune=vtune, ksigma=ksigma, kick_ns=KICK_SPAN * 1e9, kick_sources=kick_sources(KICK_SEED),
         t_tone_ns=T_TONE * 1e9, t_tone=T_TONE, t_stop=T_WINDOW + SPAN, step=STEP,
         step_ps=STEP * 1e12, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
         f_if=F_IF, a_emf=a_emf)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_CYCLES,  # noqa: E402
                                P_TONE_DBM, STEP as RECEIVE_STEP, SUPPLIES, T_TONE, BenchError,
-                               environment, includes, kick_samples, printed_value, probed_netlist,
+                               environment, includes, kick_sources, printed_value, probed_netlist,
                                read_sweep, receive_run, run_folder, run_ngspice)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
                                  mean_over, read_wrdata, report)
@@ -157,15 +157,7 @@ Rrf        rf_src   rf_in    50
 * ------------------------------------------------------------------------------
 * start-up kick
 * ------------------------------------------------------------------------------
-Ioffset    t1       t2       pwl(0 0 20n 80u)
-Vkick      kick     0        pwl({kick_samples})
-Gkick      t1       t2       kick     0        {{ksigma}}
-
-.options method=trap reltol=1e-3 trtol=1000 klu
-
-.control
-set wr_singlescale
-set wr_vecnames
+{kick_sources}
 
 * ------------------------------------------------------------------------------
 * tone-free part, then the tone
@@ -214,15 +206,7 @@ Vifdrive   ifdrive  0        dc 0 sin(0 {i_if:.6e} {f_if:.6e} 0)
 * ------------------------------------------------------------------------------
 * start-up kick
 * ------------------------------------------------------------------------------
-Ioffset    t1       t2       pwl(0 0 20n 80u)
-Vkick      kick     0        pwl({kick_samples})
-Gkick      t1       t2       kick     0        {{ksigma}}
-
-.options method=trap reltol=1e-3 trtol=1000 klu
-
-.control
-set wr_singlescale
-set wr_vecnames
+{kick_sources}
 save v(t1) v(t2) v(xdut.d1) v(xdut.d2) v(ifdrive)
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
 wrdata model_drive.dat v(t1) v(t2) v(xdut.d1) v(xdut.d2) v(ifdrive)
@@ -349,25 +333,25 @@ print a_threshold > model_threshold.txt
 """
 
 
-def driven_front():
-    """The front end with a differential current between its drains, set by v(ifdrive)."""
+def front_with(lines):
+    """The front end with the given lines added before its .ends."""
     text = (ROOT / "spice/applmv_front.spice").read_text()
     end = ".ends applmv_front"
     if text.count(end) != 1:
         raise BenchError("applmv_front.spice: no single .ends applmv_front")
-    return text.replace(end, "Gmodel_if d2 d1 ifdrive 0 1\n" + end)
+    return text.replace(end, lines + end)
+
+
+def driven_front():
+    """The front end with a differential current between its drains, set by v(ifdrive)."""
+    return front_with("Gmodel_if d2 d1 ifdrive 0 1\n")
 
 
 def shorted_front():
     """The front end with a series LC between its drains, a short at the IF only."""
-    text = (ROOT / "spice/applmv_front.spice").read_text()
-    end = ".ends applmv_front"
-    if text.count(end) != 1:
-        raise BenchError("applmv_front.spice: no single .ends applmv_front")
-    branch = (f"Lif_short d1 if_short1 {L_SHORT:.6e}\n"
-              f"Cif_short if_short1 if_short2 {c_short():.6e}\n"
-              f"Vif_short if_short2 d2 0\n")
-    return text.replace(end, branch + end)
+    return front_with(f"Lif_short d1 if_short1 {L_SHORT:.6e}\n"
+                      f"Cif_short if_short1 if_short2 {c_short():.6e}\n"
+                      f"Vif_short if_short2 d2 0\n")
 
 
 def c_short():
@@ -395,7 +379,7 @@ def running_transconductance(directory, includes_text, receive):
     t_lo_start = T_TONE - 1.15 * LO_CYCLES / F_BAND
     deck = GM_DECK.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
-        ksigma=receive["ksigma"], kick_samples=kick_samples(KICK_SEED), l_short_uh=L_SHORT * 1e6,
+        ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), l_short_uh=L_SHORT * 1e6,
         c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
         t_tone_ns=T_TONE * 1e9, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
         a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM), step=RECEIVE_STEP,
@@ -420,7 +404,7 @@ def running_load(directory, includes_text, receive):
     t_stop = T_LOAD + LOAD_CYCLES / F_IF
     deck = LOAD_DECK.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
-        ksigma=receive["ksigma"], kick_samples=kick_samples(KICK_SEED), i_if=I_IF,
+        ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), i_if=I_IF,
         i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=RECEIVE_STEP,
         t_stop=t_stop + 1e-9)
     run_ngspice(directory, deck, "model_load")

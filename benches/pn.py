@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from applmv_meas import pn as phase  # noqa: E402
 from applmv_meas.bench import (F_BAND, KICK_SAMPLE, KICK_SEED, KICK_SPAN, LO_CYCLES,  # noqa: E402
                                PAIR_GATES, SUPPLIES, BenchError, check_log, core_block,
-                               includes, instance_model, instance_nets, kick, kick_samples,
+                               includes, instance_model, instance_nets, kick, kick_sources,
                                printed_value, read_sweep, run_folder, run_ngspice, search)
 from applmv_meas.measure import (MeasureError, lo_frequency, read_wrdata, report,  # noqa: E402
                                  trapezoidal_lo)
@@ -117,15 +117,7 @@ Rrf        rf_src   rf_in    50
 * ------------------------------------------------------------------------------
 * Three sigma of the pair offset as a current step, and seeded noise sized
 * from .noise over the first {kick_ns:g} ns.
-Ioffset    t1       t2       pwl(0 0 20n 80u)
-Vkick      kick     0        pwl({kick_samples})
-Gkick      t1       t2       kick     0        {{ksigma}}
-
-.options method=trap reltol=1e-3 trtol=1000 klu
-
-.control
-set wr_singlescale
-set wr_vecnames
+{kick_sources}
 save v(t1) v(t2)
 tran {step:.6e} {t_stop:.6e} {t_save:.6e} {step:.6e}
 wrdata pn_swing.dat v(t1) v(t2)
@@ -227,7 +219,7 @@ def bench():
     # LO amplitude
     deck = SWING_DECK.format(
         includes=includes(header, netlist, text), supplies=SUPPLIES, vtune=vtune, ksigma=ksigma,
-        kick_ns=KICK_SPAN * 1e9, kick_samples=kick_samples(KICK_SEED), step=STEP,
+        kick_ns=KICK_SPAN * 1e9, kick_sources=kick_sources(KICK_SEED), step=STEP,
         step_ps=STEP * 1e12, t_stop=T_STOP, t_save=T_SAVE)
     log = run_ngspice(directory, deck, "pn_swing")
     check_log(log, "pn_swing", temperature, sparse=False)
