@@ -11,6 +11,10 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 comma    := ,
 
+# Y: minutes of rx at tt of commit 0fb3af7 (`make rx` in its checkout),
+# 5.4 on the 8-core machine of the revision-4 runs. CI time is counted in Y.
+YARDSTICK ?= 5.4
+
 include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
@@ -51,10 +55,12 @@ signoff: rtl-cosim rtl-synth layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee $(BUILD)/signoff_$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \
-	  $(PYTHON) scripts/bench_times.py $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
+	  $(PYTHON) scripts/bench_times.py --yardstick $(YARDSTICK) $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
 	  test $$status -eq 0 || exit $$status; \
 	  tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
+	@echo "== CI time, every configuration"
+	$(PYTHON) scripts/bench_times.py --yardstick $(YARDSTICK) $(addprefix $(BUILD)/signoff/,$(basename $(notdir $(CONFIGS))))
 
 pending:
 	@echo "== signoff/pending"
@@ -75,4 +81,4 @@ crossings: rtl-cosim rtl-synth layout
 	  --out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv \
 	  crossings/applmv.toml $(subst $(comma), ,$(CROSSINGS)) > $(BUILD)/crossings_table.rst
-	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/crossings
+	$(PYTHON) scripts/bench_times.py --yardstick $(YARDSTICK) $(BUILD)/signoff/crossings

@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .measure import (dbm_to_peak_volts, lo_frequency, mean_over, read_wrdata, tone,
+from .measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over, phasor, read_wrdata, tone,
                       trapezoidal_lo)
 from .nf import fundamental_amplitude
 
@@ -34,7 +34,6 @@ KICK_SPAN     = 20e-9       # noise kick length, the LO is full by then
 KICK_SEED     = 1
 IF_MIN        = 0.5e6
 IF_MAX        = 10e6
-RF_HALF_WIDTH = 0.5e6
 
 
 class BenchError(Exception):
@@ -445,9 +444,16 @@ stop when time > {t_tone:.6e}
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
-let f_rf = {cycles}/t_lo + {f_if:.6e}
+* The tone goes to the source as a vector, because a $& substitution keeps
+* six digits, and the frequency printed is read back from the source.
+let tone = vector(4)
+let tone[1] = {a_emf:.6e}
+let tone[2] = {cycles}/t_lo + {f_if:.6e}
+let tone[3] = {t_tone:.6e}
+alter @vrf[sin] = tone
+let applied = @vrf[sin]
+let f_rf = applied[2]
 print f_rf > {prefix}_tone.txt
-alter @vrf[sin] = [ 0 {a_emf:.6e} $&f_rf {t_tone:.6e} ]
 delete all
 resume
 wrdata {prefix}_gain.dat v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) v(if_p) v(if_n)
@@ -611,7 +617,11 @@ def measure_gain(directory, prefix, f_rf, a_emf):
     f_drain, a_drain = tone(time, drain_p - drain_n, T_WINDOW, stop, IF_MIN, IF_MAX)
     if abs(f_drain - f_if) > 0.05 * F_IF:
         raise BenchError(f"IF at the drains found at {f_drain:g} Hz, at the output {f_if:g} Hz")
-    _, a_rf = tone(time, rf, T_WINDOW, stop, f_rf - RF_HALF_WIDTH, f_rf + RF_HALF_WIDTH)
+    # The pin is read on the record's own points, because resampling the
+    # 20 ps record loses about 0.05 dB at 2.4 GHz.
+    a_rf = abs(phasor(time, rf, T_WINDOW, stop, f_rf))
+    if not a_rf > 0:
+        raise MeasureError("no tone at the pin")
 
     # The stage current times RL is the mean drop across both loads, because
     # Ccpl carries no mean current.

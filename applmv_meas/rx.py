@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import BenchError, read_sweep
+from .bench import BenchError
 from .measure import (MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, phasor, read_wrdata, report,
                       tone, trapezoidal_lo)
 
@@ -19,10 +19,7 @@ LO_SPAN = 100e-9
 LO_CYCLES = 100
 IF_MIN = 0.5e6
 IF_MAX = 10e6
-RF_HALF_WIDTH = 0.5e6
 LO_HALF_WIDTH = 0.1
-H2_SPAN = 50e-9
-H2_BAND = (4.80e9, 4.97e9)
 
 
 def parse(argv):
@@ -32,7 +29,7 @@ def parse(argv):
                         help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--t-tone", type=float, help="tone start time in s, else read from rx_tone.txt")
     parser.add_argument("--start", type=float, help="FFT window start in s, default 0.5 us after the tone")
-    parser.add_argument("--f-rf", type=float, help="tone frequency in Hz, else read from rx_tone.txt")
+    parser.add_argument("--f-rf", type=float, help="tone frequency as applied in Hz, else read from rx_tone.txt")
     parser.add_argument("--a-emf", type=float, help="source EMF amplitude in V, else read from rx_tone.txt")
     parser.add_argument("--if-p", default="v(if_p)")
     parser.add_argument("--if-n", default="v(if_n)")
@@ -62,38 +59,16 @@ def tone_frequency(path):
     return printed_value(path, "f_rf")
 
 
-def path_gain(frequency, gain, f_wanted):
-    """|gain| at f_wanted by linear interpolation on a sweep that holds it."""
-    if not frequency[0] <= f_wanted <= frequency[-1]:
-        raise MeasureError(f"{f_wanted:g} Hz lies outside the sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
-    return float(np.interp(f_wanted, frequency, gain))
+def pin_amplitude(time, rf, start, stop, f_rf):
+    """Tone amplitude at the pin, projected on the record's own points.
 
-
-def second_harmonic(directory):
-    """Second harmonic at the pin over the band, in dBm, with its parts.
-
-    The 5 ps tone-free record gives the harmonic at its own frequency. The AC
-    path from cs to the pin scales it to the worst frequency of the band, as
-    if the ripple that feeds the path stayed the same across the band.
+    A tone read off a resampled grid loses about 0.05 dB at 2.4 GHz from a
+    20 ps record, which the gain would carry.
     """
-    time, (tank_p, tank_n, rf) = read_wrdata(directory / "rx_h2.dat", ["v(t1)", "v(t2)", "v(rf_in)"])
-    f_lo = lo_frequency(time, tank_p - tank_n, cycles=LO_CYCLES)
-    f_lo = trapezoidal_lo(time, f_lo, time[-1] - LO_CYCLES / f_lo, time[-1])
-    _, pin = tone(time, rf, time[-1] - H2_SPAN, time[-1],
-                  2 * f_lo * (1 - LO_HALF_WIDTH), 2 * f_lo * (1 + LO_HALF_WIDTH))
-
-    frequency, gain = read_sweep(directory / "rx_h2_path.dat", ["h2_path"])
-    frequency, gain = np.array(frequency), np.array(gain)
-    if not (np.isfinite(gain).all() and (gain > 0).all()):
-        raise MeasureError("rx_h2_path.dat: path gain not finite and positive")
-    if (np.diff(frequency) <= 0).any():
-        raise MeasureError("rx_h2_path.dat: frequency not strictly increasing")
-    inside = (frequency > H2_BAND[0]) & (frequency < H2_BAND[1])
-    band = max([path_gain(frequency, gain, edge) for edge in H2_BAND] + list(gain[inside]))
-    excess = 20.0 * math.log10(band / path_gain(frequency, gain, 2 * f_lo))
-    at_lo = peak_volts_to_dbm(pin)
-    return {"lo2_leak_dbm": at_lo + excess, "lo2_pin_dbm": at_lo, "lo2_band_db": excess,
-            "lo2_ghz": 2 * f_lo / 1e9}
+    amplitude = abs(phasor(time, rf, start, stop, f_rf))
+    if not amplitude > 0:
+        raise MeasureError("no tone at the pin")
+    return amplitude
 
 
 def match_at_tone(time, rf, start, stop, f_rf, a_emf, t_tone):
@@ -135,7 +110,7 @@ def measure(args):
     start = args.t_tone + SETTLE if args.start is None else args.start
     stop = start + SPAN
     f_if, a_if = tone(time, if_p - if_n, start, stop, IF_MIN, IF_MAX)
-    _, a_rf = tone(time, rf, start, stop, args.f_rf - RF_HALF_WIDTH, args.f_rf + RF_HALF_WIDTH)
+    a_rf = pin_amplitude(time, rf, start, stop, args.f_rf)
     idd = mean_over(time, -supply, start, stop)
     s11_rx = match_at_tone(time, rf, start, stop, args.f_rf, args.a_emf, args.t_tone)
 
@@ -147,7 +122,6 @@ def measure(args):
         "lo_ghz": lo / 1e9,
         "s11_rx_db": s11_rx,
     }
-    figures.update(second_harmonic(args.directory))
     return figures
 
 

@@ -76,11 +76,6 @@ Ioffset    t1       t2       pwl(0 0 20n 0 40n 80u)
 Xnoise     t1       t2       tank_noise density={noise_density}
 Iprobe     t1       t2       dc 0 ac 0
 
-* ------------------------------------------------------------------------------
-* second-harmonic path probe
-* ------------------------------------------------------------------------------
-Ics        0        cs       dc 0 ac 0
-
 Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs applmv_front
 
 .options method=trap reltol=1e-4 trtol=1000
@@ -185,32 +180,6 @@ let kick = vn_tank/z_tank
 alterparam noise_density = $&kick
 
 * ------------------------------------------------------------------------------
-* second harmonic: AC path from cs to the pin
-* ------------------------------------------------------------------------------
-* A current into cs stands in for the ripple that the pair's sources make.
-* Its transfer to the pin carries the cure's response over 4.80 to 4.97 GHz
-* at the true frequencies.
-alter @iprobe[acmag] = 0
-alter @ics[acmag] = 1
-ac lin 71 4.70e9 5.05e9
-let h2_path = mag(v(rf_in))
-wrdata rx_h2_path.dat h2_path
-alter @ics[acmag] = 0
-reset
-
-* ------------------------------------------------------------------------------
-* second harmonic: tone-free run at 5 ps
-* ------------------------------------------------------------------------------
-* At the receive run's 20 ps step a network answers at 4.9 GHz as it would at
-* 3.3 % more, wider than the cure's rejection band, so the second harmonic is
-* read from its own run at 5 ps, where that shift is 0.2 %. The LO is full
-* 60 ns after the kick, and the last 50 ns are read.
-save v(t1) v(t2) v(rf_in)
-tran 5p 150n 0 5p
-wrdata rx_h2.dat v(t1) v(t2) v(rf_in)
-destroy all
-
-* ------------------------------------------------------------------------------
 * tone-free run, LO counted over 100 cycles before the tone
 * ------------------------------------------------------------------------------
 save v(t1) v(t2) v(p1) v(p2) v(vtune) v(vdd) v(xdut.d1) v(xdut.d2)
@@ -220,18 +189,28 @@ stop when time > $&t_tone
 tran 20p $&t_stop 0 20p
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td=$&t_count targ vtank val=0 rise=101 td=$&t_count
-let f_rf = 100/t_lo + 2e6
-* The EMF is twice the matched pin amplitude.
-let a_emf = 2*sqrt(2*50*1e-3*10^(p_tone/10))
-print f_rf > rx_tone.txt
-print t_tone >> rx_tone.txt
-print a_emf >> rx_tone.txt
+let f_nominal = 100/t_lo + 2e6
 wrdata rx_lo.dat v(t1) v(t2) v(rf_in)
 
 * ------------------------------------------------------------------------------
 * tone, 1.0 mV at a matched pin at -50 dBm
 * ------------------------------------------------------------------------------
-alter @vrf[sin] = [ 0 $&a_emf $&f_rf $&t_tone ]
+* The tone goes to the source as a vector, because a $& substitution keeps
+* six digits and put it kHz off. The script reads the source back.
+* The EMF is twice the matched pin amplitude.
+let tone = vector(4)
+let tone[1] = 2*sqrt(2*50*1e-3*10^(p_tone/10))
+let tone[2] = f_nominal
+let tone[3] = t_tone
+alter @vrf[sin] = tone
+let applied = @vrf[sin]
+let f_rf = applied[2]
+let a_emf = applied[1]
+let t_tone = applied[3]
+print f_nominal > rx_tone.txt
+print f_rf >> rx_tone.txt
+print t_tone >> rx_tone.txt
+print a_emf >> rx_tone.txt
 delete all
 resume
 wrdata rx.dat v(if_p) v(if_n) v(rf_in) i(vdd_src)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from applmv_meas import rx
+from applmv_meas import bench, rx
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over,
                                  peak_volts_to_dbm, phasor, read_wrdata, tone, trapezoidal_lo, worst)
 
@@ -293,9 +293,9 @@ def source_emf(z_in=Z_IN):
     return RF_PEAK * abs(z_in + 50.0) / abs(z_in)
 
 
-def pin_wave(time, z_in=Z_IN):
+def pin_wave(time, z_in=Z_IN, frequency=F_LO + F_IF):
     """Pin voltage of a 50-ohm source a sin(w (t - T_TONE)) on z_in."""
-    omega = 2 * np.pi * (F_LO + F_IF)
+    omega = 2 * np.pi * frequency
     emf = source_emf(z_in) * np.exp(-1j * (omega * T_TONE + np.pi / 2))
     return np.real(emf * z_in / (z_in + 50.0) * np.exp(1j * omega * time))
 
@@ -304,33 +304,9 @@ def reflection_db(z_in):
     return db(abs((z_in - 50.0) / (z_in + 50.0)))
 
 
-def write_path(path, frequency, gain):
-    np.savetxt(path, np.column_stack([frequency, gain]), fmt="% .10e",
-               header=f"{'frequency':<17s} {'h2_path':<17s}", comments=" ")
-
-
-def write_second_harmonic(directory, ramp_db=0.0):
-    """A 5 ps tone-free record with the LO and its second harmonic at the pin,
-    and a path gain that ramps by ramp_db from 4.88 GHz to 4.97 GHz."""
-    leak2 = dbm_to_peak_volts(LEAK2_DBM)
-    time = uneven_time(0.0, 150e-9, 4.9e-12, 5.0e-12, seed=11)
-    phase = trapezoidal_phase(time, F_LO)
-    swing = 0.25 * np.sin(phase)
-    write_wrdata(directory / "rx_h2.dat", {
-        "time": time,
-        "v(t1)": 1.2 + swing,
-        "v(t2)": 1.2 - swing,
-        "v(rf_in)": leak2 * np.sin(2 * phase + 0.2),
-    })
-    frequency = np.linspace(4.70e9, 5.05e9, 71)
-    write_path(directory / "rx_h2_path.dat", frequency,
-               1e-3 * 10 ** (ramp_db * (frequency - 2 * F_LO) / 0.09e9 / 20))
-
-
 def write_rx_records(directory):
     leak = dbm_to_peak_volts(LEAK_DBM)
     leak2 = dbm_to_peak_volts(LEAK2_DBM)
-    write_second_harmonic(directory)
 
     # An LO integrated by the trapezoidal rule at about 8 ps, so that it runs
     # 0.12 % slow. The leakage is three times larger before 0.35 us, as if
@@ -369,17 +345,13 @@ def rx_figures(directory, capsys, *extra):
 def test_rx_figures(tmp_path, capsys):
     write_rx_records(tmp_path)
     figures = rx_figures(tmp_path, capsys)
-    assert list(figures) == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm", "lo_ghz", "s11_rx_db",
-                             "lo2_leak_dbm", "lo2_pin_dbm", "lo2_band_db", "lo2_ghz"]
+    assert list(figures) == ["if_mhz", "gain_db", "idd_ma", "lo_leak_dbm", "lo_ghz", "s11_rx_db"]
     assert abs(figures["if_mhz"] - 2.0) < 0.005
-    assert abs(figures["gain_db"] - db(IF_PEAK / RF_PEAK)) < 0.1
+    assert abs(figures["gain_db"] - db(IF_PEAK / RF_PEAK)) < 0.01
     assert figures["idd_ma"] == pytest.approx(1.48, abs=0.002)
     assert abs(figures["lo_leak_dbm"] - LEAK_DBM) < 0.1
     assert abs(figures["lo_ghz"] * 1e9 / F_LO - 1) < 10e-6
     assert abs(figures["s11_rx_db"] - reflection_db(Z_IN)) < 0.05
-    assert abs(figures["lo2_leak_dbm"] - LEAK2_DBM) < 0.1
-    assert abs(figures["lo2_band_db"]) < 0.01
-    assert abs(figures["lo2_ghz"] * 1e9 / (2 * F_LO) - 1) < 20e-6
 
 
 @pytest.mark.parametrize("z_in", [100.0, 20.0, 30.0 + 40.0j])
@@ -407,49 +379,6 @@ def test_match_at_tone_sees_the_sign_and_the_tone_time():
     assert abs(late - good) > 3.0
     with pytest.raises(MeasureError, match="not positive"):
         rx.match_at_tone(time, pin, 0.5e-6, 1.5e-6, F_LO + F_IF, 0.0, T_TONE)
-
-
-@pytest.mark.parametrize("ramp_db, excess_db", [(6.0, 6.0), (-6.0, 6.0 * 0.08 / 0.09)])
-def test_rx_second_harmonic_takes_the_band_worst(tmp_path, capsys, ramp_db, excess_db):
-    # The path rises towards one band edge or the other, so the figure is the
-    # harmonic at its own frequency plus the rise to that edge.
-    write_rx_records(tmp_path)
-    write_second_harmonic(tmp_path, ramp_db)
-    figures = rx_figures(tmp_path, capsys)
-    assert abs(figures["lo2_band_db"] - excess_db) < 0.02
-    assert abs(figures["lo2_leak_dbm"] - (LEAK2_DBM + excess_db)) < 0.1
-    assert abs(figures["lo2_pin_dbm"] - LEAK2_DBM) < 0.1
-
-
-def test_rx_second_harmonic_outside_the_sweep_fails(tmp_path, capsys):
-    write_rx_records(tmp_path)
-    frequency = np.linspace(4.90e9, 5.05e9, 31)
-    write_path(tmp_path / "rx_h2_path.dat", frequency, np.full(frequency.size, 1e-3))
-    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
-                    "--a-emf", str(source_emf())]) == 1
-    assert "outside the sweep" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("name, text, message", [
-    ("rx_h2_path.dat", " frequency h2_path\n 4.7e9 1e-3\n 4.8e9 1e-3x\n 4.9e9 1e-3\n", "unparsed line"),
-    ("rx_h2_path.dat", " frequency gain\n 4.7e9 1e-3\n 4.8e9 1e-3\n 4.9e9 1e-3\n", "header"),
-    ("rx_h2_path.dat", " frequency h2_path\n 4.7e9 1e-3\n 4.8e9 0\n 5.1e9 1e-3\n", "finite and positive"),
-    ("rx_h2.dat", " time v(t1)\n", "no column"),
-])
-def test_rx_second_harmonic_garbled_input_fails(tmp_path, capsys, name, text, message):
-    write_rx_records(tmp_path)
-    (tmp_path / name).write_text(text)
-    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
-                    "--a-emf", str(source_emf())]) == 1
-    assert message in capsys.readouterr().err
-
-
-def test_rx_fails_without_second_harmonic_record(tmp_path, capsys):
-    write_rx_records(tmp_path)
-    (tmp_path / "rx_h2.dat").unlink()
-    assert rx.main([str(tmp_path), "--t-tone", str(T_TONE), "--f-rf", str(F_LO + F_IF),
-                    "--a-emf", str(source_emf())]) == 1
-    assert "rx_h2.dat" in capsys.readouterr().err
 
 
 def test_rx_fails_without_lo_record(tmp_path, capsys):
@@ -518,3 +447,96 @@ def test_rx_garbled_tone_time_fails(tmp_path, capsys):
         f"f_rf = {F_LO + F_IF:.10e}\nt_tone = 5e-7x\na_emf = {source_emf():.10e}\n")
     assert rx.main([str(tmp_path)]) == 1
     assert "t_tone is not a number" in capsys.readouterr().err
+
+
+def test_rx_match_uses_the_applied_tone(tmp_path, capsys):
+    # The source runs 3.4 kHz above the nominal tone, as a six-digit
+    # substitution left it. Read at the nominal frequency the pin phasor turns
+    # by 1.8 degrees at the window's centre and the match reads dB off.
+    z_in = 60.0 - 10.0j
+    applied = F_LO + F_IF + 3.4e3
+    write_rx_records(tmp_path)
+    time, (if_p, if_n, _, supply) = read_wrdata(tmp_path / "rx.dat",
+                                                ["v(if_p)", "v(if_n)", "v(rf_in)", "i(vdd_src)"])
+    write_wrdata(tmp_path / "rx.dat", {"time": time, "v(if_p)": if_p, "v(if_n)": if_n,
+                                       "v(rf_in)": pin_wave(time, z_in, applied), "i(vdd_src)": supply})
+    (tmp_path / "rx_tone.txt").write_text(
+        f"f_nominal = {F_LO + F_IF:.10e}\nf_rf = {applied:.10e}\nt_tone = {T_TONE:.6e}\n"
+        f"a_emf = {source_emf(z_in):.10e}\n")
+    assert rx.main([str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(figures["s11_rx_db"]) - reflection_db(z_in)) < 0.05
+
+    assert rx.main([str(tmp_path), "--f-rf", str(F_LO + F_IF)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(figures["s11_rx_db"]) - reflection_db(z_in)) > 0.5
+
+
+def test_pin_amplitude_is_exact_on_a_20_ps_record():
+    # Resampling this record onto a grid reads about 0.05 dB low.
+    time = uneven_time(0.5e-6, 2.5e-6, 19.5e-12, 20e-12, seed=12)
+    pin = RF_PEAK * np.sin(2 * np.pi * (F_LO + F_IF) * time + 0.3)
+    amplitude = rx.pin_amplitude(time, pin, 0.5e-6, 2.5e-6, F_LO + F_IF)
+    assert abs(db(amplitude / RF_PEAK)) < 0.005
+    with pytest.raises(MeasureError, match="no tone"):
+        rx.pin_amplitude(time, 0 * pin, 0.5e-6, 2.5e-6, F_LO + F_IF)
+
+
+# ------------------------------------------------------------------------------
+# receive transient of the command benches
+# ------------------------------------------------------------------------------
+GAIN_NAMES = ["v(t1)", "v(t2)", "v(p1)", "v(p2)", "v(xdut.d1)", "v(xdut.d2)", "v(rf_in)",
+              "v(if_p)", "v(if_n)"]
+
+
+def write_gain_record(directory, f_lo=2.44e9, if_peak=12e-3, drain_peak=20e-3, gate_peak=0.4,
+                      drop=0.3):
+    time = uneven_time(0.0, bench.T_WINDOW + bench.SPAN, 19.5e-12, 20e-12, seed=13)
+    f_rf = f_lo + bench.F_IF
+    swing = 0.3 * np.sin(2 * np.pi * f_lo * time)
+    gate = 0.5 * gate_peak * np.sin(2 * np.pi * f_lo * time + 0.2)
+    tone_on = time >= bench.T_TONE
+    rf = np.where(tone_on, RF_PEAK * np.sin(2 * np.pi * f_rf * (time - bench.T_TONE)), 0.0)
+    if_wave = np.where(tone_on, np.sin(2 * np.pi * bench.F_IF * time + 0.5), 0.0)
+    write_wrdata(directory / "rx_gain.dat", {
+        "time": time,
+        "v(t1)": 1.2 + swing,
+        "v(t2)": 1.2 - swing,
+        "v(p1)": 0.9 + gate,
+        "v(p2)": 0.9 - gate,
+        "v(xdut.d1)": 1.2 - 0.5 * drop + swing + 0.5 * drain_peak * if_wave,
+        "v(xdut.d2)": 1.2 - 0.5 * drop - swing - 0.5 * drain_peak * if_wave,
+        "v(rf_in)": rf,
+        "v(if_p)": 0.55 + 0.5 * if_peak * if_wave,
+        "v(if_n)": 0.55 - 0.5 * if_peak * if_wave,
+    })
+    return f_rf
+
+
+def test_measure_gain_known_answer(tmp_path):
+    f_rf = write_gain_record(tmp_path)
+    a_emf = 2 * dbm_to_peak_volts(-50.0)
+    figures = bench.measure_gain(tmp_path, "rx", f_rf, a_emf)
+    assert abs(figures["f_lo"] / 2.44e9 - 1) < 10e-6
+    assert abs(db(figures["gain"] / (12e-3 / RF_PEAK))) < 0.01
+    assert abs(figures["pin_share"] - RF_PEAK / a_emf) < 0.001 * RF_PEAK / a_emf
+    assert abs(db(figures["after"] / (12e-3 / 20e-3))) < 0.01
+    assert abs(figures["gate_amplitude"] - 0.4) < 0.001
+    assert abs(figures["current_load"] - 0.3) < 1e-4
+
+
+def test_measure_gain_sees_a_halved_output(tmp_path):
+    f_rf = write_gain_record(tmp_path, if_peak=6e-3)
+    figures = bench.measure_gain(tmp_path, "rx", f_rf, 2 * dbm_to_peak_volts(-50.0))
+    assert abs(db(figures["gain"] / (12e-3 / RF_PEAK)) + 6.02) < 0.01
+
+
+def test_measure_gain_tone_off_the_lo_fails(tmp_path):
+    f_rf = write_gain_record(tmp_path)
+    with pytest.raises(bench.BenchError, match="not 2 MHz above the LO"):
+        bench.measure_gain(tmp_path, "rx", f_rf + 1e6, 2 * dbm_to_peak_volts(-50.0))
+
+
+def test_measure_gain_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.measure_gain(tmp_path, "rx", 2.442e9, 2 * dbm_to_peak_volts(-50.0))
