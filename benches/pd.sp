@@ -50,13 +50,17 @@ Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 p1 p
 
 .control
 save i(vdd_src) i(vbench) v(vdd_in) v(ready) v(timeout) v(xdut.bias_en) v(xdut.det_en)
-tran 100p 500n 0 1n
+* The run ends 8 clock cycles after the first rising edge that follows the
+* reset, and the mean is taken over those cycles. At tt and ff_hot idd_ua
+* read 0.3992 and 1.4814 uA, against 0.4014 and 1.4840 uA over the last 8
+* cycles of a 500 ns run, which took 1.75 times the time points.
+tran 100p 286.25n 0 1n
 
 * mean over the last 8 clock cycles
-meas tran i_supply avg i(vdd_src) from=250n to=500n
-meas tran i_reference avg i(vbench) from=250n to=500n
-meas tran outputs_high max v(xdut.bias_en) from=250n to=500n
-meas tran vdd_level avg v(vdd_in) from=250n to=500n
+meas tran i_supply avg i(vdd_src) from=36.25n to=286.25n
+meas tran i_reference avg i(vbench) from=36.25n to=286.25n
+meas tran outputs_high max v(xdut.bias_en) from=36.25n to=286.25n
+meas tran vdd_level avg v(vdd_in) from=36.25n to=286.25n
 
 let supply_ua = -i_supply*1e6
 let reference_ua = -i_reference*1e6
