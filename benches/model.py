@@ -14,13 +14,22 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_CYCLES,  # noqa: E402
-                               P_TONE_DBM, STEP as RECEIVE_STEP, SUPPLIES, T_TONE, BenchError,
-                               environment, includes, kick_sources, printed_value, probed_netlist,
-                               read_sweep, receive_run, run_folder, run_ngspice)
+                               P_TONE_DBM, SEARCH_DECK, SUPPLIES, T_TONE, BenchError, environment,
+                               includes, kick, kick_sources, printed_value, probed_netlist,
+                               read_sweep, run_folder, run_ngspice, search)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
-                                 mean_over, read_wrdata, report)
+                                 mean_over, read_wrdata, report, trapezoidal_lo)
 
 CORE           = "xdut.xcore"
+
+# ------------------------------------------------------------------------------
+# Receive runs: transistor gain, Gm and IF load
+# ------------------------------------------------------------------------------
+STEP           = 20e-12
+LO_HARMONICS   = 3            # LO harmonics that the step resolves, fitted out of each window
+T_WINDOW       = 150e-9       # transistor gain window start
+GAIN_CYCLES    = 1            # IF cycles in the window
+IF_LOW         = 0.95         # lowest IF the runs hold a window for, of F_IF
 
 # ------------------------------------------------------------------------------
 # Start-up run
@@ -28,7 +37,7 @@ CORE           = "xdut.xcore"
 T_RELEASE      = 20e-9        # bias_en and pre rise
 T_BIAS         = 250e-9       # eight clock cycles of BIAS
 T_STOP         = 420e-9
-STEP           = 20e-12
+START_STEP     = 20e-12
 FINAL_SPAN     = 50e-9        # final LO amplitude and receive current
 
 # ------------------------------------------------------------------------------
@@ -36,7 +45,7 @@ FINAL_SPAN     = 50e-9        # final LO amplitude and receive current
 # ------------------------------------------------------------------------------
 RAMP_RATE      = 0.25e6       # LO amplitude rise, V/s
 T_RAMP         = 20e-9
-T_THRESHOLD    = 1.2e-6
+T_THRESHOLD    = 1.2e-6       # ends a run whose detector never decides
 THRESHOLD_STEP = 25e-12
 
 # ------------------------------------------------------------------------------
@@ -49,16 +58,15 @@ IF_STOP        = 300e6
 # Gm run
 # ------------------------------------------------------------------------------
 L_SHORT        = 1e-6         # IF short between the drains, series with C_SHORT
-T_GM           = 130e-9       # the tone has settled, IF window start
+T_GM           = 150e-9       # the tone has settled, IF window start
 GM_CYCLES      = 1            # IF cycles in the window
-IF_LOW         = 0.8          # lowest IF the run holds a window for, of F_IF
 GM_LO_CYCLES   = 1000         # LO cycles counted in the window
 
 # ------------------------------------------------------------------------------
 # IF load run
 # ------------------------------------------------------------------------------
 I_IF           = 20e-6        # differential IF drive, A peak
-T_LOAD         = 150e-9       # the LO has settled, IF window start
+T_LOAD         = 60e-9        # the LO has settled, IF window start
 LOAD_CYCLES    = 1            # IF cycles in the window
 
 # ------------------------------------------------------------------------------
@@ -132,6 +140,63 @@ wrdata model_held_off.dat load
 .end
 """
 
+TONE_RUN       = """\
+* ------------------------------------------------------------------------------
+* RF source, 50 ohm, silent until the tone is set
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0 sin(0 0 2.4e9 0)
+Rrf        rf_src   rf_in    50
+
+* ------------------------------------------------------------------------------
+* start-up kick
+* ------------------------------------------------------------------------------
+{kick_sources}
+
+* ------------------------------------------------------------------------------
+* tone-free part, then the tone
+* ------------------------------------------------------------------------------
+* The count starts at the second crossing after td, because meas placed the
+* first one 12 ps early at the 40 ps step, which moved the IF by 0.7 MHz.
+save {saved}
+stop when time > {t_tone:.6e}
+tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
+let vtank = v(t1) - v(t2)
+meas tran t_lo trig vtank val=0 rise=2 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
+* The tone goes to the source as a vector, because a $& substitution keeps
+* six digits, and the frequency printed is read back from the source.
+let tone = vector(4)
+let tone[1] = {a_emf:.6e}
+let tone[2] = {cycles}/t_lo + {f_if:.6e}
+let tone[3] = {t_tone:.6e}
+alter @vrf[sin] = tone
+let applied = @vrf[sin]
+let f_rf = applied[2]
+print f_rf > {name}_tone.txt
+delete all
+resume
+wrdata {name}.dat {saved}
+.endc
+
+.end
+"""
+
+GAIN_DECK      = """\
+applmv model: conversion gain of the transistors
+* ==============================================================================
+* model_gain.sp   receive run, -50 dBm at LO + 2 MHz
+* ==============================================================================
+* The run starts with the bias on, so the kick starts the oscillator at once.
+* It stops at {t_tone_ns:g} ns, sets the tone {f_if_mhz:g} MHz above the LO of the {cycles}
+* cycles before, and resumes. The step and options are those of the Gm and
+* IF load runs.
+
+{includes}
+
+.param vtune_set={vtune:.6f} ksigma={ksigma:.6e}
+
+{supplies}
+""" + TONE_RUN
+
 GM_DECK        = """\
 applmv model: RF-to-IF transconductance of the running stage
 * ==============================================================================
@@ -148,35 +213,7 @@ applmv model: RF-to-IF transconductance of the running stage
 .param vtune_set={vtune:.6f} ksigma={ksigma:.6e}
 
 {supplies}
-* ------------------------------------------------------------------------------
-* RF source, 50 ohm, silent until the tone is set
-* ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 sin(0 0 2.4e9 0)
-Rrf        rf_src   rf_in    50
-
-* ------------------------------------------------------------------------------
-* start-up kick
-* ------------------------------------------------------------------------------
-{kick_sources}
-
-* ------------------------------------------------------------------------------
-* tone-free part, then the tone
-* ------------------------------------------------------------------------------
-save v(t1) v(t2) v(rf_in) i(v.xdut.vif_short)
-stop when time > {t_tone:.6e}
-tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
-let vtank = v(t1) - v(t2)
-meas tran t_lo trig vtank val=0 rise=1 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
-let f_rf = {cycles}/t_lo + {f_if:.6e}
-print f_rf > model_gm_tone.txt
-alter @vrf[sin] = [ 0 {a_emf:.6e} $&f_rf {t_tone:.6e} ]
-delete all
-resume
-wrdata model_gm.dat v(t1) v(t2) v(rf_in) i(v.xdut.vif_short)
-.endc
-
-.end
-"""
+""" + TONE_RUN
 
 LOAD_DECK      = """\
 applmv model: IF load with the LO running
@@ -318,13 +355,16 @@ Rlo1       lo1      t1       10
 Rlo2       lo2      t2       10
 
 Xrect      t1 t2 vgp nb_det en vrect vref vdd 0 rectifier
+Bdetector  detector 0        v = v(vrect) - v(vref)
 
 .options method=trap reltol=1e-3
 
 .control
+* The run ends at the decision.
+save v(detector)
+stop when v(detector) > 0
 tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
-let detector = v(vrect) - v(vref)
-meas tran t_decide when detector=0 rise=1
+meas tran t_decide when v(detector)=0 rise=1
 let a_threshold = {rate:.6e}*(t_decide - {t_ramp:.6e})
 print a_threshold > model_threshold.txt
 .endc
@@ -374,29 +414,71 @@ def if_response(directory):
             "load_fall": model.fall_to(frequency, load, F_IF)}
 
 
-def running_transconductance(directory, includes_text, receive):
-    """Gm of the running stage, drains held at IF ground, from its own receive run."""
-    t_lo_start = T_TONE - 1.15 * LO_CYCLES / F_BAND
-    deck = GM_DECK.format(
+def tuning(directory, header, netlist, text):
+    """vtune for the receive runs, and the kick size from .noise."""
+    deck = SEARCH_DECK.format(title="applmv model", prefix="model",
+                              includes=includes(header, netlist, text), supplies=SUPPLIES,
+                              search=search(F_BAND, "model"),
+                              kick=kick("model", F_BAND, 0.5 / KICK_SAMPLE))
+    run_ngspice(directory, deck, "model_search")
+    return {"vtune": printed_value(directory / "model_vtune.txt", "vtune_v"),
+            "ksigma": printed_value(directory / "model_kick.txt", "ksigma")}
+
+
+def tone_run(directory, template, name, saved, includes_text, receive, t_stop):
+    """A receive run with the tone set LO + F_IF at T_TONE; its tone and record."""
+    deck = template.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
         ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), l_short_uh=L_SHORT * 1e6,
         c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
-        t_tone_ns=T_TONE * 1e9, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
-        a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM), step=RECEIVE_STEP,
-        t_stop=T_GM + GM_CYCLES / (IF_LOW * F_IF))
-    run_ngspice(directory, deck, "model_gm")
-    f_rf = printed_value(directory / "model_gm_tone.txt", "f_rf")
-    time, (tank_p, tank_n, pin, branch) = read_wrdata(
-        directory / "model_gm.dat", ["v(t1)", "v(t2)", "v(rf_in)", "i(v.xdut.vif_short)"])
+        t_tone_ns=T_TONE * 1e9, t_lo_start=T_TONE - 1.15 * LO_CYCLES / F_BAND,
+        rises=LO_CYCLES + 2, cycles=LO_CYCLES, a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM),
+        step=STEP, t_stop=t_stop, name=name, saved=" ".join(saved))
+    run_ngspice(directory, deck, name)
+    f_rf = printed_value(directory / f"{name}_tone.txt", "f_rf")
+    time, columns = read_wrdata(directory / f"{name}.dat", saved)
+    return f_rf, time, columns
 
-    # IF from the LO counted in the window
-    window = time >= T_GM
-    f_lo = lo_frequency(time[window], (tank_p - tank_n)[window], cycles=GM_LO_CYCLES)
+
+def window_if(time, tank, f_rf, t_start):
+    """LO counted in the window from t_start, and the IF of the tone below it."""
+    window = (time >= t_start) & (time <= t_start + 1.0 / F_IF)
+    f_lo = lo_frequency(time[window], tank[window], cycles=GM_LO_CYCLES)
     f_if = f_rf - f_lo
     if not IF_LOW * F_IF <= f_if <= (2.0 - IF_LOW) * F_IF:
-        raise BenchError(f"Gm run: tone at {f_rf:g} Hz lies {f_if:g} Hz from the LO, "
+        raise BenchError(f"tone at {f_rf:g} Hz lies {f_if:g} Hz from the LO, "
                          f"not near {F_IF:g} Hz")
-    return model.running_gm(time, branch, pin, f_if, f_rf, f_lo, T_GM, GM_CYCLES)
+    return f_lo, f_if
+
+
+def transistor_gain(directory, includes_text, receive):
+    """Conversion gain of the transistors, and the LO before the tone corrected for the step."""
+    saved = ["v(t1)", "v(t2)", "v(rf_in)", "v(if_p)", "v(if_n)"]
+    f_rf, time, (tank_p, tank_n, pin, if_p, if_n) = tone_run(
+        directory, GAIN_DECK, "model_gain", saved, includes_text, receive,
+        T_WINDOW + GAIN_CYCLES / (IF_LOW * F_IF))
+    tank = tank_p - tank_n
+
+    # LO over the cycles before the tone
+    tone_free = time <= T_TONE
+    f_lo = lo_frequency(time[tone_free], tank[tone_free], cycles=LO_CYCLES)
+    lo_stop = time[tone_free][-1]
+    lo = trapezoidal_lo(time, f_lo, lo_stop - LO_CYCLES / f_lo, lo_stop)
+
+    f_lo, f_if = window_if(time, tank, f_rf, T_WINDOW)
+    gain = model.receive_gain(time, if_p - if_n, pin, f_if, f_rf, f_lo, T_WINDOW, GAIN_CYCLES,
+                              LO_HARMONICS)
+    return gain, lo
+
+
+def running_transconductance(directory, includes_text, receive):
+    """Gm of the running stage, drains held at IF ground, from its own receive run."""
+    saved = ["v(t1)", "v(t2)", "v(rf_in)", "i(v.xdut.vif_short)"]
+    f_rf, time, (tank_p, tank_n, pin, branch) = tone_run(
+        directory, GM_DECK, "model_gm", saved, includes_text, receive,
+        T_GM + GM_CYCLES / (IF_LOW * F_IF))
+    f_lo, f_if = window_if(time, tank_p - tank_n, f_rf, T_GM)
+    return model.running_gm(time, branch, pin, f_if, f_rf, f_lo, T_GM, GM_CYCLES, LO_HARMONICS)
 
 
 def running_load(directory, includes_text, receive):
@@ -405,7 +487,7 @@ def running_load(directory, includes_text, receive):
     deck = LOAD_DECK.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
         ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), i_if=I_IF,
-        i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=RECEIVE_STEP,
+        i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=STEP,
         t_stop=t_stop + 1e-9)
     run_ngspice(directory, deck, "model_load")
     time, (tank_p, tank_n, drain_p, drain_n, drive) = read_wrdata(
@@ -413,7 +495,8 @@ def running_load(directory, includes_text, receive):
         ["v(t1)", "v(t2)", "v(xdut.d1)", "v(xdut.d2)", "v(ifdrive)"])
     window = time >= T_LOAD
     f_lo = lo_frequency(time[window], (tank_p - tank_n)[window])
-    return model.if_load(time, drain_p - drain_n, drive, F_IF, T_LOAD, LOAD_CYCLES, f_lo)
+    return model.if_load(time, drain_p - drain_n, drive, F_IF, T_LOAD, LOAD_CYCLES, f_lo,
+                         LO_HARMONICS)
 
 
 def model_run(directory, parameters):
@@ -426,9 +509,10 @@ def bench():
     header, netlist, directory, _ = run_folder("model")
     text = netlist.read_text()
 
-    # transistor gain over 1 us
-    receive = receive_run(directory, header, netlist, text, "model", "applmv model")
-    transistor_gain_db = 20.0 * math.log10(receive["gain"])
+    # transistor gain
+    receive = tuning(directory, header, netlist, text)
+    gain, receive["lo"] = transistor_gain(directory, includes(header, netlist, text), receive)
+    transistor_gain_db = 20.0 * math.log10(gain)
 
     # stage current, filter and buffer
     probed = directory / "model_core_probed.spice"
@@ -462,7 +546,7 @@ def bench():
         density=receive["ksigma"] / math.sqrt(0.5 / KICK_SAMPLE), vtune=receive["vtune"],
         t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12, t_release_ns=T_RELEASE * 1e9,
         t_wait=T_RELEASE + T_BIAS, t_wait_edge=T_RELEASE + T_BIAS + 100e-12,
-        t_kick=T_RELEASE + 20e-9, step=STEP, t_stop=T_STOP)
+        t_kick=T_RELEASE + 20e-9, step=START_STEP, t_stop=T_STOP + START_STEP / 2)
     run_ngspice(directory, deck, "model_start")
     time, (tank_p, tank_n, supply, reference) = read_wrdata(
         directory / "model_start.dat", ["v(t1)", "v(t2)", "i(vdd_src)", "i(vbench)"])

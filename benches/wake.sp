@@ -26,16 +26,19 @@ applmv wake-up: enable to ready at both ends of the control range
 * schedule
 * ------------------------------------------------------------------------------
 * Rising clock edges fall on 36.25 ns + k tclk. Enable changes 1.25 ns after
-* an edge. The run pauses at each ready, and the control block places the
-* second enable and the end of the run on clock edges from there. t_limit
-* only ends a run in which ready never rises.
+* an edge, the first time after the first edge. The run pauses at each
+* ready, and the control block places the second enable and the end of the
+* run on clock edges from there, tail cycles after each ready. t_limit only
+* ends a run in which ready never rises.
 .param tclk=31.25n
 .param t_clock=36.25n
-.param t_enable1=100n
+.param t_enable1=37.5n
+.param tail=4
 .param t_limit=5u
 .csparam tclk={tclk}
 .csparam t_clock={t_clock}
 .csparam t_enable1={t_enable1}
+.csparam tail={tail}
 .csparam t_limit={t_limit}
 .csparam supply={vdd}
 
@@ -122,12 +125,12 @@ let woke1 = v(ready)[last] gt half
 let woke2 = 0
 
 * second wake-up
-* Enable falls on the 16th clock edge after the first ready and vtune steps
+* Enable falls tail clock edges after the first ready, and vtune steps
 * with it. The run pauses again when enable rises, so that the stop at ready
 * is armed only after ready has fallen.
 if woke1
   let edge1 = t_clock + floor((time[last] - t_clock)/tclk)*tclk
-  let t_disable = edge1 + 16*tclk + 1.25n
+  let t_disable = edge1 + tail*tclk + 1.25n
   let t_disable_end = t_disable + 0.1n
   let t_vtune_end = t_disable + 1n
   let t_enable2 = t_disable + 4*tclk
@@ -145,10 +148,10 @@ if woke1
   let woke2 = v(ready)[last] gt half
 end
 
-* end of the run, 16 clock edges after the second ready
+* end of the run, tail clock edges after the second ready
 if woke2
   let edge2 = t_clock + floor((time[last] - t_clock)/tclk)*tclk
-  let t_end = edge2 + 16*tclk + 1.25n
+  let t_end = edge2 + tail*tclk + 1.25n
   delete all
   stop when time > $&t_end
   resume
@@ -180,11 +183,11 @@ if woke1 & woke2
   meas tran idd_peak_bias1 max idd from=$&t_bias_rise1 to=$&t_pre_fall1
   meas tran idd_peak_bias2 max idd from=$&t_bias_rise2 to=$&t_pre_fall2
 
-  * amplitudes, rms over 5 ns before ready and over the final 200 ns
+  * amplitudes, rms over 5 ns before ready and over the final 50 ns
   let ready_from1 = t_ready_rise1 - 5n
   let ready_from2 = t_ready_rise2 - 5n
-  let final_from1 = t_enable_fall - 200n
-  let final_from2 = t_stop - 200n
+  let final_from1 = t_enable_fall - 50n
+  let final_from2 = t_stop - 50n
   meas tran rms_ready1 rms vtank from=$&ready_from1 to=$&t_ready_rise1
   meas tran rms_final1 rms vtank from=$&final_from1 to=$&t_enable_fall
   meas tran rms_ready2 rms vtank from=$&ready_from2 to=$&t_ready_rise2
@@ -202,11 +205,11 @@ if woke1 & woke2
   if osc_ok_idle > half
     echo "Error: osc_ok still high when enable rose again"
   end
-  if t_enable_fall - t_ready_rise1 < 0.5u
-    echo "Error: first wake-up has less than 0.5 us after ready"
+  if t_enable_fall - t_ready_rise1 < tail*tclk
+    echo "Error: first wake-up has less than its tail after ready"
   end
-  if t_stop - t_ready_rise2 < 0.5u
-    echo "Error: second wake-up has less than 0.5 us after ready"
+  if t_stop - t_ready_rise2 < tail*tclk
+    echo "Error: second wake-up has less than its tail after ready"
   end
 
   * figures

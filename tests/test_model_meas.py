@@ -172,9 +172,9 @@ T_GM = 130e-9
 A_PIN = 1.2e-3
 
 
-def branch_and_pin(stop=700e-9):
+def branch_and_pin(stop=700e-9, shortest=12e-12, longest=20e-12):
     """IF short current of a stage of Gm GM and its pin, under LO leakage, an offset and a drift."""
-    steps = np.random.default_rng(5).uniform(12e-12, 20e-12, int(stop / 12e-12))
+    steps = np.random.default_rng(5).uniform(shortest, longest, int(stop / shortest))
     time = np.cumsum(steps)
     time = time[time <= stop]
     f_rf = F_LO + F_RECEIVED
@@ -227,6 +227,75 @@ def test_running_gm_of_a_garbled_record_fails():
         model.running_gm(time, branch[:-1], pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
     with pytest.raises(MeasureError):
         model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1.5)
+
+
+def test_running_gm_with_two_lo_harmonics_at_a_coarse_step():
+    time, branch, pin, f_rf = branch_and_pin(shortest=36e-12, longest=40e-12)
+    with pytest.raises(MeasureError):
+        model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    gm = model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1, harmonics=2)
+    assert gm == pytest.approx(GM, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# conversion gain of a receive record
+# ------------------------------------------------------------------------------
+GAIN = 15.3
+
+
+def output_and_pin(stop=700e-9, settle=0.0):
+    """IF output of a receive gain GAIN and its pin, under LO leakage, an offset and a drift."""
+    time, _, pin, f_rf = branch_and_pin(stop)
+    output = GAIN * A_PIN * np.cos(2 * math.pi * F_RECEIVED * time + 0.7)
+    output *= 1.0 - settle * np.exp(-time / 20e-9)
+    output += 2e-3 * np.sin(2 * math.pi * F_LO * time) + 0.53 + 1e-3 * time / stop
+    return time, output, pin, f_rf
+
+
+def test_receive_gain_known_answer():
+    time, output, pin, f_rf = output_and_pin()
+    gain = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    assert gain == pytest.approx(GAIN, rel=2e-3)
+
+
+def test_receive_gain_tells_gains_apart():
+    time, output, pin, f_rf = output_and_pin()
+    high = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    low = model.receive_gain(time, 0.5 * output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    assert high / low == pytest.approx(2.0, rel=2e-3)
+
+
+def test_receive_gain_sees_an_unsettled_window():
+    time, output, pin, f_rf = output_and_pin(settle=0.5)
+    early = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, 20e-9, 1)
+    late = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, 150e-9, 1)
+    assert early < 0.99 * GAIN
+    assert late == pytest.approx(GAIN, rel=2e-3)
+
+
+def test_receive_gain_with_swapped_records_fails():
+    time, output, pin, f_rf = output_and_pin()
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, pin, output, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_without_a_tone_fails():
+    time, output, pin, f_rf = output_and_pin()
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, np.zeros_like(pin), F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_past_the_record_fails():
+    time, output, pin, f_rf = output_and_pin(stop=600e-9)
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_of_a_garbled_record_fails():
+    time, output, pin, f_rf = output_and_pin()
+    output[6000] = float("nan")
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
 
 
 # ------------------------------------------------------------------------------
