@@ -189,7 +189,7 @@ def phasor(time, signal, frequency, t_start, t_stop, f_lo, harmonics=3):
     return complex(fit[2], -fit[3])
 
 
-def if_load(time, drains, drive, frequency, t_start, cycles, f_lo, harmonics=3):
+def if_load(time, drains, drive, frequency, t_start, cycles, f_lo):
     """IF load per side: half the differential drain voltage per amp of differential drive.
 
     drive is the current driven into the first drain and out of the second,
@@ -197,17 +197,17 @@ def if_load(time, drains, drive, frequency, t_start, cycles, f_lo, harmonics=3):
     off the drive's phase means a swapped or wrong signal, and fails.
     """
     t_stop = if_window(frequency, t_start, cycles)
-    current = phasor(time, drive, frequency, t_start, t_stop, f_lo, harmonics)
+    current = phasor(time, drive, frequency, t_start, t_stop, f_lo)
     if not abs(current) > 0.0:
         raise MeasureError("IF load: no drive current at the IF")
-    impedance = phasor(time, drains, frequency, t_start, t_stop, f_lo, harmonics) / current
+    impedance = phasor(time, drains, frequency, t_start, t_stop, f_lo) / current
     phase = math.degrees(cmath.phase(impedance))
     if abs(phase) > 30.0:
         raise MeasureError(f"IF load: the drains lie {phase:.1f} degrees off the drive")
     return abs(impedance) / 2.0
 
 
-def running_gm(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles, harmonics=3):
+def running_gm(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles):
     """RF-to-IF transconductance of the running stage, drains held at IF ground.
 
     branch is the current through a short at the IF between the drains, and
@@ -219,11 +219,11 @@ def running_gm(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles, harmonics=3
     more IF than RF at the pin, was swapped or wrong, and fails.
     """
     current, voltage = _if_and_rf(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles,
-                                  harmonics, "running Gm", "the branch")
+                                  "running Gm", "the branch")
     return math.pi * abs(current) / _positive(abs(voltage), "RF amplitude at the pin")
 
 
-def receive_gain(time, output, pin, f_if, f_rf, f_lo, t_start, cycles, harmonics=3):
+def receive_gain(time, output, pin, f_if, f_rf, f_lo, t_start, cycles):
     """Conversion gain |IF at the output| / |RF at the pin| over whole IF cycles.
 
     output is the IF output and pin the voltage at the RF pin, from one
@@ -233,19 +233,19 @@ def receive_gain(time, output, pin, f_if, f_rf, f_lo, t_start, cycles, harmonics
     output, or more IF than RF at the pin, was swapped or wrong, and fails.
     """
     signal, voltage = _if_and_rf(time, output, pin, f_if, f_rf, f_lo, t_start, cycles,
-                                 harmonics, "receive gain", "the output")
+                                 "receive gain", "the output")
     return abs(signal) / _positive(abs(voltage), "RF amplitude at the pin")
 
 
-def _if_and_rf(time, record, pin, f_if, f_rf, f_lo, t_start, cycles, harmonics, name, holder):
+def _if_and_rf(time, record, pin, f_if, f_rf, f_lo, t_start, cycles, name, holder):
     """IF phasor of record and RF phasor of pin over whole IF cycles, each checked
     against the other frequency."""
     t_stop = if_window(f_if, t_start, cycles)
-    signal = phasor(time, record, f_if, t_start, t_stop, f_lo, harmonics)
-    voltage = phasor(time, pin, f_rf, t_start, t_stop, f_lo, harmonics)
-    if not abs(signal) > abs(phasor(time, record, f_rf, t_start, t_stop, f_lo, harmonics)):
+    signal = phasor(time, record, f_if, t_start, t_stop, f_lo)
+    voltage = phasor(time, pin, f_rf, t_start, t_stop, f_lo)
+    if not abs(signal) > abs(phasor(time, record, f_rf, t_start, t_stop, f_lo)):
         raise MeasureError(f"{name}: {holder} carries more RF than IF")
-    if not abs(voltage) > abs(phasor(time, pin, f_if, t_start, t_stop, f_lo, harmonics)):
+    if not abs(voltage) > abs(phasor(time, pin, f_if, t_start, t_stop, f_lo)):
         raise MeasureError(f"{name}: the pin carries more IF than RF")
     return signal, voltage
 

@@ -14,22 +14,14 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_CYCLES,  # noqa: E402
-                               P_TONE_DBM, SEARCH_DECK, SUPPLIES, T_TONE, BenchError, environment,
-                               includes, kick, kick_sources, printed_value, probed_netlist,
-                               read_sweep, run_folder, run_ngspice, search)
+                               P_TONE_DBM, SEARCH_DECK, STEP as RECEIVE_STEP, SUPPLIES, T_TONE,
+                               BenchError, environment, includes, kick, kick_sources,
+                               printed_value, probed_netlist, read_sweep, run_folder,
+                               run_ngspice, search)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
                                  mean_over, read_wrdata, report, trapezoidal_lo)
 
 CORE           = "xdut.xcore"
-
-# ------------------------------------------------------------------------------
-# Receive runs: transistor gain, Gm and IF load
-# ------------------------------------------------------------------------------
-STEP           = 20e-12
-LO_HARMONICS   = 3            # LO harmonics that the step resolves, fitted out of each window
-T_WINDOW       = 150e-9       # transistor gain window start
-GAIN_CYCLES    = 1            # IF cycles in the window
-IF_LOW         = 0.95         # lowest IF the runs hold a window for, of F_IF
 
 # ------------------------------------------------------------------------------
 # Start-up run
@@ -37,7 +29,7 @@ IF_LOW         = 0.95         # lowest IF the runs hold a window for, of F_IF
 T_RELEASE      = 20e-9        # bias_en and pre rise
 T_BIAS         = 250e-9       # eight clock cycles of BIAS
 T_STOP         = 420e-9
-START_STEP     = 20e-12
+STEP           = 20e-12
 FINAL_SPAN     = 50e-9        # final LO amplitude and receive current
 
 # ------------------------------------------------------------------------------
@@ -55,10 +47,23 @@ IF_START       = 10e3
 IF_STOP        = 300e6
 
 # ------------------------------------------------------------------------------
+# Transistor gain run
+# ------------------------------------------------------------------------------
+# The gain and Gm runs hold one IF cycle from the time the stage has settled,
+# and the IF load run one from when the LO has. In the records of the tt run
+# of 0fb3af7, the gain from 150 ns read 23.733 dB against 23.752 dB from
+# 400 ns, and Gm from 150 ns 79.71 mS against 79.75 mS from 250 ns. The
+# receive run's 20 ps step is kept, because at 30 ps gain_error_db read
+# 0.08 dB higher and the runs took as long, and at 40 ps it read 0.2 dB higher.
+T_WINDOW       = 150e-9       # the stage has settled, IF window start
+GAIN_CYCLES    = 1            # IF cycles in the window
+IF_LOW         = 0.9          # lowest IF the runs hold a window for, of F_IF
+
+# ------------------------------------------------------------------------------
 # Gm run
 # ------------------------------------------------------------------------------
 L_SHORT        = 1e-6         # IF short between the drains, series with C_SHORT
-T_GM           = 150e-9       # the tone has settled, IF window start
+T_GM           = 150e-9       # the stage has settled, IF window start
 GM_CYCLES      = 1            # IF cycles in the window
 GM_LO_CYCLES   = 1000         # LO cycles counted in the window
 
@@ -66,6 +71,8 @@ GM_LO_CYCLES   = 1000         # LO cycles counted in the window
 # IF load run
 # ------------------------------------------------------------------------------
 I_IF           = 20e-6        # differential IF drive, A peak
+# From 60 ns the load read 372.52 ohm against 372.29 ohm from 150 ns, in the
+# record of the tt run of 0fb3af7.
 T_LOAD         = 60e-9        # the LO has settled, IF window start
 LOAD_CYCLES    = 1            # IF cycles in the window
 
@@ -156,7 +163,7 @@ Rrf        rf_src   rf_in    50
 * tone-free part, then the tone
 * ------------------------------------------------------------------------------
 * The count starts at the second crossing after td, because meas placed the
-* first one 12 ps early at the 40 ps step, which moved the IF by 0.7 MHz.
+* first one 12 ps early in a trial at a 40 ps step, moving the IF by 0.7 MHz.
 save {saved}
 stop when time > {t_tone:.6e}
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
@@ -360,7 +367,8 @@ Bdetector  detector 0        v = v(vrect) - v(vref)
 .options method=trap reltol=1e-3
 
 .control
-* The run ends at the decision.
+* The run ends at the decision, which read 0.12933 V at tt as the 1.2 us
+* run did.
 save v(detector)
 stop when v(detector) > 0
 tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
@@ -433,7 +441,7 @@ def tone_run(directory, template, name, saved, includes_text, receive, t_stop):
         c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
         t_tone_ns=T_TONE * 1e9, t_lo_start=T_TONE - 1.15 * LO_CYCLES / F_BAND,
         rises=LO_CYCLES + 2, cycles=LO_CYCLES, a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM),
-        step=STEP, t_stop=t_stop, name=name, saved=" ".join(saved))
+        step=RECEIVE_STEP, t_stop=t_stop, name=name, saved=" ".join(saved))
     run_ngspice(directory, deck, name)
     f_rf = printed_value(directory / f"{name}_tone.txt", "f_rf")
     time, columns = read_wrdata(directory / f"{name}.dat", saved)
@@ -466,8 +474,7 @@ def transistor_gain(directory, includes_text, receive):
     lo = trapezoidal_lo(time, f_lo, lo_stop - LO_CYCLES / f_lo, lo_stop)
 
     f_lo, f_if = window_if(time, tank, f_rf, T_WINDOW)
-    gain = model.receive_gain(time, if_p - if_n, pin, f_if, f_rf, f_lo, T_WINDOW, GAIN_CYCLES,
-                              LO_HARMONICS)
+    gain = model.receive_gain(time, if_p - if_n, pin, f_if, f_rf, f_lo, T_WINDOW, GAIN_CYCLES)
     return gain, lo
 
 
@@ -478,7 +485,7 @@ def running_transconductance(directory, includes_text, receive):
         directory, GM_DECK, "model_gm", saved, includes_text, receive,
         T_GM + GM_CYCLES / (IF_LOW * F_IF))
     f_lo, f_if = window_if(time, tank_p - tank_n, f_rf, T_GM)
-    return model.running_gm(time, branch, pin, f_if, f_rf, f_lo, T_GM, GM_CYCLES, LO_HARMONICS)
+    return model.running_gm(time, branch, pin, f_if, f_rf, f_lo, T_GM, GM_CYCLES)
 
 
 def running_load(directory, includes_text, receive):
@@ -487,7 +494,7 @@ def running_load(directory, includes_text, receive):
     deck = LOAD_DECK.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
         ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), i_if=I_IF,
-        i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=STEP,
+        i_if_ua=I_IF * 1e6, f_if=F_IF, f_if_mhz=F_IF * 1e-6, step=RECEIVE_STEP,
         t_stop=t_stop + 1e-9)
     run_ngspice(directory, deck, "model_load")
     time, (tank_p, tank_n, drain_p, drain_n, drive) = read_wrdata(
@@ -495,8 +502,7 @@ def running_load(directory, includes_text, receive):
         ["v(t1)", "v(t2)", "v(xdut.d1)", "v(xdut.d2)", "v(ifdrive)"])
     window = time >= T_LOAD
     f_lo = lo_frequency(time[window], (tank_p - tank_n)[window])
-    return model.if_load(time, drain_p - drain_n, drive, F_IF, T_LOAD, LOAD_CYCLES, f_lo,
-                         LO_HARMONICS)
+    return model.if_load(time, drain_p - drain_n, drive, F_IF, T_LOAD, LOAD_CYCLES, f_lo)
 
 
 def model_run(directory, parameters):
@@ -546,7 +552,7 @@ def bench():
         density=receive["ksigma"] / math.sqrt(0.5 / KICK_SAMPLE), vtune=receive["vtune"],
         t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12, t_release_ns=T_RELEASE * 1e9,
         t_wait=T_RELEASE + T_BIAS, t_wait_edge=T_RELEASE + T_BIAS + 100e-12,
-        t_kick=T_RELEASE + 20e-9, step=START_STEP, t_stop=T_STOP + START_STEP / 2)
+        t_kick=T_RELEASE + 20e-9, step=STEP, t_stop=T_STOP)
     run_ngspice(directory, deck, "model_start")
     time, (tank_p, tank_n, supply, reference) = read_wrdata(
         directory / "model_start.dat", ["v(t1)", "v(t2)", "i(vdd_src)", "i(vbench)"])

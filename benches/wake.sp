@@ -30,6 +30,12 @@ applmv wake-up: enable to ready at both ends of the control range
 * ready, and the control block places the second enable and the end of the
 * run on clock edges from there, tail cycles after each ready. t_limit only
 * ends a run in which ready never rises.
+* The LO has settled some 200 ns before ready, so a tail of four cycles
+* shows its final amplitude. An LO still rising at ready with the start-up's
+* 40 ns time constant would read at most 2 % high near 0.8. Against 16
+* cycles, a 200 ns final window and enable at 100 ns (0fb3af7), this read
+* ready_amplitude 1.0003 and 1.0027 at tt and ss_cold for 1.0015 and 1.0048,
+* t_ready_us 0.6865 at both, with 31 % fewer time points.
 .param tclk=31.25n
 .param t_clock=36.25n
 .param t_enable1=37.5n

@@ -172,9 +172,9 @@ T_GM = 130e-9
 A_PIN = 1.2e-3
 
 
-def branch_and_pin(stop=700e-9, shortest=12e-12, longest=20e-12):
+def branch_and_pin(stop=700e-9):
     """IF short current of a stage of Gm GM and its pin, under LO leakage, an offset and a drift."""
-    steps = np.random.default_rng(5).uniform(shortest, longest, int(stop / shortest))
+    steps = np.random.default_rng(5).uniform(12e-12, 20e-12, int(stop / 12e-12))
     time = np.cumsum(steps)
     time = time[time <= stop]
     f_rf = F_LO + F_RECEIVED
@@ -227,14 +227,6 @@ def test_running_gm_of_a_garbled_record_fails():
         model.running_gm(time, branch[:-1], pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
     with pytest.raises(MeasureError):
         model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1.5)
-
-
-def test_running_gm_with_two_lo_harmonics_at_a_coarse_step():
-    time, branch, pin, f_rf = branch_and_pin(shortest=36e-12, longest=40e-12)
-    with pytest.raises(MeasureError):
-        model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
-    gm = model.running_gm(time, branch, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1, harmonics=2)
-    assert gm == pytest.approx(GM, rel=2e-3)
 
 
 # ------------------------------------------------------------------------------

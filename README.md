@@ -172,7 +172,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
 | model Gm and IF load | Gm from AC of the frozen transconductor, IF load from AC at the drains | Gm as pi times the IF current between drains held at IF ground over the pin's RF amplitude, from a receive transient of its own; IF load from a transient with the LO running and a known 2 MHz current between the drains | frozen states are not the running mixer: with the tail filter the frozen definitions read the model 3.0 dB high at ss_cold, where the pair is in triode at the LO peaks (doc/failures.rst, 15 and 22) |
 | pn loaded tank | loaded tank Q from AC at the oscillating operating point | AC and .noise with each pair device's gm cancelled by a controlled source in the bench's copy of the core | holding the pair gates at AC ground puts Cg across the tank and moved its resonance from 2.41 GHz to 1.34 GHz |
-| wake schedule | fixed times | enable falls 16 clock cycles after the first ready and rises 4 cycles later; the run ends 16 cycles after the second ready | each wake-up then lasts 0.5 us past ready and no longer |
+| wake schedule | fixed times | enable rises after the first clock edge, falls 4 clock cycles after the first ready and rises 4 cycles later; the run ends 4 cycles after the second ready | the LO has settled some 200 ns before ready, so four cycles past ready show its final amplitude, and the run is no longer |
 
 ## 5. Documents
 
