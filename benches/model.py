@@ -52,9 +52,13 @@ IF_STOP        = 300e6
 # The gain and Gm runs hold one IF cycle from the time the stage has settled,
 # and the IF load run one from when the LO has. In the records of the tt run
 # of 0fb3af7, the gain from 150 ns read 23.733 dB against 23.752 dB from
-# 400 ns, and Gm from 150 ns 79.71 mS against 79.75 mS from 250 ns. The
-# receive run's 20 ps step is kept, because at 30 ps gain_error_db read
-# 0.08 dB higher and the runs took as long, and at 40 ps it read 0.2 dB higher.
+# 400 ns, and Gm from 150 ns 79.71 mS against 79.75 mS from 250 ns. At ss_cold
+# they read 22.104 dB against 22.099 dB, and 79.44 mS against 79.56 mS from
+# 200 ns. At ss_cold the LO still rises by 0.1 MHz after its count before the
+# tone, so the IF lands near 1.89 MHz. The receive run's 20 ps step is kept.
+# At 30 ps gain_error_db read 0.08 dB higher at tt and the runs took as long.
+# At 40 ps the transistor gain fell by 0.54 dB, Gm rose by 3.7 % and the load
+# fell by 7.2 %, about 0.2 dB on gain_error_db.
 T_WINDOW       = 150e-9       # the stage has settled, IF window start
 GAIN_CYCLES    = 1            # IF cycles in the window
 IF_LOW         = 0.9          # lowest IF the runs hold a window for, of F_IF
