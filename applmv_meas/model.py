@@ -218,14 +218,36 @@ def running_gm(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles):
     carries little IF, so a record with more RF than IF in the branch, or
     more IF than RF at the pin, was swapped or wrong, and fails.
     """
-    t_stop = if_window(f_if, t_start, cycles)
-    current = phasor(time, branch, f_if, t_start, t_stop, f_lo)
-    voltage = phasor(time, pin, f_rf, t_start, t_stop, f_lo)
-    if not abs(current) > abs(phasor(time, branch, f_rf, t_start, t_stop, f_lo)):
-        raise MeasureError("running Gm: the branch carries more RF than IF")
-    if not abs(voltage) > abs(phasor(time, pin, f_if, t_start, t_stop, f_lo)):
-        raise MeasureError("running Gm: the pin carries more IF than RF")
+    current, voltage = _if_and_rf(time, branch, pin, f_if, f_rf, f_lo, t_start, cycles,
+                                  "running Gm", "the branch")
     return math.pi * abs(current) / _positive(abs(voltage), "RF amplitude at the pin")
+
+
+def receive_gain(time, output, pin, f_if, f_rf, f_lo, t_start, cycles):
+    """Conversion gain |IF at the output| / |RF at the pin| over whole IF cycles.
+
+    output is the IF output and pin the voltage at the RF pin, from one
+    receive run. Each amplitude is fitted as in phasor, so one IF cycle
+    suffices, and the IF must be known to about 0.05 %: a fit 0.3 % off the
+    tone read it up to 0.6 % low. A record with more RF than IF at the
+    output, or more IF than RF at the pin, was swapped or wrong, and fails.
+    """
+    signal, voltage = _if_and_rf(time, output, pin, f_if, f_rf, f_lo, t_start, cycles,
+                                 "receive gain", "the output")
+    return abs(signal) / _positive(abs(voltage), "RF amplitude at the pin")
+
+
+def _if_and_rf(time, record, pin, f_if, f_rf, f_lo, t_start, cycles, name, holder):
+    """IF phasor of record and RF phasor of pin over whole IF cycles, each checked
+    against the other frequency."""
+    t_stop = if_window(f_if, t_start, cycles)
+    signal = phasor(time, record, f_if, t_start, t_stop, f_lo)
+    voltage = phasor(time, pin, f_rf, t_start, t_stop, f_lo)
+    if not abs(signal) > abs(phasor(time, record, f_rf, t_start, t_stop, f_lo)):
+        raise MeasureError(f"{name}: {holder} carries more RF than IF")
+    if not abs(voltage) > abs(phasor(time, pin, f_if, t_start, t_stop, f_lo)):
+        raise MeasureError(f"{name}: the pin carries more IF than RF")
+    return signal, voltage
 
 
 def conversion_gain_db(gm, rl, a_buffer, f_pole, f_if):

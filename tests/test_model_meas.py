@@ -230,6 +230,67 @@ def test_running_gm_of_a_garbled_record_fails():
 
 
 # ------------------------------------------------------------------------------
+# conversion gain of a receive record
+# ------------------------------------------------------------------------------
+GAIN = 15.3
+
+
+def output_and_pin(stop=700e-9, settle=0.0):
+    """IF output of a receive gain GAIN and its pin, under LO leakage, an offset and a drift."""
+    time, _, pin, f_rf = branch_and_pin(stop)
+    output = GAIN * A_PIN * np.cos(2 * math.pi * F_RECEIVED * time + 0.7)
+    output *= 1.0 - settle * np.exp(-time / 20e-9)
+    output += 2e-3 * np.sin(2 * math.pi * F_LO * time) + 0.53 + 1e-3 * time / stop
+    return time, output, pin, f_rf
+
+
+def test_receive_gain_known_answer():
+    time, output, pin, f_rf = output_and_pin()
+    gain = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    assert gain == pytest.approx(GAIN, rel=2e-3)
+
+
+def test_receive_gain_tells_gains_apart():
+    time, output, pin, f_rf = output_and_pin()
+    high = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    low = model.receive_gain(time, 0.5 * output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+    assert high / low == pytest.approx(2.0, rel=2e-3)
+
+
+def test_receive_gain_sees_an_unsettled_window():
+    time, output, pin, f_rf = output_and_pin(settle=0.5)
+    early = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, 20e-9, 1)
+    late = model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, 150e-9, 1)
+    assert early < 0.99 * GAIN
+    assert late == pytest.approx(GAIN, rel=2e-3)
+
+
+def test_receive_gain_with_swapped_records_fails():
+    time, output, pin, f_rf = output_and_pin()
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, pin, output, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_without_a_tone_fails():
+    time, output, pin, f_rf = output_and_pin()
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, np.zeros_like(pin), F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_past_the_record_fails():
+    time, output, pin, f_rf = output_and_pin(stop=600e-9)
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+def test_receive_gain_of_a_garbled_record_fails():
+    time, output, pin, f_rf = output_and_pin()
+    output[6000] = float("nan")
+    with pytest.raises(MeasureError):
+        model.receive_gain(time, output, pin, F_RECEIVED, f_rf, F_LO, T_GM, 1)
+
+
+# ------------------------------------------------------------------------------
 # parameter file
 # ------------------------------------------------------------------------------
 def test_parameter_file_holds_every_name_once(tmp_path):
