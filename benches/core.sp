@@ -31,15 +31,15 @@ Xbias      ibias en en_b g vgp nb_buf nb_det vdd 0 bias
 * ------------------------------------------------------------------------------
 * tank, input, tail and drain loads
 * ------------------------------------------------------------------------------
-Xlt1       vdd      t1       inductor  l=2n   q=12.5
-Xlt2       vdd      t2       inductor  l=2n   q=12.5
-Xls        s        0        inductor  l=1n   q=12.5
-Xlg        rf_in    gin      inductor  l=13.5n q=12.5
+Xlt1       vdd      t1       0  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
+Xlt2       vdd      t2       0  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
+Xls        s        0        0  inductor  l=1n    q=12.5 turns=2 width=29u diameter=247u
+Xlg        rf_in    gin      0  inductor  l=11.5n q=12.5 turns=6 width=9u  diameter=290u
 Cblk       gin      g        3p
-Xltail     md       cs       inductor  l=2n   q=12.5
-XCtail     md       cs       cap_cmim  w=19.1u l=19.1u
-Xltrap     md       ntrap    inductor  l=10n  q=12.5
-XCtrap     ntrap    0        cap_cmim  w=8.25u l=8.25u
+Xltail     md       cs       0  inductor  l=3n    q=12.5 turns=3 width=17u diameter=276u
+XCtail     md       cs       cap_cmim  w=14.9u  l=14.9u
+Xltrap     md       ntrap    0  inductor  l=7n    q=12.5 turns=4 width=12u diameter=321u
+XCtrap     ntrap    0        cap_cmim  w=7.05u  l=7.05u
 Rrf        rf_in    0        50
 Xfilter    d1 d2 f1 f2 0 if_filter
 Cf1        f1       0        50f

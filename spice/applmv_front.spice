@@ -4,35 +4,39 @@
 * The receive benches drive bias_en, det_en and clk_det directly to avoid
 * simulating the wake-up. The tank taps t1 and t2, the pair gate taps p1 and
 * p2 and the common-source tap cs are left open in use. The benches kick or
-* hold the stage there, and the receive bench reads the path of the LO's
-* second harmonic from cs to the pin.
+* hold the stage there, and the receive bench reads the pair's terminal
+* voltages at cs.
 
 .subckt applmv_front vdd vss rf_in if_p if_n vtune ibias bias_en det_en pre clk_det
 + osc_ok t1 t2 p1 p2 cs
 
 * input
-* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. 13.5 nH puts the
-* input resonance of the receive state at the band centre at tt, and keeps
-* both frozen states near -11 dB at every corner.
-Xlg     rf_in   gin     inductor  l=13.5n q=12.5
+* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. The gate coil's own
+* capacitance lowers the input resonance, so 11.5 nH puts it at the band
+* centre at tt and keeps both frozen states near -14 dB at every corner.
+Xlg     rf_in   gin     vss  inductor  l=11.5n q=12.5 turns=6 width=9u  diameter=290u
 XCblk   gin     g       cap_cmim  w=45u   l=45u
-Xls     s       vss     inductor  l=1n    q=12.5
+Xls     s       vss     vss  inductor  l=1n    q=12.5 turns=2 width=29u diameter=247u
 
 * second-harmonic cure
 * The pair's sources follow the higher gate, so cs carries a ripple at twice
 * the LO, which reaches the pin through the Cgd of Mcs. The tail filter
-* between md and cs is open near 4.80 GHz and passes the RF current, and the
-* trap shorts md near 4.95 GHz. cs itself stays free at twice the LO: a trap
-* there took 4 dB of conversion gain. The trap's 0.1 pF keeps its load at
-* the RF small.
-Xltail  md      cs      inductor  l=2n    q=12.5
-XCtail  md      cs      cap_cmim  w=19.1u l=19.1u                    $ 0.55 pF
-Xltrap  md      ntrap   inductor  l=10n   q=12.5
-XCtrap  ntrap   vss     cap_cmim  w=8.25u l=8.25u                    $ 0.10 pF
+* between md and cs is open near 4.94 GHz (with its coil's 11 fF across) and
+* passes the RF current, and the trap shorts md near 4.80 GHz (with its
+* coil's own capacitance and the 5 fF wire load at ntrap). The filter's 3 nH
+* sets most of the rejection. The trap keeps a small capacitor, because in
+* the running mixer every capacitance at md takes RF current: a trap of 2 nH
+* and 0.47 pF there took 5.4 dB of conversion gain. cs itself stays free at
+* twice the LO: a trap there took 4 dB of conversion gain.
+Xltail  md      cs      vss  inductor  l=3n    q=12.5 turns=3 width=17u diameter=276u
+XCtail  md      cs      cap_cmim  w=14.9u  l=14.9u                   $ 0.34 pF
+Xltrap  md      ntrap   vss  inductor  l=7n    q=12.5 turns=4 width=12u diameter=321u
+XCtrap  ntrap   vss     cap_cmim  w=7.05u  l=7.05u                   $ 0.08 pF
 
-* tank, L/2 = 2 nH per side from the centre tap
-Xlt1    vdd     t1      inductor  l=2n    q=12.5
-Xlt2    vdd     t2      inductor  l=2n    q=12.5
+* tank, L/2 per side from the centre tap
+* 1.94 nH keeps the tuning range of the coil without capacitance.
+Xlt1    vdd     t1      vss  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
+Xlt2    vdd     t2      vss  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
 
 * LNA-mixer-VCO stage
 Xcore   d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s cs md vdd vss lmv_core
