@@ -23,18 +23,18 @@ Xls     s       vss     vss  inductor  l=1n    q=12.5 turns=2 width=29u diameter
 * the LO, which reaches the pin through the Cgd of Mcs. The tail filter
 * between md and cs is open near 4.94 GHz (with its coil's 11 fF across) and
 * passes the RF current, and the trap shorts md near 4.80 GHz (with its
-* coil's own capacitance and the 5 fF wire load at ntrap). The filter's 3 nH
-* sets most of the rejection. The trap keeps a small capacitor, because in
-* the running mixer every capacitance at md takes RF current: a trap of 2 nH
-* and 0.47 pF there took 5.4 dB of conversion gain. cs itself stays free at
-* twice the LO: a trap there took 4 dB of conversion gain.
+* coil's own capacitance and the 5 fF wire load at ntrap). The trap's
+* capacitor is kept small, because in the running mixer every capacitance at
+* md takes RF current (a trap of 2 nH and 0.47 pF took 5.4 dB of conversion
+* gain), so the filter's 3 nH carries most of the rejection. cs itself stays
+* free at twice the LO: a trap there took 4 dB of conversion gain.
 Xltail  md      cs      vss  inductor  l=3n    q=12.5 turns=3 width=17u diameter=276u
 XCtail  md      cs      cap_cmim  w=14.9u  l=14.9u                   $ 0.34 pF
 Xltrap  md      ntrap   vss  inductor  l=7n    q=12.5 turns=4 width=12u diameter=321u
 XCtrap  ntrap   vss     cap_cmim  w=7.05u  l=7.05u                   $ 0.08 pF
 
 * tank, L/2 per side from the centre tap
-* 1.94 nH keeps the tuning range of the coil without capacitance.
+* 1.94 nH with the coil's own capacitance tunes as 2 nH did without it.
 Xlt1    vdd     t1      vss  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
 Xlt2    vdd     t2      vss  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
 
