@@ -7,9 +7,10 @@ and who worked concrete cases through it. A second review of the plan added
 three cases (S1 to S3). Revision 2 of the stage (AC-coupled pair gates and a
 cascode stage bias) was reviewed in the same way (R10 to R14), and three
 faults of the first benches were found by reading them and their waveforms
-(B1 to B3). Reading revision 2 as built found four more (B4 to B7), and the
-review of revision 3 three (R15 to R17). The table below gives each failing
-case, its severity, the fix and the test or run that covers it.
+(B1 to B3). Reading revision 2 as built found four more (B4 to B7), the
+review of revision 3 three (R15 to R17), and reading revision 3 as built,
+with trial runs on its netlists, six (B8 to B13). The table below gives each
+failing case, its severity, the fix and the test or run that covers it.
 
 1. Findings
 ===========
@@ -181,9 +182,9 @@ The findings are listed in the order of the review.
      - The LO's second harmonic reached -52 dBm at the RF pin with no row
        and no datasheet figure.
      - medium
-     - rx prints lo2_leak_dbm, the second-harmonic power delivered to the
-       50-ohm source, as a datasheet figure.
-     - rx at every corner.
+     - A figure for the second-harmonic power delivered to the 50-ohm
+       source, now h2's lo2_leak_dbm (B11).
+     - h2 at every corner.
    * - B3
      - One rx run took 31 minutes of one core and the whole CI run
        303 CPU-minutes, before the extracted core was added.
@@ -213,13 +214,13 @@ The findings are listed in the order of the review.
    * - B6
      - The LO's second harmonic reached -43 dBm at the pin at ff_hot.
      - medium
-     - A tail filter (2 nH parallel 0.55 pF, open near 4.80 GHz) between
-       the Mcs drain md and the pair's sources cs, and a trap (10 nH series
-       0.10 pF, near 4.95 GHz) from md to vss. A trap on cs itself cut the
-       harmonic as well but took 4 dB of conversion gain (doc/failures.rst).
-       Project row lo2_leakage at -60 dBm.
-     - rx at every corner, taken as R16 describes; rx once at the crossing
-       where the harmonic is worst.
+     - Revision 3 put a tail filter (2 nH parallel 0.55 pF, open near
+       4.80 GHz) between the Mcs drain md and the pair's sources cs, and a
+       trap (10 nH series 0.10 pF, near 4.83 GHz with its node's wire load)
+       from md to vss. A trap on cs itself cut the harmonic as well but took
+       4 dB of conversion gain (doc/failures.rst). Project row lo2_leakage
+       at -60 dBm. Revision 4 re-tuned the cure (B10).
+     - h2 at every corner and crossing (B10, B11).
    * - B7
      - A strong tone pushes the free-running LO, and the datasheet's gain
        against input level came from the model alone.
@@ -242,8 +243,8 @@ The findings are listed in the order of the review.
      - rx reads the harmonic from a tone-free run of its own at 5 ps (0.2 %
        shift), and scales it by the AC path from cs to the pin to the
        worst frequency of 4.80 to 4.97 GHz at the receive operating point.
-     - rx at every corner prints lo2_leak_dbm, lo2_pin_dbm, lo2_band_db
-       and lo2_ghz; tests/test_measure.py checks the scaling both ways.
+     - Replaced by h2 (B11), which reads the harmonic at both band edges
+       from its own runs at 5 ps.
    * - R17
      - The planned drawn-block rows of the bias and the detector cannot
        fail for a layout that passes LVS.
@@ -252,3 +253,70 @@ The findings are listed in the order of the review.
        the bias's row the input match with the drawn bias.
      - Not built yet: the drawn blocks of the architecture's layout
        section are still to come, and signoff/pending lists them.
+   * - B8
+     - The start-up row could not fail. tune ended at 405 ns and took its
+       final amplitude from its last 15 ns, so t_start_us stayed under
+       0.40 us for an oscillator still growing at the end of the run.
+     - high
+     - tune reads the amplitude in two windows 50 ns apart, and prints a
+       start time to 80 % of the later one only when the two agree within
+       2 %. Otherwise it prints the two amplitudes and no start time, and
+       the startup row fails for a missing figure.
+     - tune at every corner; the slowed-start trial of the datasheet's
+       verification section (tests/cases/slow_start.patch on a copy).
+   * - B9
+     - rx applied the tone through a six-digit substitution and printed it
+       with ten digits, so the pin phasor turned by 0.61 degrees per
+       0.5 us at tt and s11_rx_db was uncertain by about 2 dB.
+     - medium
+     - The tone goes to the source as a vector, and rx and the command
+       benches read the applied frequency back from the source.
+     - rx at every corner; tests/test_measure.py holds a tone applied
+       3.4 kHz off its nominal frequency, read right with the applied
+       frequency and more than 0.5 dB off with the nominal one.
+   * - B10
+     - The second-harmonic cure rested on an inductor model with no coil
+       capacitance. With its own capacitance the 10 nH trap coil moved the
+       harmonic at the band's top edge to -54.2 dBm at ss_cold and
+       -53.2 dBm at ff_hot_wcs.
+     - high
+     - spice/inductor.spice carries the capacitance of a stated spiral on
+       TopMetal2 for every inductor, and the cure was re-tuned on it to
+       -63 dBm or lower (datasheet, second-harmonic cure).
+     - h2 at every corner and crossing.
+   * - B11
+     - rx scaled the harmonic by an AC path read 7 MHz low, about 0.5 dB
+       optimistic at ff_hot, and its tests held only a record constant
+       from t = 0 and monotonic paths.
+     - medium
+     - h2 reads the harmonic directly at both band edges, placing the LO
+       so that the network sees the harmonic at twice the edge at the
+       5 ps step, after a settling check; rx no longer reads it.
+     - h2 at every corner; tests/test_h2.py holds records with a start-up
+       part, a drifting harmonic and a harmonic that differs between the
+       two runs in both orders.
+   * - B12
+     - The README and the datasheet made claims that the netlists and runs
+       do not bear out (headroom independent of the supply, the cure
+       comparison's ss_cold cell, the thinnest margin, the trap's
+       frequency, the vgp resistor), and rx and wake printed "Too many
+       iterations without convergence" at each stop point.
+     - medium
+     - The documents were corrected against the netlists and the
+       clean-clone run. The message is stale: each operating point's first
+       Newton attempt runs out of iterations before dynamic gmin stepping
+       finishes it, and ngspice keeps that text and prints it at the next
+       pause (doc/failures.rst, 23).
+     - tests/cases/stale_pause.sp shows the same message after a stepped
+       operating point and "pause requested" at the second stop.
+   * - B13
+     - CI took 15.6 times the CPU of rx at tt, about 95 minutes on a
+       2-core machine of the slower kind, with no room for the drawn
+       blocks or the quadrature version.
+     - high
+     - CI is counted in Y, the CPU time of rx at tt of commit 0fb3af7.
+       tune, the model bench, wake and pd were shortened where a finer or
+       longer run showed the figure unchanged, and rx lost its
+       second-harmonic run.
+     - scripts/bench_times.py prints every run and the whole in Y in the
+       CI log; the README lists them against 12 Y.

@@ -144,20 +144,17 @@ def s11(spec, out):
 def second_harmonic(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        receive = spec / "rx" / corner
-        frequency, path = read_sweep(receive / "rx_h2_path.dat", ["h2_path"], min_rows=4)
-        frequency, path = np.array(frequency), np.array(path)
-        f_2lo = value(receive, "lo2_ghz") * 1e9
-        level = value(receive, "lo2_pin_dbm") + 20 * np.log10(path / np.interp(f_2lo, frequency, path))
-        line, = axes.plot(frequency / 1e9, level, label=corner)
-        axes.plot(f_2lo / 1e9, value(receive, "lo2_pin_dbm"), marker="o", color=line.get_color())
+        run = spec / "h2" / corner
+        frequency = [value(run, f"h2_{edge}_ghz") for edge in ("low", "high")]
+        level = [value(run, f"lo2_{edge}_dbm") for edge in ("low", "high")]
+        axes.plot(frequency, level, marker="o", label=corner)
     axes.axvspan(4.80, 4.97, color="0.9")
     axes.axhline(-60.0, color="k", linewidth=0.8)
-    axes.set_xlabel("frequency (GHz)")
+    axes.set_xlabel("second harmonic as the network sees it (GHz)")
     axes.set_ylabel("power into 50 ohm (dBm)")
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
-    save(figure, out / "lo2.png", "the rx runs")
+    save(figure, out / "lo2.png", "the h2 runs")
 
 
 # ------------------------------------------------------------------------------
