@@ -6,7 +6,9 @@ applmv core: free-running LO of lmv_core alone at both ends of the control range
 * IF filter as the drain load. The run starts from the receive operating
 * point, a current step between the tank nodes starts the LO, and the last
 * 100 cycles give its frequency, corrected by (w h)^2 / 12 for the mean
-* trapezoidal step.
+* trapezoidal step. trtol = 1000 lets the 18 ps maximum step set every step.
+* At tt it read 2271.0 and 2738.0 MHz against 2269.7 and 2738.7 MHz at 5 ps
+* (band cover 129.0 MHz against 130.3 MHz) in under a third of the time.
 
 .include spice/inductor.spice
 .include spice/bias.spice
@@ -52,7 +54,7 @@ Xdut d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s cs md vdd 0 lmv_core
 * ------------------------------------------------------------------------------
 Ikick      t1       t2       pwl(0 0 2n 0 4n 80u)
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 trtol=1000
 
 .control
 let f_mhz = vector(2)
@@ -60,7 +62,7 @@ let run = 0
 foreach sel 0 1
   alterparam vtsel = $sel
   reset
-  tran 5p 300n 0 5p
+  tran 18p 300n 0 18p
   let vtank = v(t1) - v(t2)
   meas tran t_window trig vtank val=0 rise=1 td=250n targ vtank val=0 rise=101 td=250n
   meas tran t_first when vtank=0 rise=1 td=250n

@@ -5,12 +5,12 @@ applmv second harmonic: LO's second harmonic at the pin at both band edges
 * Two tone-free runs from the receive state at a 5 ps step, one with the LO
 * at each band edge. The vtune search places the small-signal resonance
 * 1.2 % below the edge, where the running LO usually lands. Each run then
-* counts the LO at 25 ns, moves vtune by the search's slope so that the LO
-* lands on its target, and runs on to 140 ns. applmv_meas.h2 reads the
-* harmonic over the last 50 ns after checking it against the 50 ns before.
-* From the receive operating point the LO is full within 10 ns, and 15 ns
-* after the vtune step it is within 0.1 % of its final amplitude (tt, runs
-* of 180 ns with the step at 65 ns).
+* counts the LO at 25 ns and at 45 ns, moves vtune each time by the search's
+* slope so that the LO lands on its target, and runs on to 150 ns.
+* applmv_meas.h2 reads the harmonic over the last 50 ns after checking it
+* against the 50 ns before. From the receive operating point the LO is full
+* within 10 ns, and 15 ns after a vtune step it is within 0.1 % of its final
+* amplitude (tt, runs of 180 ns with one step at 65 ns).
 * The trapezoidal rule answers a network at f as the real one at
 * tan(pi f h) / (pi h), 0.19 % high at 4.8 GHz and 5 ps, while it runs the
 * LO 0.05 % slow. The target is therefore set where the network sees the
@@ -26,7 +26,8 @@ applmv second harmonic: LO's second harmonic at the pin at both band edges
 .csparam lo_over_resonance=1.012
 .csparam step=5p
 .csparam t_adjust=25n
-.csparam t_stop=140n
+.csparam t_trim=45n
+.csparam t_stop=150n
 
 * ------------------------------------------------------------------------------
 * supplies and reference
@@ -210,10 +211,12 @@ foreach edge low high
   reset
 
   * ----------------------------------------------------------------------------
-  * tone-free run, vtune corrected at t_adjust
+  * tone-free run, vtune corrected at t_adjust and t_trim
   * ----------------------------------------------------------------------------
   * The LO is counted over the 30 cycles before t_adjust, and the running
-  * LO over its small-signal resonance sets the new resonance target.
+  * LO over its small-signal resonance sets the new resonance target. The
+  * resonance does not move linearly with vtune, so a second count at
+  * t_trim corrects the rest.
   save v(t1) v(t2) v(rf_in)
   stop when time > $&t_adjust
   tran $&step $&t_stop 0 $&step
@@ -234,6 +237,25 @@ foreach edge low high
   setplot $result
   alter @vtune_src[dc] = $&vtune_run
   delete all
+
+  * second count, at t_trim, for what the first step left
+  stop when time > $&t_trim
+  resume
+  let t_count = t_trim - 13n
+  let vtank = v(t1) - v(t2)
+  meas tran t_lo_trim trig vtank val=0 rise=1 td=$&t_count targ vtank val=0 rise=31 td=$&t_count
+  setplot const
+  let f_trim = 30/{$result}.t_lo_trim
+  let vtune_trim = vtune_run + (f_target - f_trim)/(ratio*slope)
+  if vtune_trim lt v_bottom
+    let vtune_trim = v_bottom
+  end
+  if vtune_trim gt v_top
+    let vtune_trim = v_top
+  end
+  setplot $result
+  alter @vtune_src[dc] = $&vtune_trim
+  delete all
   resume
   wrdata h2_{$edge}.dat v(t1) v(t2) v(rf_in)
   setplot const
@@ -241,11 +263,13 @@ foreach edge low high
   let vtune_search_$edge = vtune_v
   let f_resonance_$edge = f_found
   let f_count_$edge = f_count
-  let vtune_$edge = vtune_run
+  let f_trim_$edge = f_trim
+  let vtune_$edge = vtune_trim
   print f_target_$edge >> h2_runs.txt
   print vtune_search_$edge >> h2_runs.txt
   print f_resonance_$edge >> h2_runs.txt
   print f_count_$edge >> h2_runs.txt
+  print f_trim_$edge >> h2_runs.txt
   print vtune_$edge >> h2_runs.txt
   destroy $result
   let run = run + 1

@@ -10,7 +10,7 @@ from applmv_meas import h2
 from applmv_meas.measure import dbm_to_peak_volts
 
 STEP = 4.95e-12
-T_STOP = 140e-9
+T_STOP = 150e-9
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +102,7 @@ def test_start_up_before_the_windows_is_ignored(tmp_path, capsys):
 # failures
 # ------------------------------------------------------------------------------
 def test_start_up_into_the_windows_fails(tmp_path, capsys):
-    write_runs(tmp_path, -64.0, -68.0, rise_until=70e-9)
+    write_runs(tmp_path, -64.0, -68.0, rise_until=90e-9)
     assert "not settled" in failure_of(tmp_path, capsys)
 
 
