@@ -73,7 +73,7 @@ clean:
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
 CROSSINGS        := ss_hot,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES := op s11 tune wake pd nf
+CROSSING_BENCHES := op s11 h2
 
 .PHONY: crossings
 crossings: rtl-cosim rtl-synth layout

@@ -595,70 +595,128 @@ check into a failing one.
 
 The pair's sources follow the higher gate, so the common-source node cs
 carries a ripple at twice the LO, which reaches the RF pin through the Cgd of
-Mcs, Cblk and Lg. A tail filter of 2 nH in parallel with 0.55 pF between the
-Mcs drain md and cs is open near 4.80 GHz and passes the RF current, and a
-trap of 10 nH in series with 0.10 pF from md to vss shorts md near 4.95 GHz.
-cs itself stays free at twice the LO. Both inductors are lumped models with a
-Q of 12.5 at 2.4 GHz, outside the drawn core, and both capacitors are
-cap_cmim in applmv_front.
+Mcs, Cblk and Lg. A tail filter of 3 nH in parallel with 0.34 pF between the
+Mcs drain md and cs is open near 4.94 GHz, with its coil's own 11 fF across
+it, and passes the RF current. A trap of 7 nH in series with 0.08 pF from md
+to vss shorts md near 4.80 GHz, with its coil's own capacitance and the
+node's wire load. cs itself stays free at twice the LO. Both inductors are
+lumped spiral models outside the drawn core, and both capacitors are cap_cmim
+in applmv_front.
 
-Three cures were compared at the two capacitor corners, ss_cold (wcs) and
-ff_hot (bcs), with Lg = 13.5 nH and the common-source node at 0.33 V, from
-scratch runs of the rx, nf, s11 and tune benches on the extracted core. The
-chosen cure then had its filter retuned from 4.72 GHz to 4.80 GHz and cs
-lowered to 0.28 V, and section 3 gives its figures. Each cell gives ss_cold
-and then ff_hot.
+Every inductor of the macro carries the capacitance of a stated octagonal
+spiral on TopMetal2 with its underpass on TopMetal1, across the coil and from
+each end to the substrate, taken from the PDK's layer stack (permittivity
+4.1, 2.8 um from TopMetal1 to TopMetal2, TopMetal2 11.23 um above the
+substrate). Each spiral is about the narrowest whose metal loss at 2.4 GHz
+stays under 80 % of the series resistance that sets Q = 12.5, and its
+inductance by Mohan's current-sheet expression matches its value within
+1 %. The spirals are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Inductance
+     - Turns, width, outer diameter
+     - Across the coil
+     - Each end to substrate
+     - Self-resonance, one end grounded
+   * - Lg
+     - 11.5 nH
+     - 6, 9 um, 290 um
+     - 6.3 fF
+     - 65.2 fF
+     - 5.55 GHz
+   * - Ls
+     - 1 nH
+     - 2, 29 um, 247 um
+     - 21.8 fF
+     - 58.1 fF
+     - 17.8 GHz
+   * - Tank, each half
+     - 1.94 nH
+     - 3, 21 um, 243 um
+     - 17.2 fF
+     - 59.3 fF
+     - 13.1 GHz
+   * - Tail filter
+     - 3 nH
+     - 3, 17 um, 276 um
+     - 11.2 fF
+     - 60.3 fF
+     - 10.9 GHz
+   * - Trap
+     - 7 nH
+     - 4, 12 um, 321 um
+     - 7.5 fF
+     - 68.6 fF
+     - 6.9 GHz
+
+The coils' capacitance lowered the input resonance and the band, so Lg went
+from 13.5 nH to 11.5 nH and each tank half from 2 nH to 1.94 nH. The
+revision-3 cure on this model left the harmonic at -57.3 dBm at the band's
+top edge at tt, so the cure was re-tuned. The choices below were compared by
+the h2, rx, nf and s11 benches on the extracted core, in copies of the
+netlist of commit 428892a with the cure changed. Each h2 cell gives the
+harmonic with the LO at 2.401 GHz and at 2.483 GHz, and each other cell gives
+tt, ss_cold and ff_hot. A dash marks a run that was not made, and "no
+figure" an h2 run whose LO missed its band edge (doc/failures.rst, 25).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Trap on cs (4 nH, 0.25 pF, 5.05 GHz)
-     - Tail filter alone (2 nH, 0.57 pF, 4.72 GHz)
-     - Tail filter and trap on md (10 nH, 0.10 pF, 4.95 GHz)
+     - Revision-3 cure, Lg 13.5 nH
+     - Low-impedance trap (3 nH || 0.34 pF, 2 nH + 0.47 pF)
+     - 3 nH || 0.34 pF, 10 nH + 21 fF
+     - Chosen (3 nH || 0.34 pF, 7 nH + 0.08 pF)
+   * - h2 at tt (dBm)
+     - -63.5, -57.3
+     - -101.3, -95.9
+     - -85.8, -78.5
+     - -88.5, -86.2
+   * - h2 at ss_cold (dBm)
+     - no figure
+     - no figure
+     - -74.2, -64.8
+     - -81.9, -71.7
+   * - h2 at ff_hot (dBm)
+     - \-
+     - -82.4, -93.3
+     - -71.3, -82.2
+     - -71.3, -81.2
+   * - h2 at ff_hot_wcs (dBm)
+     - \-
+     - -91.0, -81.6
+     - \-
+     - -81.3, -70.0
    * - Conversion gain (dB)
-     - 17.04, 18.46
-     - 23.61, 24.56
-     - 21.41, 23.83
+     - \-
+     - 18.37, 17.02, 18.89 (tt from rx, others from nf)
+     - 23.01, 21.24, - (tt from rx, ss_cold from nf)
+     - 22.47, 20.75, 23.33
    * - DSB noise figure (dB)
-     - 7.83, 7.46
-     - 4.90, 5.57
-     - 5.62, 5.72
+     - \-
+     - 7.54, 8.51, 8.00
+     - 5.23, 5.72, -
+     - 5.40, 5.96, 6.05
    * - S11, worse frozen state (dB)
-     - -10.09, -8.05
-     - -12.80, -10.41
-     - -12.89, -10.95
-   * - S11 at the tone, LO running (dB)
-     - -12.44, -12.57
-     - -16.78, -15.81
-     - -14.93, -23.74
-   * - LO second harmonic, 4.80 to 4.97 GHz (dBm)
-     - -61.74, -52.10
-     - -55.03, -56.42
-     - -61.87, -69.24
-   * - LO at vtune = 0.1 V (GHz)
-     - 2.280, 2.252
-     - 2.266, 2.229
-     - 2.266, 2.225
-   * - LO at vtune = vdd - 0.1 V (GHz)
-     - 2.642, 2.747
-     - 2.661, 2.779
-     - 2.661, 2.781
-   * - Start-up from power-down (us)
-     - 0.258, 0.235
-     - 0.267, 0.222
-     - 0.267, 0.222
-   * - Added parts
-     - 4 nH, 164 um2 of MIM
-     - 2 nH, 376 um2 of MIM
-     - 2 nH and 10 nH, 444 um2 of MIM
+     - -9.58, -8.05, -10.89
+     - -22.1, -15.3, -18.2
+     - -15.5, -14.1, -13.8
+     - -16.26, -14.19, -14.61
+   * - Coils added, MIM added
+     - 2 nH and 10 nH, 433 um2
+     - 276 um and 246 um coils, 534 um2
+     - 276 um and 314 um coils, 248 um2
+     - 276 um and 321 um coils, 272 um2
 
-The trap on cs cuts the harmonic at ss_cold but costs 6.1 dB to 6.6 dB of
-gain against the tail filter and 1.9 dB to 2.9 dB of noise figure, and misses
--60 dBm at ff_hot, where the MIM corner moves it above the band. The tail
-filter alone raises the gain and lowers the noise figure but leaves the
-harmonic near -55 dBm. With the trap on md behind it the harmonic meets
--60 dBm at both corners for 0.7 dB to 2.2 dB of the filter's gain. The
-trap on cs also narrows the tuning range by 14 MHz to 32 MHz at each end,
-while the trap on md leaves the range and the start-up as the filter alone
-has them. doc/failures.rst (19) records why a trap on cs costs gain.
+The low-impedance trap far below its coil's self-resonance cut the harmonic
+deepest, but below resonance it is a capacitor of about 0.5 pF at md at the
+RF, which takes RF current from the running mixer, and the gain fell under
+18 dB at ss_cold. The 10 nH trap with a small capacitor kept the gain but
+left 1.8 dB to the -63 dBm goal at ss_cold. The chosen cure places the trap
+at the bottom of the band and the filter's wider notch at the top, keeps the
+trap's capacitance at md small, and reaches -70.0 dBm at the worst crossing
+for about 1.3 dB of gain and 0.5 dB of noise figure against revision 3.
+

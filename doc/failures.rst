@@ -2,7 +2,7 @@
 applmv design failures
 ====================
 
-Each failure met while building the first circuit and its revisions 2 and 3
+Each failure met while building the first circuit and its revisions 2 to 4
 is listed with its cause and fix. Figures name the run that showed them.
 
 1. LO shifted by the tone under gear integration
@@ -270,3 +270,48 @@ load is taken with the LO running and a known IF current between the
 drains. The model then agreed within 0.19 dB to 0.82 dB (scratch model runs
 of the same netlist).
 
+23. "Too many iterations without convergence" at each stop point
+=================================================================
+
+rx, wake and h2 print "doAnalyses: Too many iterations without convergence"
+where a plain deck prints "pause requested" at a stop point. The message is
+stale. Each operating point of these decks first fails its plain Newton
+iteration and is then finished by dynamic gmin stepping (the log notes
+"Starting dynamic gmin stepping" before every analysis). ngspice stores the
+text of that first failure, because the analysis is not a transient, and
+prints the stored text at the next pause instead of the pause's own message.
+tests/cases/stale_pause.sp shows the same with a small circuit whose
+operating point needs stepping: its first stop prints the stale text and its
+second "pause requested". No time point of the transient fails to converge,
+so nothing was changed.
+
+24. The revision-3 cure on inductors with their own capacitance
+===============================================================
+
+With the spiral capacitance in the inductor model and the revision-3 values
+(Lg 13.5 nH, 2 nH tail filter, 10 nH trap), the frozen states read -8.05 dB
+at ss_cold and the harmonic at the band's top edge -57.3 dBm at tt (h2 runs
+in a copy, LO at 2.483 GHz). The 10 nH coil's own capacitance moves the trap,
+and at 4.9 GHz the coil is no longer the inductor the trap was tuned with.
+A low-impedance trap of 2 nH and 0.47 pF behind a 3 nH tail filter took the
+harmonic to -95.9 dBm at tt and -81.6 dBm at ff_hot_wcs, but the conversion
+gain fell to 18.37 dB at tt and 17.02 dB at ss_cold (rx and nf runs), because
+in the running mixer every capacitance at md takes RF current. The frozen
+AC study had shown no such loss. A 10 nH trap with 21 fF behind the 3 nH
+filter kept the gain (23.0 dB at tt) but left the top edge at -64.8 dBm at
+ss_cold. The fix is the 3 nH parallel 0.34 pF filter (4.94 GHz) with a
+7 nH and 0.08 pF trap (4.80 GHz), Lg 11.5 nH and L/2 = 1.94 nH
+(datasheet, section 8).
+
+25. One vtune step left the harmonic off the band edge
+======================================================
+
+h2 first placed the LO with one vtune step, from the running LO counted at
+25 ns over its small-signal resonance. With the revision-3 values on the new
+inductor model the top-edge LO of ss_cold landed at 2.432 GHz, and with the
+low-impedance trap at 2.466 GHz, so the script's placement check gave no
+figure. One step assumes that the resonance moves linearly with vtune and
+that the running LO keeps its ratio to the resonance, and neither holds
+exactly. Those two netlists were not run again. A second count at 45 ns now
+corrects what the first step left, and the harmonic lands within 0.06 % of
+twice the edge at tt and ss_cold (h2 runs of commit 31379b3).

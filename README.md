@@ -1,6 +1,6 @@
 # applmv
 
-applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node through a 5 pF Cg and biased at vgp through a 300 kohm Rg, so the pair has no loop gain at DC or at the IF and its headroom does not depend on the supply. A precharge switch across each Rg is closed during the sequencer's bias step. The Mcs drain md reaches the pair's sources cs through a tail filter that is open near twice the LO, and a trap from md to vss shorts it there, so the ripple that the pair's sources carry at twice the LO does not reach the RF pin through Mcs, while cs stays free to follow the higher gate. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. A wide-swing cascode mirror from a 10 uA reference biases the stage, with Mcs as the mirrored device and the pair as its cascode, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
+applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcontroller on IHP SG13G2. One current-reuse stage is LNA, mixer and VCO at once: an NMOS cross-coupled VCO, whose tank halves reach the pair drains through RL in parallel with Ccpl, is itself a single-balanced mixer, and its tail is an inductively degenerated transconductor with a gate-source Cex for power-constrained simultaneous noise and input matching. Each pair gate is driven from the opposite tank node through a 5 pF Cg and biased at vgp through a 300 kohm Rg, so the pair has no loop gain at DC or at the IF. The gate bias is referred to vss while the drains sit at vdd less the RL drop, so the on device's margin shrinks with the supply, and at ss_cold (1.14 V) it is in triode at the LO peaks (doc/failures.rst, 22). A precharge switch across each Rg is closed during the sequencer's bias step. The Mcs drain md reaches the pair's sources cs through a tail filter (3 nH parallel 0.34 pF, open near 4.94 GHz), and a trap from md to vss (7 nH series 0.08 pF, near 4.80 GHz) shorts md at the bottom of the harmonic's band, so the ripple that the pair's sources carry at twice the LO does not reach the RF pin through Mcs, while cs stays free to follow the higher gate. Every inductor is a lumped model of a stated spiral on TopMetal2 with its series loss for a Q of 12.5 at 2.4 GHz and the spiral's own capacitance across the coil and to the substrate. PMOS accumulation varactors tune the tank. The IF is taken at the drains, low-pass filtered by rppd and cap_cmim and buffered by NMOS source followers into the ADC's 1 pF per side. A wide-swing cascode mirror from a 10 uA reference biases the stage, with Mcs as the mirrored device and the pair as its cascode, a source-coupled rectifier and a dynamic comparator raise osc_ok, and a SystemVerilog sequencer turns enable into bias release, a qualified osc_ok, a settling count and ready, or timeout.
 
 ```
              vdd (centre tap)
@@ -12,8 +12,8 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
      d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
       M1 \_____ cs ______/ M2
                 |
-       2 nH || 0.55 pF tail filter
-                | md --- 10 nH - 0.10 pF --- vss (trap)
+       3 nH || 0.34 pF tail filter
+                | md --- 7 nH - 0.08 pF --- vss (trap)
  rf_in - Lg - Mcs (Cex g-s) - Ls - vss        sequencer: clk (32 MHz, one clock gate),
                 ^ vg from bias mirror          enable -> bias_en, det_en, ready, timeout
 ```
@@ -117,7 +117,7 @@ Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv
 | block | file | contents |
 |---|---|---|
 | lmv_core | spice/lmv_core.spice, layout/lmv_core.tcl | pair, transconductor, varactors, RL, Ccpl, Cex, tank capacitors, Cg, Rg, precharge switches; the Mcs drain md and the pair sources cs are ports of their own; drawn in Magic |
-| inductor | spice/inductor.spice | lumped inductor, series loss for Q = 12.5 at 2.4 GHz |
+| inductor | spice/inductor.spice | lumped spiral inductor: series loss for Q = 12.5 at 2.4 GHz, the capacitance of its TopMetal2 spiral across the coil and from each end to the substrate (ports a, b, sub) |
 | if_filter | spice/if_filter.spice | differential rppd and cap_cmim low-pass |
 | if_buffer | spice/if_buffer.spice | NMOS followers with mirror loads and off switches |
 | bias | spice/bias.spice | reference mirror, stage replica, Mcs gate feed, vgp, branch biases, power-down switches |
@@ -158,15 +158,16 @@ The circuit departs from the architecture in the points below, each for the reas
 | rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
 | precharge switch | lmv_core port pre | PMOS with its gate on pre_b, from an inverter in applmv_front; lmv_core gains a vdd port for its well | vgp sits near vdd, where an NMOS switch does not conduct |
 | precharge and start | the precharge also starts the oscillator at a defined time | the LO starts during BIAS, about 200 ns after bias_en | Cg is 13 ohm at the LO against a switch of a few kilo-ohm, so a closed switch cannot hold the gates (doc/failures.rst, 11) |
-| vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 12.4 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
+| vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 10.3 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
 | detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
 | LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
-| second-harmonic cure | a shunt trap on cs, a series filter between Mcs and cs, or less ripple | a tail filter of 2 nH parallel 0.55 pF between md and cs and a trap of 10 nH series 0.10 pF from md to vss | a trap on cs cut the harmonic but took 4 dB of conversion gain, and a tail filter alone missed -60 dBm at ss_cold and ff_hot (datasheet, section 8, and doc/failures.rst, 19 to 21) |
+| second-harmonic cure | a low-impedance trap far below its coil's self-resonance, or staggered resonators, preferred to a high-impedance trap near it | a tail filter of 3 nH parallel 0.34 pF between md and cs (open near 4.94 GHz) and a trap of 7 nH series 0.08 pF from md to vss (near 4.80 GHz, coil self-resonance 6.9 GHz) | a low-impedance trap of 2 nH and 0.47 pF took the harmonic under -80 dBm but 5.4 dB of conversion gain, to 17.0 dB at ss_cold, because in the running mixer every capacitance at md takes RF current; the filter's larger coil carries most of the rejection and the trap's capacitor stays small (datasheet, section 8, and doc/failures.rst, 24) |
+| gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 11.5 nH, L/2 = 1.94 nH | the coils' own capacitance lowers the input resonance and the band; with 13.5 nH the frozen states read -8.05 dB at ss_cold |
 | common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
-| integration | gear, 10 ps | trapezoidal: tune 18 ps, rx, nf and model 20 ps, rx's second-harmonic run 5 ps, wake 60 ps; tune, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
+| integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx, nf and model 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
