@@ -56,6 +56,73 @@ every block by pd.
 2. Figures
 ==========
 
+Revision 4 (every inductor with its spiral's capacitance, Lg = 11.5 nH,
+L/2 = 1.94 nH, the 3 nH tail filter and the 7 nH trap) was run at the
+crossings at commit 4e63a05 by `make crossings` with op, s11 and h2, the
+benches whose figures the inductor model and the cure move. The table is
+the output of scripts/crossings_table.py for that run. Every row is met, and
+the second harmonic is at most -69.9 dBm, worst at ff_hot_wcs with the LO at
+the band's top edge, against the -63 dBm that the cure aims at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - input_match
+     - max -8
+     - -14.22
+     - -12.31
+     - -16.73
+     - -14.48
+     - -13.05
+   * - stage_current
+     - min 1.17 max 1.43
+     - 1.297
+     - 1.349
+     - 1.359
+     - 1.276
+     - 1.378
+   * - lo2_leakage
+     - max -60
+     - -72.56
+     - -72.28
+     - -70.7
+     - -71.85
+     - -69.88
+
+The second harmonic at each band edge, from the same h2 runs, in dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO at
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - 2.401 GHz
+     - -83.28
+     - -72.28
+     - -70.70
+     - -71.85
+     - -81.20
+   * - 2.483 GHz
+     - -72.56
+     - -82.45
+     - -80.68
+     - -81.84
+     - -69.88
+
+tune, wake, pd and nf were not run at the crossings for revision 4. The
+tables below are kept from the earlier runs that they name.
+
 The circuit of revision 3 (Lg = 13.5 nH, the tail filter and the trap on the
 Mcs drain, cs at 0.28 V) was run at the crossings on the working tree that
 became commit 85acc5e, with `--samples 0`:

@@ -588,6 +588,18 @@ check into a failing one.
      - the osc_ok qualification reduced to one high
      - logic_bench (seq bench)
 
+The start-up row can fail. tune reads the LO amplitude over the last 10 ns
+of each run and over 10 ns that end 60 ns earlier, and gives a start time
+only when the two agree within 2 %. In a trial, tests/cases/slow_start.patch
+was applied to a copy at commit d32059b: it draws the replica's RF short in
+the bias block at about 15 pF instead of 0.3 pF, so the stage current and the
+LO are still rising when the runs end. tune at tt read the two windows at
+0.2588 V and 0.4046 V (vtune = 0.1 V) and 0.2846 V and 0.6139 V
+(vdd - 0.1 V), printed both frequencies and no start time, and the sign-off
+command reported the startup row as not measured while the other tuning rows
+were met. With 20 pF to 29 pF the LO started too late to be counted over 100
+cycles, and tune printed no figure at all.
+
 .. end of verification summary
 
 8. Second-harmonic cure
