@@ -7,8 +7,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from .measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over, phasor, read_wrdata, tone,
+from .measure import (MeasureError, dbm_to_peak_volts, lo_frequency, mean_over, read_wrdata,
                       trapezoidal_lo)
+from .model import if_window, phasor, receive_gain
 from .nf import fundamental_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,14 +27,22 @@ F_BAND        = 2.413e9
 P_TONE_DBM    = -50.0
 T_TONE        = 100e-9      # tone switched on, end of the tone-free part
 LO_CYCLES     = 100
-T_WINDOW      = 110e-9      # IF window start
-SPAN          = 1e-6        # IF window length
+# The gain is fitted over one IF cycle from the time the stage has settled,
+# and the run ends where a window at the lowest IF still fits. Against the
+# FFT of 1 us from 110 ns in the 1.11 us runs of a5fc415 (signoff sim nf,
+# 20 ps step), nf_dsb_db read 5.409 dB against 5.398 dB at tt, 5.950 dB
+# against 5.957 dB at ss_cold and 6.054 dB against 6.053 dB at ff_hot, and
+# the gain 22.428 dB against 22.445 dB, 20.751 dB against 20.735 dB and
+# 23.310 dB against 23.319 dB. The pin share, the output-over-drain ratio
+# and the mean RL drop moved by less than 0.2 %, and the gate's LO amplitude
+# is read before the tone. From 130 ns the gain read 0.07 dB lower at tt.
+T_WINDOW      = 150e-9      # the stage has settled, IF window start
+IF_CYCLES     = 1           # IF cycles in the window
+IF_LOW        = 0.9         # lowest IF the run holds a window for, of F_IF
 STEP          = 20e-12
 KICK_SAMPLE   = 100e-12     # noise kick sample time
 KICK_SPAN     = 20e-9       # noise kick length, the LO is full by then
 KICK_SEED     = 1
-IF_MIN        = 0.5e6
-IF_MAX        = 10e6
 
 
 class BenchError(Exception):
@@ -403,7 +412,7 @@ Itank      t1       t2       dc 0 ac 1
 """
 
 GAIN_DECK = """\
-{title}: conversion gain over 1 us
+{title}: conversion gain over one IF cycle
 * ==============================================================================
 * {prefix}_gain.sp   short receive run, -50 dBm at LO + 2 MHz
 * ==============================================================================
@@ -599,41 +608,54 @@ def measure_gain(directory, prefix, f_rf, a_emf):
              "v(if_p)", "v(if_n)"]
     time, (tank_p, tank_n, gate_p, gate_n, drain_p, drain_n, rf, if_p, if_n) = read_wrdata(
         directory / f"{prefix}_gain.dat", names)
+    tank = tank_p - tank_n
 
     # LO and the gate's LO amplitude, over the last cycles before the tone
     tone_free = time <= T_TONE
-    f_lo = lo_frequency(time[tone_free], (tank_p - tank_n)[tone_free], cycles=LO_CYCLES)
+    f_lo = lo_frequency(time[tone_free], tank[tone_free], cycles=LO_CYCLES)
     if abs(f_rf - F_IF - f_lo) > 0.25 * F_IF:
         raise BenchError(f"tone at {f_rf:g} Hz is not 2 MHz above the LO at {f_lo:g} Hz")
     lo_stop = time[tone_free][-1]
     lo_start = lo_stop - LO_CYCLES / f_lo
     gate_amplitude = fundamental_amplitude(time, gate_p - gate_n, f_lo, lo_start, lo_stop)
 
-    # IF at the output and at the drains, RF at the pin
-    stop = T_WINDOW + SPAN
-    f_if, a_if = tone(time, if_p - if_n, T_WINDOW, stop, IF_MIN, IF_MAX)
-    if abs(f_if - F_IF) > 0.25 * F_IF:
-        raise BenchError(f"IF found at {f_if:g} Hz, not near 2 MHz")
-    f_drain, a_drain = tone(time, drain_p - drain_n, T_WINDOW, stop, IF_MIN, IF_MAX)
-    if abs(f_drain - f_if) > 0.05 * F_IF:
-        raise BenchError(f"IF at the drains found at {f_drain:g} Hz, at the output {f_if:g} Hz")
-    # The pin is read on the record's own points, because resampling the
-    # 20 ps record loses about 0.05 dB at 2.4 GHz.
-    a_rf = abs(phasor(time, rf, T_WINDOW, stop, f_rf))
-    if not a_rf > 0:
-        raise MeasureError("no tone at the pin")
+    # IF from the LO counted in the window
+    # The LO swings by some 30 kHz at twice the IF once the tone is on, so it
+    # is counted over the window's own whole IF cycles. Counted over the last
+    # 1000 LO cycles of 500 ns windows from 150 ns to 600 ns, in the record
+    # of the 1.11 us run at tt, the IF moved by up to 4 kHz and the gain by
+    # up to 0.03 dB.
+    f_if = f_rf - f_lo
+    for _ in range(2):
+        stop = if_window(f_if, T_WINDOW, IF_CYCLES)
+        if stop > time[-1]:
+            raise MeasureError(f"receive record ends at {time[-1]:g} s, before the IF window "
+                               f"ends at {stop:g} s")
+        counted = (time >= T_WINDOW) & (time <= stop)
+        f_window = lo_frequency(time[counted], tank[counted],
+                                cycles=int((stop - T_WINDOW) * f_lo) - 2)
+        f_if = f_rf - f_window
+        if not IF_LOW * F_IF <= f_if <= (2.0 - IF_LOW) * F_IF:
+            raise BenchError(f"tone at {f_rf:g} Hz lies {f_if:g} Hz from the LO in the window, "
+                             f"not near {F_IF:g} Hz")
+
+    # output and drains against the pin, over whole IF cycles
+    stop = if_window(f_if, T_WINDOW, IF_CYCLES)
+    gain = receive_gain(time, if_p - if_n, rf, f_if, f_rf, f_window, T_WINDOW, IF_CYCLES)
+    drain_gain = receive_gain(time, drain_p - drain_n, rf, f_if, f_rf, f_window, T_WINDOW,
+                              IF_CYCLES)
+    a_rf = abs(phasor(time, rf, f_rf, T_WINDOW, stop, f_window))
 
     # The stage current times RL is the mean drop across both loads, because
     # Ccpl carries no mean current.
     current_load = mean_over(time, (tank_p - drain_p) + (tank_n - drain_n), T_WINDOW, stop)
     return {"f_lo": f_lo, "lo": trapezoidal_lo(time, f_lo, lo_start, lo_stop), "f_if": f_if,
-            "gain": a_if / a_rf, "pin_share": a_rf / a_emf,
-            "after": a_if / a_drain, "gate_amplitude": gate_amplitude,
-            "current_load": current_load}
+            "gain": gain, "pin_share": a_rf / a_emf, "after": gain / drain_gain,
+            "gate_amplitude": gate_amplitude, "current_load": current_load}
 
 
 def receive_run(directory, header, netlist, text, prefix, title):
-    """vtune search, kick size and the 1 us receive transient with its gain."""
+    """vtune search, kick size and the receive transient with its gain."""
     deck = SEARCH_DECK.format(title=title, prefix=prefix, includes=includes(header, netlist, text),
                               supplies=SUPPLIES, search=search(F_BAND, prefix),
                               kick=kick(prefix, F_BAND, 0.5 / KICK_SAMPLE))
@@ -647,7 +669,8 @@ def receive_run(directory, header, netlist, text, prefix, title):
     deck = GAIN_DECK.format(
         title=title, prefix=prefix, includes=includes(header, netlist, text), supplies=SUPPLIES,
         vtune=vtune, ksigma=ksigma, kick_ns=KICK_SPAN * 1e9, kick_sources=kick_sources(KICK_SEED),
-        t_tone_ns=T_TONE * 1e9, t_tone=T_TONE, t_stop=T_WINDOW + SPAN, step=STEP,
+        t_tone_ns=T_TONE * 1e9, t_tone=T_TONE,
+        t_stop=T_WINDOW + IF_CYCLES / (IF_LOW * F_IF), step=STEP,
         step_ps=STEP * 1e12, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
         f_if=F_IF, a_emf=a_emf)
     run_ngspice(directory, deck, f"{prefix}_gain")

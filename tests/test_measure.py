@@ -490,14 +490,24 @@ GAIN_NAMES = ["v(t1)", "v(t2)", "v(p1)", "v(p2)", "v(xdut.d1)", "v(xdut.d2)", "v
 
 
 def write_gain_record(directory, f_lo=2.44e9, if_peak=12e-3, drain_peak=20e-3, gate_peak=0.4,
-                      drop=0.3):
-    time = uneven_time(0.0, bench.T_WINDOW + bench.SPAN, 19.5e-12, 20e-12, seed=13)
+                      drop=0.3, lo_shift=0.0, lo_swing=0.0, stop=None):
+    """Receive record whose LO moves by lo_shift at the tone, so the IF is F_IF - lo_shift,
+    and then swings by lo_swing at the IF."""
+    if stop is None:
+        stop = bench.T_WINDOW + bench.IF_CYCLES / (bench.IF_LOW * bench.F_IF)
+    time = uneven_time(0.0, stop, 19.5e-12, 20e-12, seed=13)
     f_rf = f_lo + bench.F_IF
-    swing = 0.3 * np.sin(2 * np.pi * f_lo * time)
-    gate = 0.5 * gate_peak * np.sin(2 * np.pi * f_lo * time + 0.2)
     tone_on = time >= bench.T_TONE
+    swinging = lo_swing * np.sin(2 * np.pi * (bench.F_IF - lo_shift) * time)
+    running = np.where(tone_on, f_lo + lo_shift + swinging, f_lo)
+    lo_phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(running[:-1] * np.diff(time))))
+
+    swing = 0.3 * np.sin(lo_phase)
+    gate = 0.5 * gate_peak * np.sin(lo_phase + 0.2)
     rf = np.where(tone_on, RF_PEAK * np.sin(2 * np.pi * f_rf * (time - bench.T_TONE)), 0.0)
-    if_wave = np.where(tone_on, np.sin(2 * np.pi * bench.F_IF * time + 0.5), 0.0)
+    rf += 0.1 * RF_PEAK * np.sin(lo_phase)
+    if_wave = np.where(tone_on, np.sin(2 * np.pi * f_rf * time - lo_phase + 0.5), 0.0)
+    leak = 2e-3 * np.sin(lo_phase)
     write_wrdata(directory / "rx_gain.dat", {
         "time": time,
         "v(t1)": 1.2 + swing,
@@ -507,8 +517,8 @@ def write_gain_record(directory, f_lo=2.44e9, if_peak=12e-3, drain_peak=20e-3, g
         "v(xdut.d1)": 1.2 - 0.5 * drop + swing + 0.5 * drain_peak * if_wave,
         "v(xdut.d2)": 1.2 - 0.5 * drop - swing - 0.5 * drain_peak * if_wave,
         "v(rf_in)": rf,
-        "v(if_p)": 0.55 + 0.5 * if_peak * if_wave,
-        "v(if_n)": 0.55 - 0.5 * if_peak * if_wave,
+        "v(if_p)": 0.55 + 0.5 * if_peak * if_wave + leak,
+        "v(if_n)": 0.55 - 0.5 * if_peak * if_wave - leak,
     })
     return f_rf
 
@@ -540,3 +550,37 @@ def test_measure_gain_tone_off_the_lo_fails(tmp_path):
 def test_measure_gain_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         bench.measure_gain(tmp_path, "rx", 2.442e9, 2 * dbm_to_peak_volts(-50.0))
+
+
+@pytest.mark.parametrize("lo_shift", [0.1e6, 0.19e6, -0.19e6])
+def test_measure_gain_follows_the_lo_in_the_window(tmp_path, lo_shift):
+    # The LO moves after its count before the tone, as at ss_cold, so the IF
+    # is found from the LO counted in the window.
+    f_rf = write_gain_record(tmp_path, lo_shift=lo_shift)
+    figures = bench.measure_gain(tmp_path, "rx", f_rf, 2 * dbm_to_peak_volts(-50.0))
+    assert abs(figures["f_lo"] / 2.44e9 - 1) < 10e-6
+    assert abs(figures["f_if"] - (bench.F_IF - lo_shift)) < 1e3
+    assert abs(db(figures["gain"] / (12e-3 / RF_PEAK))) < 0.01
+    assert abs(db(figures["after"] / (12e-3 / 20e-3))) < 0.01
+
+
+def test_measure_gain_counts_the_lo_over_whole_if_cycles(tmp_path):
+    # Counted over its last 1000 cycles in the window, this LO reads the IF
+    # 4 kHz high. The swing itself moves the fitted gain by about 0.03 dB, so
+    # only the IF is checked here.
+    f_rf = write_gain_record(tmp_path, lo_swing=30e3)
+    figures = bench.measure_gain(tmp_path, "rx", f_rf, 2 * dbm_to_peak_volts(-50.0))
+    assert abs(figures["f_if"] - bench.F_IF) < 400.0
+
+
+def test_measure_gain_if_far_from_2_mhz_fails(tmp_path):
+    f_rf = write_gain_record(tmp_path, lo_shift=0.3e6)
+    with pytest.raises(bench.BenchError, match="not near"):
+        bench.measure_gain(tmp_path, "rx", f_rf, 2 * dbm_to_peak_volts(-50.0))
+
+
+def test_measure_gain_short_record_fails(tmp_path):
+    f_rf = write_gain_record(tmp_path, stop=bench.T_WINDOW + 0.9 / bench.F_IF)
+    with pytest.raises(MeasureError, match="record ends"):
+        bench.measure_gain(tmp_path, "rx", f_rf, 2 * dbm_to_peak_volts(-50.0))
+
