@@ -10,11 +10,13 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * tone on at LO + 2 MHz and resumes. applmv_meas.rx reads the IF by FFT of
 * if_p - if_n from 0.5 us to 2.5 us.
 * Trapezoidal integration lowers an LC frequency by about (w h)^2 / 12. With
-* trtol = 1000 the 20 ps maximum step sets every step, so that shift, 0.8 %,
+* trtol = 1000 the 25 ps maximum step sets every step, so that shift, 1.2 %,
 * is the same with and without the tone, and the tone lands 2 MHz from the
-* simulated LO. Steps of 12, 14, 16 and 20 ps gave the gain within 0.01 dB,
-* and 8 ps would take three times as long. reltol = 1e-3 let the LO drift by 25 to
-* 30 ppm over the tone run, against under 10 ppm at 1e-4.
+* simulated LO. Steps of 12, 14, 16 and 20 ps gave the gain within 0.01 dB.
+* 25 ps read it 0.03 dB and 0.05 dB below 20 ps at tt and ss_cold (22.43
+* against 22.47 dB, 20.70 against 20.75 dB), S11 at the tone within 0.06 dB
+* and the IF within 6 kHz, in four fifths of the time. reltol = 1e-3 let the
+* LO drift by 25 to 30 ppm over the tone run, against under 10 ppm at 1e-4.
 
 .include spice/applmv_front.spice
 .include benches/tank_noise.spice
@@ -186,7 +188,7 @@ save v(t1) v(t2) v(p1) v(p2) v(vtune) v(vdd) v(xdut.d1) v(xdut.d2)
 +    v(cs) v(xdut.vgp) v(xdut.pre_b) v(if_p) v(if_n) v(rf_in) i(vdd_src)
 let t_count = t_tone - 45n
 stop when time > $&t_tone
-tran 20p $&t_stop 0 20p
+tran 25p $&t_stop 0 25p
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td=$&t_count targ vtank val=0 rise=101 td=$&t_count
 let f_nominal = 100/t_lo + 2e6
