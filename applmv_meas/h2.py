@@ -13,6 +13,7 @@ from .measure import MeasureError, lo_frequency, peak_volts_to_dbm, phasor, read
 
 EDGES = {"low": 2.401e9, "high": 2.483e9}
 SPAN = 50e-9
+CHECK = 25e-9               # window before the last SPAN
 LO_CYCLES = 100
 SETTLED_DB = 0.5              # harmonic, last window against the one before
 SETTLED_LO = 0.02             # LO amplitude, likewise
@@ -44,10 +45,10 @@ def lo_amplitude(time, tank, t_start, t_stop):
 def edge_run(time, tank, rf, f_edge):
     """Harmonic at the pin over the last SPAN, once it has settled."""
     stop = float(time[-1])
-    if stop - time[0] < 2 * SPAN:
-        raise MeasureError(f"record of {stop - time[0]:g} s is shorter than two windows of {SPAN:g} s")
+    if stop - time[0] < SPAN + CHECK:
+        raise MeasureError(f"record of {stop - time[0]:g} s is shorter than its two windows")
     last = (stop - SPAN, stop)
-    before = (stop - 2 * SPAN, stop - SPAN)
+    before = (stop - SPAN - CHECK, stop - SPAN)
 
     f_lo = lo_frequency(time, tank, cycles=LO_CYCLES)
     steps = np.count_nonzero((time > last[0]) & (time <= last[1]))

@@ -5,12 +5,14 @@ applmv second harmonic: LO's second harmonic at the pin at both band edges
 * Two tone-free runs from the receive state at a 5 ps step, one with the LO
 * at each band edge. The vtune search places the small-signal resonance
 * 1.2 % below the edge, where the running LO usually lands. Each run then
-* counts the LO at 25 ns and at 45 ns, moves vtune each time by the search's
-* slope so that the LO lands on its target, and runs on to 150 ns.
+* counts the LO at 25 ns and at 40 ns, moves vtune each time by the search's
+* slope so that the LO lands on its target, and runs on to 125 ns.
 * applmv_meas.h2 reads the harmonic over the last 50 ns after checking it
-* against the 50 ns before. From the receive operating point the LO is full
+* against the 25 ns before. From the receive operating point the LO is full
 * within 10 ns, and 15 ns after a vtune step it is within 0.1 % of its final
-* amplitude (tt, runs of 180 ns with one step at 65 ns).
+* amplitude (tt, runs of 180 ns with one step at 65 ns). Runs to 125 ns read
+* within 0.07 dB of runs to 150 ns with the check over 50 ns, at tt, ss_cold
+* and ff_hot.
 * The trapezoidal rule answers a network at f as the real one at
 * tan(pi f h) / (pi h), 0.19 % high at 4.8 GHz and 5 ps, while it runs the
 * LO 0.05 % slow. The target is therefore set where the network sees the
@@ -26,8 +28,8 @@ applmv second harmonic: LO's second harmonic at the pin at both band edges
 .csparam lo_over_resonance=1.012
 .csparam step=5p
 .csparam t_adjust=25n
-.csparam t_trim=45n
-.csparam t_stop=150n
+.csparam t_trim=40n
+.csparam t_stop=125n
 
 * ------------------------------------------------------------------------------
 * supplies and reference

@@ -312,6 +312,7 @@ inductor model the top-edge LO of ss_cold landed at 2.432 GHz, and with the
 low-impedance trap at 2.466 GHz, so the script's placement check gave no
 figure. One step assumes that the resonance moves linearly with vtune and
 that the running LO keeps its ratio to the resonance, and neither holds
-exactly. Those two netlists were not run again. A second count at 45 ns now
-corrects what the first step left, and the harmonic lands within 0.06 % of
-twice the edge at tt and ss_cold (h2 runs of commit 31379b3).
+exactly. Those two netlists were not run again. A second count, at 45 ns in
+the h2 runs of commit 31379b3 and at 40 ns since, corrects what the first
+step left, and in those runs the harmonic landed within 0.06 % of twice the
+edge at tt and ss_cold.

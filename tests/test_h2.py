@@ -10,7 +10,7 @@ from applmv_meas import h2
 from applmv_meas.measure import dbm_to_peak_volts
 
 STEP = 4.95e-12
-T_STOP = 150e-9
+T_STOP = 125e-9
 
 
 # ------------------------------------------------------------------------------
@@ -134,8 +134,8 @@ def test_garbled_record_fails(tmp_path, capsys):
 def test_short_record_fails(tmp_path, capsys):
     write_runs(tmp_path, -64.0, -68.0)
     lines = (tmp_path / "h2_low.dat").read_text().splitlines()
-    (tmp_path / "h2_low.dat").write_text("\n".join(lines[:15000]) + "\n")
-    assert "shorter than two windows" in failure_of(tmp_path, capsys)
+    (tmp_path / "h2_low.dat").write_text("\n".join(lines[:12000]) + "\n")
+    assert "shorter than its two windows" in failure_of(tmp_path, capsys)
 
 
 def test_no_folder_fails(capsys, monkeypatch):
