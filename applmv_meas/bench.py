@@ -411,6 +411,27 @@ Itank      t1       t2       dc 0 ac 1
 .end
 """
 
+# tone at LO + F_IF, set at the receive run's stop point
+TONE_SET = """\
+* The tone goes to the source as a vector, because a $& substitution keeps
+* six digits, and the frequency printed is read back from the source.
+let tone = vector(4)
+let tone[1] = {a_emf:.6e}
+let tone[2] = {cycles}/t_lo + {f_if:.6e}
+let tone[3] = {t_tone:.6e}
+alter @vrf[sin] = tone
+let applied = @vrf[sin]
+let f_rf = applied[2]
+print f_rf > {tone_file}
+delete all
+resume
+"""
+
+
+def tone_set(a_emf, tone_file):
+    return TONE_SET.format(a_emf=a_emf, cycles=LO_CYCLES, f_if=F_IF, t_tone=T_TONE, tone_file=tone_file)
+
+
 GAIN_DECK = """\
 {title}: conversion gain over one IF cycle
 * ==============================================================================
@@ -453,19 +474,7 @@ stop when time > {t_tone:.6e}
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=1 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
-* The tone goes to the source as a vector, because a $& substitution keeps
-* six digits, and the frequency printed is read back from the source.
-let tone = vector(4)
-let tone[1] = {a_emf:.6e}
-let tone[2] = {cycles}/t_lo + {f_if:.6e}
-let tone[3] = {t_tone:.6e}
-alter @vrf[sin] = tone
-let applied = @vrf[sin]
-let f_rf = applied[2]
-print f_rf > {prefix}_tone.txt
-delete all
-resume
-wrdata {prefix}_gain.dat v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) v(if_p) v(if_n)
+{tone_set}wrdata {prefix}_gain.dat v(t1) v(t2) v(p1) v(p2) v(xdut.d1) v(xdut.d2) v(rf_in) v(if_p) v(if_n)
 .endc
 
 .end
@@ -672,7 +681,8 @@ def receive_run(directory, header, netlist, text, prefix, title):
         t_tone_ns=T_TONE * 1e9, t_tone=T_TONE,
         t_stop=T_WINDOW + IF_CYCLES / (IF_LOW * F_IF), step=STEP,
         step_ps=STEP * 1e12, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
-        f_if=F_IF, a_emf=a_emf)
+        f_if=F_IF, a_emf=a_emf,
+        tone_set=tone_set(a_emf, f"{prefix}_tone.txt"))
     run_ngspice(directory, deck, f"{prefix}_gain")
     f_rf = printed_value(directory / f"{prefix}_tone.txt", "f_rf")
     gain = measure_gain(directory, prefix, f_rf, a_emf)

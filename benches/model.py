@@ -17,7 +17,7 @@ from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_C
                                P_TONE_DBM, SEARCH_DECK, STEP as RECEIVE_STEP, SUPPLIES, T_TONE,
                                BenchError, environment, includes, kick, kick_sources,
                                printed_value, probed_netlist, read_sweep, run_folder,
-                               run_ngspice, search)
+                               run_ngspice, search, tone_set)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
                                  mean_over, read_wrdata, report, trapezoidal_lo)
 
@@ -173,19 +173,7 @@ stop when time > {t_tone:.6e}
 tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
 let vtank = v(t1) - v(t2)
 meas tran t_lo trig vtank val=0 rise=2 td={t_lo_start:.6e} targ vtank val=0 rise={rises} td={t_lo_start:.6e}
-* The tone goes to the source as a vector, because a $& substitution keeps
-* six digits, and the frequency printed is read back from the source.
-let tone = vector(4)
-let tone[1] = {a_emf:.6e}
-let tone[2] = {cycles}/t_lo + {f_if:.6e}
-let tone[3] = {t_tone:.6e}
-alter @vrf[sin] = tone
-let applied = @vrf[sin]
-let f_rf = applied[2]
-print f_rf > {name}_tone.txt
-delete all
-resume
-wrdata {name}.dat {saved}
+{tone_set}wrdata {name}.dat {saved}
 .endc
 
 .end
@@ -445,7 +433,8 @@ def tone_run(directory, template, name, saved, includes_text, receive, t_stop):
         c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
         t_tone_ns=T_TONE * 1e9, t_lo_start=T_TONE - 1.15 * LO_CYCLES / F_BAND,
         rises=LO_CYCLES + 2, cycles=LO_CYCLES, a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM),
-        step=RECEIVE_STEP, t_stop=t_stop, name=name, saved=" ".join(saved))
+        step=RECEIVE_STEP, t_stop=t_stop, name=name, saved=" ".join(saved),
+        tone_set=tone_set(2.0 * dbm_to_peak_volts(P_TONE_DBM), f"{name}_tone.txt"))
     run_ngspice(directory, deck, name)
     f_rf = printed_value(directory / f"{name}_tone.txt", "f_rf")
     time, columns = read_wrdata(directory / f"{name}.dat", saved)
