@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import model  # noqa: E402
 from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_CYCLES,  # noqa: E402
-                               P_TONE_DBM, SEARCH_DECK, STEP as RECEIVE_STEP, SUPPLIES, T_TONE,
+                               P_TONE_DBM, SEARCH_DECK, SUPPLIES, T_TONE,
                                BenchError, environment, includes, kick, kick_sources,
                                printed_value, probed_netlist, read_sweep, run_folder,
                                run_ngspice, search, tone_set)
@@ -29,7 +29,7 @@ CORE           = "xdut.xcore"
 T_RELEASE      = 20e-9        # bias_en and pre rise
 T_BIAS         = 250e-9       # eight clock cycles of BIAS
 T_STOP         = 420e-9
-STEP           = 20e-12
+STEP           = 25e-12
 FINAL_SPAN     = 50e-9        # final LO amplitude and receive current
 
 # ------------------------------------------------------------------------------
@@ -55,10 +55,14 @@ IF_STOP        = 300e6
 # 400 ns, and Gm from 150 ns 79.71 mS against 79.75 mS from 250 ns. At ss_cold
 # they read 22.104 dB against 22.099 dB, and 79.44 mS against 79.56 mS from
 # 200 ns. At ss_cold the LO still rises by 0.1 MHz after its count before the
-# tone, so the IF lands near 1.89 MHz. The receive run's 20 ps step is kept.
-# At 30 ps gain_error_db read 0.08 dB higher at tt and the runs took as long.
-# At 40 ps the transistor gain fell by 0.54 dB, Gm rose by 3.7 % and the load
-# fell by 7.2 %, about 0.2 dB on gain_error_db.
+# tone, so the IF lands near 1.89 MHz. At 30 ps gain_error_db read 0.08 dB
+# higher at tt and the runs took as long. At 40 ps the transistor gain fell by
+# 0.54 dB, Gm rose by 3.7 % and the load fell by 7.2 %, about 0.2 dB on
+# gain_error_db. 25 ps, for these runs and the start-up run, read
+# gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt,
+# ss_cold), Gm and the load within 1.1 % and tau_start within 3.6 %, in
+# about five sixths of the time.
+RECEIVE_STEP   = 25e-12
 T_WINDOW       = 150e-9       # the stage has settled, IF window start
 GAIN_CYCLES    = 1            # IF cycles in the window
 IF_LOW         = 0.9          # lowest IF the runs hold a window for, of F_IF

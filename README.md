@@ -90,7 +90,7 @@ signoff/pending holds the items below, as CI prints them.
 
 The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The receiver at the typical corner, printing its conversion gain (9 to 12 minutes of one core):
+The receiver at the typical corner, printing its conversion gain (about 4 minutes of one core on the machine of the runs below):
 
 ```
 make rx
@@ -106,7 +106,7 @@ The tests: the sequencer's Icarus tests, the Python tests of the measurement cod
 make test
 ```
 
-`.ci/run` installs the Python packages and runs the same command. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst). `make large-signal` runs the receive bench at tt with the tone at -45 dBm to -25 dBm, outside CI, and writes its gain, IF and LO shift to build/large_signal/large_signal.csv (the datasheet's large-signal record).
+`.ci/run` installs the Python packages and runs the same command. `make crossings` runs op, s11 and h2 at the crossings of the ranges, outside CI (doc/crossings.rst); `make crossings CROSSING_BENCHES="tune wake pd nf"` runs the others. `make large-signal` runs the receive bench at tt with the tone at -45 dBm to -25 dBm, outside CI, and writes its gain, IF and LO shift to build/large_signal/large_signal.csv (the datasheet's large-signal record).
 
 `make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run, the sweep and the large-signal record (it needs matplotlib, which CI does not use). `scripts/datasheet_table.py` rewrites the datasheet's table of characteristics from the same run.
 
@@ -128,7 +128,7 @@ Each block is one SPICE subcircuit in `spice/`, and the sequencer is `rtl/applmv
 | applmv_seq | rtl/applmv_seq.sv | wake-up sequencer |
 | applmv_model | model/applmv_model.sv | real-number model around the sequencer RTL |
 
-The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up, and the common-source node cs as a test tap, into which the receive bench injects an AC current to read the path of the LO's second harmonic to the pin.
+The macro has the pins of the architecture. The tank taps t1, t2 and the pair gate taps p1, p2 are left open in use. The benches attach the start-up kick at the tank taps and hold the frozen switching states at all four, because SPICE cannot reach an inner node with a source. The intermediate level applmv_front exposes bias_en, det_en, pre, clk_det and osc_ok so that the receive, tuning, match and noise benches do not simulate the wake-up, and the common-source node cs as a test tap, at which the tuning and receive benches read the pair's terminal voltages.
 
 | pin | direction | function |
 |---|---|---|
