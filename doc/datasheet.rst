@@ -16,9 +16,9 @@ drains. The pair's tail is an inductively degenerated transconductor (Mcs)
 with a gate-source Cex, which sets the input match and the noise together.
 Each pair gate is driven from the opposite tank node through Cg and biased
 through Rg, so the pair has no loop gain at DC or at the IF. The Mcs drain
-reaches the pair's sources through a tail filter that is open near twice the
-LO, and a trap on the Mcs drain shorts it there, which keeps the LO's second
-harmonic off the RF pin (section 8).
+reaches the pair's sources through a tail filter that is open near the top
+of the LO's second-harmonic band, and a trap on the Mcs drain shorts it near
+the bottom, which keeps that harmonic off the RF pin (section 8).
 
 An rppd and cap_cmim low-pass removes the LO from the drains, and NMOS
 source followers drive the ADC's 1 pF per side. A wide-swing cascode mirror
@@ -38,13 +38,14 @@ bias release, a qualified osc_ok, a settling count and ready.
          d1                   d2 ----> if_filter -> if_buffer -> if_p, if_n (1 pF each)
           M1 \_____ cs ______/ M2
                     |
-           2 nH || 0.55 pF tail filter
-                    | md --- 10 nH - 0.10 pF --- vss (trap)
+           3 nH || 0.34 pF tail filter
+                    | md --- 7 nH - 0.08 pF --- vss (trap)
      rf_in - Lg - Mcs (Cex g-s) - Ls - vss        sequencer: clk 32 MHz, one clock gate
                     ^ vg from the bias mirror      enable -> bias_en, det_en, ready, timeout
 
-The tank, gate and degeneration inductors are lumped models with a Q of 12.5
-at 2.4 GHz and lie outside the drawn core. A SystemVerilog real-number model
+The tank, gate, degeneration and cure inductors are lumped models of stated
+TopMetal2 spirals, with a Q of 12.5 at 2.4 GHz and each spiral's own
+capacitance, and lie outside the drawn core. A SystemVerilog real-number model
 (model/applmv_model.sv) carries the sequencer RTL itself and the stage's
 gain, IF pole, LO start-up, osc_ok and supply current.
 
@@ -103,7 +104,7 @@ specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
 
-Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 6e925e1.
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit c531d10.
 
 .. list-table::
    :header-rows: 1
@@ -115,99 +116,99 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - Unit
      - Netlist
    * - Supply current, receiving
-     - 1.571
-     - 1.644
-     - 1.724
+     - 1.567
+     - 1.639
+     - 1.719
      - mA
      - extracted core, schematic others
    * - Stage current, receiving
-     - 1.275
-     - 1.322
-     - 1.384
+     - 1.273
+     - 1.32
+     - 1.382
      - mA
      - extracted core, schematic others
    * - Supply and reference current, power-down
-     - 0.3555
-     - 0.4014
-     - 1.484
+     - 0.3534
+     - 0.3943
+     - 1.482
      - uA
      - extracted core, schematic others, sequencer as kit cells
    * - LO at vtune = 0.1 V
-     - 2.224
-     - 2.254
-     - 2.265
+     - 2.236
+     - 2.26
+     - 2.266
      - GHz
      - extracted core, schematic others
    * - LO at vtune = vdd - 0.1 V
-     - 2.665
-     - 2.732
-     - 2.783
+     - 2.648
+     - 2.718
+     - 2.774
      - GHz
      - extracted core, schematic others
    * - LO in the receive runs
      - 2.444
-     - 2.453
-     - 2.454
+     - 2.452
+     - 2.456
      - GHz
      - extracted core, schematic others
    * - vtune for that LO
-     - 0.3356
-     - 0.363
-     - 0.4642
+     - 0.3467
+     - 0.3674
+     - 0.4651
      - V
      - extracted core, schematic others
    * - Oscillator start-up from power-down
-     - 0.2208
-     - 0.2508
-     - 0.2692
+     - 0.2209
+     - 0.2507
+     - 0.2714
      - us
      - extracted core, schematic others
    * - Conversion gain, 2 MHz IF
-     - 22.16
-     - 23.77
-     - 23.96
+     - 20.7
+     - 22.43
+     - 23.33
      - dB
      - extracted core, schematic others
    * - IF of a tone at LO + 2 MHz
-     - 2.004
-     - 2.035
-     - 2.035
+     - 2
+     - 2.018
+     - 2.018
      - MHz
      - extracted core, schematic others
    * - DSB noise figure (estimate)
-     - 4.938
-     - 4.938
-     - 5.705
+     - 5.409
+     - 5.409
+     - 6.054
      - dB
      - extracted core, schematic others
    * - S11, worse frozen state, 2.400 to 2.4835 GHz
-     - -13.47
-     - -12.25
-     - -11.4
+     - -16.26
+     - -16.26
+     - -14.19
      - dB
      - extracted core, schematic others
    * - LO leakage at rf_in
-     - -87.97
-     - -84.87
-     - -83.35
+     - -87.34
+     - -84.13
+     - -82.53
      - dBm
      - extracted core, schematic others
    * - S11 at the tone, LO running
-     - -23.5
-     - -17.24
-     - -14.6
+     - -17.29
+     - -13.53
+     - -12.14
      - dB
      - extracted core, schematic others
-   * - LO second harmonic at rf_in, 4.80 to 4.97 GHz
-     - -74.1
-     - -74.1
-     - -61.87
+   * - LO second harmonic at rf_in, LO at 2.401 GHz
+     - -88.38
+     - -88.38
+     - -71.35
      - dBm
      - extracted core, schematic others
-   * - LO second harmonic at rf_in, at twice the LO
-     - -79.77
-     - -79.77
-     - -65.8
+   * - LO second harmonic at rf_in, LO at 2.483 GHz
+     - -86.18
+     - -86.18
+     - -71.23
      - dBm
      - extracted core, schematic others
    * - Phase noise at 1 MHz (Leeson estimate)
@@ -217,9 +218,9 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - dBc/Hz
      - extracted core, schematic others
    * - Loaded tank Q
-     - 9.006
-     - 9.012
-     - 9.144
+     - 9.085
+     - 9.091
+     - 9.221
      - 
      - extracted core, schematic others
    * - Wake-up, enable to ready
@@ -229,75 +230,75 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - us
      - extracted core, schematic others, RTL in d_cosim
    * - LO amplitude at ready over final
-     - 0.9948
-     - 1.002
-     - 1.005
+     - 0.9946
+     - 1.001
+     - 1.001
      - 
      - extracted core, schematic others, RTL in d_cosim
    * - Largest tank-device voltage, start-up
-     - 1.26
-     - 1.329
-     - 1.463
+     - 1.257
+     - 1.326
+     - 1.453
      - V
      - extracted core, schematic others
    * - Largest tank-device voltage, receiving
-     - 1.133
-     - 1.133
-     - 1.272
+     - 1.128
+     - 1.128
+     - 1.267
      - V
      - extracted core, schematic others
    * - Model conversion gain
-     - 22.96
-     - 24.17
-     - 24.17
+     - 20.69
+     - 22.52
+     - 23.43
      - dB
      - model
    * - Model gain error against transistors
-     - 0.185
-     - 0.3778
-     - 0.815
+     - 0.02534
+     - 0.08467
+     - 0.1378
      - dB
      - model and extracted core
    * - Model Gm (running stage, drains at IF ground)
-     - 78.61
-     - 79.33
-     - 79.67
+     - 60.87
+     - 66.69
+     - 74.39
      - mS
      - extracted core, schematic others
    * - Model IF load per side, LO running
-     - 324.4
-     - 372.5
-     - 375.1
+     - 326.8
+     - 366.4
+     - 366.4
      - ohm
      - extracted core, schematic others
    * - Model IF pole
-     - 9.963
+     - 9.96
      - 11.95
      - 14.51
      - MHz
      - extracted core, schematic others
    * - Model LO amplitude, t1 - t2 peak
-     - 0.5708
-     - 0.5913
-     - 0.6106
+     - 0.5549
+     - 0.5788
+     - 0.6001
      - V
      - extracted core, schematic others
    * - Model start-up time constant
-     - 34.91
-     - 40.53
-     - 54.26
+     - 34.76
+     - 38.35
+     - 53.44
      - ns
      - extracted core, schematic others
    * - Model detector threshold, t1 - t2 peak
-     - 0.1146
-     - 0.1293
+     - 0.1147
+     - 0.1294
      - 0.1512
      - V
      - schematic
    * - Core alone, band covered beyond 2.400 to 2.4835 GHz
-     - 122.6
-     - 134.3
-     - 164.4
+     - 122.7
+     - 129
+     - 153.1
      - MHz
      - extracted core
 
@@ -336,7 +337,7 @@ that runs in WAIT and SETTLE only.
      - timeout, bias off
      - enable low
 
-The LO starts during BIAS, 130 ns to 205 ns after bias_en (the model
+The LO starts during BIAS, 132 ns to 207 ns after bias_en (the model
 bench's t_delay over the corners in the run named in section 3), because the precharge switches cannot
 hold the pair gates against Cg at the LO. It is nearly full when WAIT
 begins, so ready follows the shortest path of the sequence, 0.6865 us or
@@ -373,10 +374,12 @@ the run named in section 3, and from `make model-sweep` for the last one.
 
 .. figure:: lo2.png
 
-   The LO's second harmonic at rf_in against frequency at each corner: the
-   5 ps tone-free run's harmonic (point) scaled by the AC path from cs to
-   the pin, with 4.80 to 4.97 GHz shaded. lo2_leakage is the worst point of
-   the shaded band.
+   The LO's second harmonic at rf_in at each corner from the h2 bench, with
+   the LO at 2.401 GHz and at 2.483 GHz, against the frequency at which the
+   cure network sees the harmonic at the 5 ps step (4.80 to 4.97 GHz
+   shaded). lo2_leakage is the higher point of each corner, against the
+   row's -60 dBm (solid) and the cure's -63 dBm aim (dashed). Only the two
+   band edges are run.
 
 .. figure:: nf_breakdown.png
 
@@ -393,7 +396,7 @@ the run named in section 3, and from `make model-sweep` for the last one.
 
 .. model sweep table: recorded from make model-sweep
 
-The record of `make model-sweep` on the tt parameters of the run named in section 3 is below. All 31 powers from -70 dBm to -10 dBm in 2 dB steps ran, and none failed. The gain falls by 1 dB near -28 dBm at the pin. This compression comes from the model's limit of the RF current to the stage current alone.
+The record of `make model-sweep` on the tt parameters of the run named in section 3 is below. All 31 powers from -70 dBm to -10 dBm in 2 dB steps ran, and none failed. The gain falls by 1 dB near -27 dBm at the pin. This compression comes from the model's limit of the RF current to the stage current alone.
 
 .. list-table::
    :header-rows: 1
@@ -401,33 +404,33 @@ The record of `make model-sweep` on the tt parameters of the run named in sectio
    * - RF power (dBm)
      - Model conversion gain (dB)
    * - -70
-     - 24.17
+     - 22.52
    * - -50
-     - 24.17
+     - 22.52
    * - -40
-     - 24.10
+     - 22.47
    * - -30
-     - 23.45
+     - 22.00
    * - -28
-     - 23.06
+     - 21.71
    * - -26
-     - 22.51
+     - 21.29
    * - -24
-     - 21.74
+     - 20.69
    * - -22
-     - 20.72
+     - 19.86
    * - -20
-     - 19.45
+     - 18.77
    * - -16
-     - 16.25
+     - 15.88
    * - -10
-     - 10.61
+     - 10.41
 
 .. end of model sweep table
 
 A strong tone pulls the free-running LO, which the model does not show. The
 record below is `make large-signal` (rx at tt with the tone at -45, -40,
--35, -30 and -25 dBm) on the circuit of commit 85acc5e, beside the -50 dBm
+-35, -30 and -25 dBm) on the circuit of commit c531d10, beside the -50 dBm
 point of the run named in section 3. The LO shift is that of the last 100
 LO cycles of each run against the count before the tone.
 
@@ -439,34 +442,34 @@ LO cycles of each run against the count before the tone.
      - IF (MHz)
      - LO shift (ppm)
    * - -50
-     - 23.77
-     - 2.035
-     - -21
+     - 22.43
+     - 2.018
+     - -4
    * - -45
-     - 23.77
-     - 2.080
-     - -47
+     - 22.44
+     - 2.053
+     - -15
    * - -40
-     - 23.78
-     - 2.215
-     - -38
+     - 22.47
+     - 2.163
+     - -102
    * - -35
-     - 23.75
-     - 2.631
-     - -86
+     - 22.49
+     - 2.502
+     - -110
    * - -30
-     - 23.42
-     - 3.924
-     - -468
+     - 22.35
+     - 3.530
+     - -637
    * - -25
-     - 21.68
-     - 8.025
-     - -2736
+     - 21.21
+     - 6.789
+     - -2548
 
-The IF stays within 10 % of 2 MHz up to -45 dBm, and the gain within 1 dB
-of its -50 dBm value up to -30 dBm. At -40 dBm the tone pulls the IF to
-2.2 MHz, and at -25 dBm the gain has fallen by 2 dB and the IF lies at
-8 MHz.
+The IF stays within 10 % of 2 MHz up to -40 dBm, and the gain within 1 dB of
+its -50 dBm value up to -30 dBm. At -35 dBm the tone pulls the IF to
+2.5 MHz, and at -25 dBm the gain has fallen by 1.2 dB and the IF lies at
+6.8 MHz.
 
 6. Layout
 =========
@@ -505,22 +508,22 @@ The specification's limits are these.
      - Worst of the run
    * - Tuning (tuning_low, tuning_high)
      - covers 2.400 to 2.4835 GHz
-     - 2.265 to 2.665 GHz (ss_cold)
+     - 2.266 to 2.648 GHz (ss_cold)
    * - Conversion gain (conversion_gain, receive_typical)
      - at least 18 dB
-     - 22.16 dB (ss_cold)
+     - 20.70 dB (ss_cold)
    * - S11 (input_match)
      - at most -8 dB
-     - -11.40 dB (ff_hot)
+     - -14.19 dB (ss_cold)
    * - DSB noise figure (noise_figure)
      - at most 10 dB
-     - 5.71 dB (ff_hot)
+     - 6.05 dB (ff_hot)
    * - Wake-up to ready (wake_up)
      - at most 2 us
      - 0.6865 us
    * - LO amplitude at ready (ready_amplitude, with mismatch)
      - at least 0.8 of final
-     - 0.991 (tt, mismatch samples)
+     - 0.987 (tt, mismatch samples)
    * - Power-down current (power_down)
      - at most 2 uA
      - 1.48 uA (ff_hot)
@@ -529,7 +532,7 @@ The specification's limits are these.
      - 1.64 mA
    * - Model agreement (model_agreement)
      - within 1.5 dB
-     - 0.82 dB (ss_cold)
+     - 0.14 dB (ff_hot)
    * - Logic bench and reset test (logic_bench, logic_reset)
      - no failure, no unknown output
      - 0 and 0
@@ -541,7 +544,7 @@ The specification's limits are these.
      - -118.2 dBc/Hz (ff_hot, estimate)
    * - LO leakage, stretch (lo_leakage)
      - at most -60 dBm
-     - -83.3 dBm (ff_hot)
+     - -82.5 dBm (ff_hot)
 
 The project's own rows are these.
 
@@ -553,13 +556,13 @@ The project's own rows are these.
      - Worst of the run
    * - Stage current (stage_current)
      - 1.17 to 1.43 mA
-     - 1.275 mA (ss_cold) to 1.384 mA (ff_hot)
+     - 1.273 mA (ss_cold) to 1.382 mA (ff_hot)
    * - Tank-device voltage (tank_voltage, tank_voltage_receive)
      - at most 1.6 V
-     - 1.463 V (ff_hot, start-up)
-   * - LO second harmonic at rf_in, 4.80 to 4.97 GHz (lo2_leakage)
+     - 1.453 V (ff_hot, start-up)
+   * - LO second harmonic at rf_in, LO at both band edges (lo2_leakage)
      - at most -60 dBm
-     - -61.87 dBm (ss_cold)
+     - -71.23 dBm (ss_cold, LO at 2.483 GHz)
 
 The planted faults below are patches that the sign-off applies to a copy of
 the project. In the run named in section 3 each one turned its passing row or
@@ -579,7 +582,7 @@ check into a failing one.
      - the vgp branch switch's gate on vdd instead of en
      - power_down (pd bench)
    * - tests/faults/gate_inductor_decimal.patch
-     - Lg written as 1.35 nH instead of 13.5 nH
+     - Lg written as 1.15 nH instead of 11.5 nH
      - input_match (s11 bench)
    * - tests/faults/pair_drain_strap.patch
      - the first drain finger of each pair unit left off its strap

@@ -147,9 +147,10 @@ def second_harmonic(spec, out):
         run = spec / "h2" / corner
         frequency = [value(run, f"h2_{edge}_ghz") for edge in ("low", "high")]
         level = [value(run, f"lo2_{edge}_dbm") for edge in ("low", "high")]
-        axes.plot(frequency, level, marker="o", label=corner)
+        axes.plot(frequency, level, marker="o", linestyle="none", label=corner)
     axes.axvspan(4.80, 4.97, color="0.9")
     axes.axhline(-60.0, color="k", linewidth=0.8)
+    axes.axhline(-63.0, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("second harmonic as the network sees it (GHz)")
     axes.set_ylabel("power into 50 ohm (dBm)")
     axes.legend(fontsize=6)

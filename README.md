@@ -20,61 +20,80 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 6e925e1 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margin is lo2_leakage at ss_cold (-61.87 dBm against -60 dBm).
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit c531d10 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.453 V against 1.6 V) and the power-down current at ff_hot (1.48 uA against 2 uA).
 
-The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 134.3 MHz, 122.6 MHz and 164.4 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.266 GHz to 2.753 GHz at tt.
+The start-up row is given only where tune has shown the LO settled: the amplitude over the last 10 ns of each run and over 10 ns ending 60 ns earlier agreed within 0.5 %, 1.4 % and 0.6 % at tt, ss_cold and ff_hot (worse of the two runs). The second harmonic is read by h2 with the LO at 2.401 GHz and at 2.483 GHz: -88.4 and -86.2 dBm at tt, -82.1 and -71.2 dBm at ss_cold, -71.3 and -81.3 dBm at ff_hot. At the five crossings it was at most -69.9 dBm (ff_hot_wcs, doc/crossings.rst).
 
-The receive bench also prints two figures without a row. The match at the tone with the LO running (s11_rx_db, from the pin's complex amplitude against the source's EMF) read -17.2 dB, -14.6 dB and -23.5 dB, and the LO's second harmonic at its own frequency (lo2_pin_dbm, before the scaling to the worst frequency of the band) -79.8 dBm, -65.8 dBm and -73.6 dBm at tt, ss_cold and ff_hot.
+The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 129.0 MHz, 122.7 MHz and 153.1 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.271 GHz to 2.738 GHz at tt.
+
+The receive bench also prints the match at the tone with the LO running (s11_rx_db, from the pin's complex amplitude against the source's EMF at the tone frequency read back from the source), which gates nothing: -13.5 dB, -12.1 dB and -17.3 dB at tt, ss_cold and ff_hot.
 
 <!-- results table: written by scripts/results_table.py -->
 | row | figure (bench.name) | limit | unit | tt | ss_cold | ff_hot | samples | netlist |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.254 | 2.265 | 2.224 |  | extracted core, schematic others |
-| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.732 | 2.665 | 2.783 |  | extracted core, schematic others |
-| startup | tune.t_start_us | max 2.0 | us | 0.2508 | 0.2692 | 0.2208 |  | extracted core, schematic others |
-| receive_typical | rx.gain_db | min 18 | dB | 23.77 |  |  |  | extracted core, schematic others |
-| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.035 | 2.004 | 2.01 |  | extracted core, schematic others |
-| conversion_gain | rx.gain_db | min 18 | dB | 23.77 | 22.16 | 23.96 |  | extracted core, schematic others |
-| input_match | s11.s11_db | max -8 | dB | -12.25 | -13.47 | -11.4 |  | extracted core, schematic others |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 4.938 | 5.306 | 5.705 |  | extracted core, schematic others |
-| active_current | rx.idd_ma | max 2.6 | mA | 1.644 |  |  |  | extracted core, schematic others |
-| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -84.87 | -87.97 | -83.35 |  | extracted core, schematic others |
+| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.26 | 2.266 | 2.236 |  | extracted core, schematic others |
+| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.718 | 2.648 | 2.774 |  | extracted core, schematic others |
+| startup | tune.t_start_us | max 2.0 | us | 0.2507 | 0.2714 | 0.2209 |  | extracted core, schematic others |
+| receive_typical | rx.gain_db | min 18 | dB | 22.43 |  |  |  | extracted core, schematic others |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.018 | 2 | 2.012 |  | extracted core, schematic others |
+| conversion_gain | rx.gain_db | min 18 | dB | 22.43 | 20.7 | 23.33 |  | extracted core, schematic others |
+| input_match | s11.s11_db | max -8 | dB | -16.26 | -14.19 | -14.61 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.409 | 5.95 | 6.054 |  | extracted core, schematic others |
+| active_current | rx.idd_ma | max 2.6 | mA | 1.639 |  |  |  | extracted core, schematic others |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -84.13 | -87.34 | -82.53 |  | extracted core, schematic others |
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
-| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.002 | 1.005 | 0.9948 |  | extracted core, schematic others |
-| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9912 to 1.002 | extracted core, schematic others |
-| power_down | pd.idd_ua | max 2.0 | uA | 0.4014 | 0.3555 | 1.484 |  | extracted core, schematic others |
-| model_agreement | model.gain_error_db | max 1.5 | dB | 0.3778 | 0.815 | 0.185 |  | model, against the extracted core |
+| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9946 | 1.001 |  | extracted core, schematic others |
+| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9868 to 1.006 | extracted core, schematic others |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.3943 | 0.3534 | 1.482 |  | extracted core, schematic others |
+| model_agreement | model.gain_error_db | max 1.5 | dB | 0.08467 | 0.02534 | 0.1378 |  | model, against the extracted core |
 | phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -118.8 | -119 | -118.2 |  | extracted core, schematic others |
 | logic_bench | seq.failures | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_reset | seq.unknown_outputs | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_setup_slack | flow.setup_slack_ns | min 0 | ns | 16.61 |  |  |  | routed sequencer, OpenROAD |
 | logic_hold_slack | flow.hold_slack_ns | min 0 | ns | 0.131 |  |  |  | routed sequencer, OpenROAD |
 | logic_route | flow.route_violations | max 0 |  | 0 |  |  |  | routed sequencer, OpenROAD |
-| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.322 | 1.275 | 1.384 |  | extracted core, schematic others |
-| tank_voltage | tune.vmax_v | max 1.6 | V | 1.329 | 1.26 | 1.463 |  | extracted core, schematic others |
-| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.133 | 1.175 | 1.272 |  | extracted core, schematic others |
-| lo2_leakage | rx.lo2_leak_dbm | max -60 | dBm | -74.1 | -61.87 | -66.22 |  | extracted core, schematic others |
+| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.32 | 1.273 | 1.382 |  | extracted core, schematic others |
+| tank_voltage | tune.vmax_v | max 1.6 | V | 1.326 | 1.257 | 1.453 |  | extracted core, schematic others |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.128 | 1.168 | 1.267 |  | extracted core, schematic others |
+| lo2_leakage | h2.lo2_leak_dbm | max -60 | dBm | -86.18 | -71.23 | -71.35 |  | extracted core, schematic others |
 <!-- end of results table -->
 
 ### CI time
 
-The same run took 37 minutes on 8 cores and 181.6 CPU-minutes in all, as `time` printed for the whole of `.ci/run`, with only short scripts beside it. scripts/bench_times.py printed the minutes of each run of the specification below. The fault runs, which it does not list, were timed with the same script on their run folders. The budget is that of the architecture's CI-time section (200 CPU-minutes in all, at most 15 minutes for any run).
+CI time is counted in Y, the CPU time of the receive bench rx at tt of commit 0fb3af7 on the same machine. `make rx` in a checkout of that commit took 5.4 minutes of one core on the 8-core machine of the runs here, and `make test` passes that figure to scripts/bench_times.py (YARDSTICK in the Makefile), which prints every run of both configurations and of the planted faults in minutes and in Y. The budget of the architecture's CI-time section is 12 Y for the whole, and 1.2 Y for any run.
 
-| bench | runs | minutes per run, this run | minutes, this run | revision 2 | budget |
+The clean-clone run of commit c531d10 took 12 minutes of wall time on 8 cores and 66.3 user minutes, as `time` printed for the whole of `.ci/run`. bench_times printed 12.14 Y for the whole, 0.14 Y over the budget, and 0.78 Y for the longest run, rx at ff_hot. The first clean-clone run of this revision, commit 6dfbee5, printed 13.15 Y, with the same rx deck 0.80 to 0.88 Y a run against 0.73 to 0.78 Y here, so a run's time moves by about a tenth from one whole run to the next.
+
+| bench | runs | Y per run | Y, c531d10 | Y, 6dfbee5 | Y, 0fb3af7 |
 |---|---|---|---|---|---|
-| rx | 3 | 12.2 to 13.0 | 37.4 | 31.6 | 33 |
-| tune | 3 | 8.8 to 11.2 | 29.1 | 28.4 | 24 |
-| nf | 3 | 4.0 to 4.4 | 12.7 | 12.8 | 14 |
-| wake | 3 + 5 samples | 3.4 to 4.7 | 36.2 | 35.8 | 37 |
-| pd, s11, op | 9 | 0 to 2.9 | 9.7 | 11.8 | 12 |
-| model | 3 | 10.2 to 11.3 | 32.6 | 18.7 | 19 |
-| pn | 3 | 0.9 | 2.7 | 2.7 | 3 |
-| five faults (op, pd, seq, s11, LVS) | 11 | 0 to 3.0 | 10.9 | 9.1 | 10 |
-| flow and seq | 2 | 0 to 3.0 | 3.0 | 2.8 | 3 |
-| core (extracted), with DRC, LVS and extraction | 3 | 3.3 to 3.6 | 10.5 | 9.6 | 10 |
-| total | | | 184.8 | 163.5 | 200 |
+| wake | 3 + 5 samples | 0.28 to 0.35 | 2.44 | 2.44 | 2.9 |
+| rx | 3 | 0.73 to 0.78 | 2.27 | 2.54 | 3.0 |
+| model | 3 | 0.70 to 0.72 | 2.14 | 2.45 | 2.4 |
+| h2 | 3 | 0.31 to 0.35 | 0.97 | 1.12 | |
+| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.27 | 0.95 | 0.93 | 0.9 |
+| tune | 3 | 0.24 to 0.32 | 0.82 | 1.01 | 2.4 |
+| nf | 3 | 0.24 to 0.27 | 0.77 | 0.95 | 1.1 |
+| pd | 3 | 0.21 to 0.25 | 0.67 | 0.62 | 0.9 |
+| core (extracted) | 3 | 0.09 to 0.11 | 0.29 | 0.28 | 0.9 with DRC, LVS, extraction |
+| flow | 1 | 0.29 | 0.29 | 0.30 | |
+| pn | 3 | 0.09 | 0.27 | 0.23 | |
+| s11, op, seq | 7 | 0 to 0.07 | 0.20 | 0.21 | |
+| total | | | 12.14 | 13.15 | 15.6 |
 
-The whole is within its 200 CPU-minutes, and the longest run, rx at ff_hot, took 13.0 minutes. rx now adds its 150 ns second-harmonic run at 5 ps (about 1.5 minutes), and the model bench its two transients of the running stage (about 4.5 minutes), so rx and the model bench take more than their own shares of the budget, which the smaller benches make up. rx, nf and the model bench run their receive transients at a 20 ps step; at tt rx read the gain within 0.01 dB of a 16 ps run and nf the noise figure within 0.013 dB of a 10 ps run (`signoff sim` at tt against the clean-clone run of commit 348ddbc).
+The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it.
+
+| bench | change | figures against the finer or longer run |
+|---|---|---|
+| tune | 18 ps instead of 5 ps, 450 ns and 420 ns with the settling proof | f_low and f_high within 0.083 % of a 2 ps run at tt and within 0.081 % of 5 ps runs at ss_cold and ff_hot |
+| core | 18 ps with trtol = 1000 instead of 5 ps | 2271.0 and 2738.0 MHz against 2269.7 and 2738.7 MHz at tt |
+| rx | second-harmonic run dropped, 25 ps instead of 20 ps | gain 0.03 dB and 0.05 dB lower at tt and ss_cold, S11 at the tone within 0.06 dB |
+| h2 | two 125 ns runs at 5 ps | within 0.07 dB of 150 ns runs at tt, ss_cold and ff_hot |
+| model | receive runs of one IF cycle from 150 ns, 25 ps | gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt, ss_cold) |
+| nf | receive run of one IF cycle from 150 ns | nf_dsb_db within 0.011 dB of the 1.11 us run at every corner |
+| wake | four clock cycles after each ready instead of sixteen, first enable at 37.5 ns | t_ready_us unchanged, ready_amplitude within 0.3 % at tt and ss_cold |
+| pd | 286.25 ns, mean over the 8 cycles after the first clock edge | idd_ua within 0.6 % of the 500 ns run at tt and ff_hot |
+
+Three sets of cuts were recorded against the 12 Y budget: the changes above without h2's shorter run and the model bench's 25 ps (13.15 Y, commit 6dfbee5); trials that were rejected, wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds) and pd with trapezoidal integration (slower); and h2's 125 ns runs with the model bench at 25 ps (12.14 Y). The budget is therefore listed in signoff/pending as ci_time with that figure.
 
 ### Open items
 
@@ -83,6 +102,8 @@ signoff/pending holds the items below, as CI prints them.
 | key | item |
 |---|---|
 | drawn_blocks | the bias, the IF path and the detector are still schematics, to be drawn with a row each as the architecture's layout section plans (design review R17) |
+| quadrature_version | the quadrature version (two cores on one tank) is not built yet; its locked limits are copied and have no configuration |
+| ci_time | the whole of CI printed 12.14 Y against the 12 Y budget after three recorded sets of cuts |
 | seq_gds_fill | the routed sequencer's GDS has no metal fill, so the stock flow's DRC reports 15 density and fill items |
 | tool_netlist_label | signoff prints the applmv rows as "on the schematic" although the core is simulated as its extraction |
 
@@ -154,7 +175,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | item | architecture | here | reason |
 |---|---|---|---|
 | varactors | MOS varactors | PMOS in accumulation, well at vtune | NMOS inversion varactors moved the LO by 380 MHz in 0.1 V of vtune |
-| tank | L and varactors | adds 0.95 pF of cap_cmim per side | centres the band on L/2 = 2 nH, which keeps the swing near 0.3 V |
+| tank | L and varactors | adds 0.95 pF of cap_cmim per side | centres the band on L/2 = 1.94 nH with its coil capacitance, which keeps the swing near 0.3 V |
 | rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
 | precharge switch | lmv_core port pre | PMOS with its gate on pre_b, from an inverter in applmv_front; lmv_core gains a vdd port for its well | vgp sits near vdd, where an NMOS switch does not conduct |
 | precharge and start | the precharge also starts the oscillator at a defined time | the LO starts during BIAS, about 200 ns after bias_en | Cg is 13 ohm at the LO against a switch of a few kilo-ohm, so a closed switch cannot hold the gates (doc/failures.rst, 11) |
