@@ -188,7 +188,9 @@ The circuit departs from the architecture in the points below, each for the reas
 | common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
-| integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx 25 ps, nf and model 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
+| integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx and model 25 ps, nf 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
+| h2 LO placement | the vtune search places the LO at 2.401 GHz and at 2.483 GHz | the search places the small-signal resonance 1.2 % below the target, and each run counts the LO at 25 ns and 40 ns and moves vtune twice by the search's slope; the target is where the 5 ps step makes the cure network see the harmonic at twice the band edge, so the LO itself lies 0.14 % below the edge | the running LO's ratio to the small-signal resonance moves with the corner and the cure, and the trapezoidal rule answers a network 0.19 % high at 4.8 GHz and 5 ps (doc/failures.rst, 25) |
+| pd run | 0.5 us, mean over the last 8 clock cycles | 286.25 ns, mean over the 8 cycles after the first clock edge | the same figure within 0.6 % at tt and ff_hot in a little over half the time points |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
