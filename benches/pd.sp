@@ -46,7 +46,11 @@ Ren        en_src   enable   100
 Xdut vdd 0 rf_in if_p if_n vtune ibias clk rst_n enable ready timeout t1 t2 p1 p2
 +    applmv
 
-.options method=gear reltol=1e-4
+* The sequencer's kit cells make each step costly, and the default trtol
+* rejected a quarter of the steps at the clock edges. trtol = 20 read idd_ua
+* 0.3888 and 1.4745 uA against 0.3943 and 1.4820 uA at tt and ff_hot with
+* about two thirds of the Newton iterations.
+.options method=gear reltol=1e-4 trtol=20
 
 .control
 save i(vdd_src) i(vbench) v(vdd_in) v(ready) v(timeout) v(xdut.bias_en) v(xdut.det_en)
