@@ -104,7 +104,7 @@ specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
 
-Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit c531d10.
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 11cd963.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,9 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - mA
      - extracted core, schematic others
    * - Supply and reference current, power-down
-     - 0.3534
-     - 0.3943
-     - 1.482
+     - 0.3435
+     - 0.3888
+     - 1.474
      - uA
      - extracted core, schematic others, sequencer as kit cells
    * - LO at vtune = 0.1 V
@@ -526,7 +526,7 @@ The specification's limits are these.
      - 0.987 (tt, mismatch samples)
    * - Power-down current (power_down)
      - at most 2 uA
-     - 1.48 uA (ff_hot)
+     - 1.47 uA (ff_hot)
    * - Active current (active_current, tt)
      - at most 2.6 mA
      - 1.64 mA

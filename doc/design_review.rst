@@ -315,8 +315,9 @@ The findings are listed in the order of the review.
        blocks or the quadrature version.
      - high
      - CI is counted in Y, the CPU time of rx at tt of commit 0fb3af7.
-       tune, the model bench, wake and pd were shortened where a finer or
-       longer run showed the figure unchanged, and rx lost its
-       second-harmonic run.
+       tune, core, rx, nf, the model bench, wake and pd were shortened or
+       run at a coarser step where a finer or longer run showed their
+       figures kept, and rx lost its second-harmonic run.
      - scripts/bench_times.py prints every run and the whole in Y in the
-       CI log; the README lists them against 12 Y.
+       CI log; the clean-clone run of commit 11cd963 printed 11.65 Y, and
+       the README lists each bench against 12 Y.

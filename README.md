@@ -20,7 +20,7 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit c531d10 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.453 V against 1.6 V) and the power-down current at ff_hot (1.48 uA against 2 uA).
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 11cd963 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.453 V against 1.6 V) and the power-down current at ff_hot (1.47 uA against 2 uA).
 
 The start-up row is given only where tune has shown the LO settled: the amplitude over the last 10 ns of each run and over 10 ns ending 60 ns earlier agreed within 0.5 %, 1.4 % and 0.6 % at tt, ss_cold and ff_hot (worse of the two runs). The second harmonic is read by h2 with the LO at 2.401 GHz and at 2.483 GHz: -88.4 and -86.2 dBm at tt, -82.1 and -71.2 dBm at ss_cold, -71.3 and -81.3 dBm at ff_hot. At the five crossings it was at most -69.9 dBm (ff_hot_wcs, doc/crossings.rst).
 
@@ -44,7 +44,7 @@ The receive bench also prints the match at the tone with the LO running (s11_rx_
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
 | ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9946 | 1.001 |  | extracted core, schematic others |
 | ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9868 to 1.006 | extracted core, schematic others |
-| power_down | pd.idd_ua | max 2.0 | uA | 0.3943 | 0.3534 | 1.482 |  | extracted core, schematic others |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.3888 | 0.3435 | 1.474 |  | extracted core, schematic others |
 | model_agreement | model.gain_error_db | max 1.5 | dB | 0.08467 | 0.02534 | 0.1378 |  | model, against the extracted core |
 | phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -118.8 | -119 | -118.2 |  | extracted core, schematic others |
 | logic_bench | seq.failures | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
@@ -62,23 +62,23 @@ The receive bench also prints the match at the tone with the LO running (s11_rx_
 
 CI time is counted in Y, the CPU time of the receive bench rx at tt of commit 0fb3af7 on the same machine. `make rx` in a checkout of that commit took 5.4 minutes of one core on the 8-core machine of the runs here, and `make test` passes that figure to scripts/bench_times.py (YARDSTICK in the Makefile), which prints every run of both configurations and of the planted faults in minutes and in Y. The budget of the architecture's CI-time section is 12 Y for the whole, and 1.2 Y for any run.
 
-The clean-clone run of commit c531d10 took 12 minutes of wall time on 8 cores and 66.3 user minutes, as `time` printed for the whole of `.ci/run`. bench_times printed 12.14 Y for the whole, 0.14 Y over the budget, and 0.78 Y for the longest run, rx at ff_hot. The first clean-clone run of this revision, commit 6dfbee5, printed 13.15 Y, with the same rx deck 0.80 to 0.88 Y a run against 0.73 to 0.78 Y here, so a run's time moves by about a tenth from one whole run to the next.
+The clean-clone run of commit 11cd963 took 11 minutes of wall time on 8 cores and 63.8 user minutes, as `time` printed for the whole of `.ci/run`. bench_times printed 11.65 Y for the whole, within the 12 Y budget, and 0.83 Y for the longest run, rx at ff_hot. Two earlier clean-clone runs of this revision printed 13.15 Y (commit 6dfbee5) and 12.14 Y (commit c531d10). The same rx deck took 0.73 to 0.88 Y a run over the three, so a run's time moves by about a tenth from one whole run to the next.
 
-| bench | runs | Y per run | Y, c531d10 | Y, 6dfbee5 | Y, 0fb3af7 |
-|---|---|---|---|---|---|
-| wake | 3 + 5 samples | 0.28 to 0.35 | 2.44 | 2.44 | 2.9 |
-| rx | 3 | 0.73 to 0.78 | 2.27 | 2.54 | 3.0 |
-| model | 3 | 0.70 to 0.72 | 2.14 | 2.45 | 2.4 |
-| h2 | 3 | 0.31 to 0.35 | 0.97 | 1.12 | |
-| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.27 | 0.95 | 0.93 | 0.9 |
-| tune | 3 | 0.24 to 0.32 | 0.82 | 1.01 | 2.4 |
-| nf | 3 | 0.24 to 0.27 | 0.77 | 0.95 | 1.1 |
-| pd | 3 | 0.21 to 0.25 | 0.67 | 0.62 | 0.9 |
-| core (extracted) | 3 | 0.09 to 0.11 | 0.29 | 0.28 | 0.9 with DRC, LVS, extraction |
-| flow | 1 | 0.29 | 0.29 | 0.30 | |
-| pn | 3 | 0.09 | 0.27 | 0.23 | |
-| s11, op, seq | 7 | 0 to 0.07 | 0.20 | 0.21 | |
-| total | | | 12.14 | 13.15 | 15.6 |
+| bench | runs | Y per run | Y, 11cd963 | Y, c531d10 | Y, 6dfbee5 | Y, 0fb3af7 |
+|---|---|---|---|---|---|---|
+| rx | 3 | 0.77 to 0.83 | 2.39 | 2.27 | 2.54 | 3.0 |
+| wake | 3 + 5 samples | 0.25 to 0.32 | 2.19 | 2.44 | 2.44 | 2.9 |
+| model | 3 | 0.69 to 0.74 | 2.16 | 2.14 | 2.45 | 2.4 |
+| h2 | 3 | 0.32 to 0.37 | 1.02 | 0.97 | 1.12 | |
+| tune | 3 | 0.31 to 0.36 | 1.00 | 0.82 | 1.01 | 2.4 |
+| nf | 3 | 0.24 to 0.34 | 0.88 | 0.77 | 0.95 | 1.1 |
+| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.15 | 0.63 | 0.95 | 0.93 | 0.9 |
+| pd | 3 | 0.11 to 0.12 | 0.34 | 0.67 | 0.62 | 0.9 |
+| flow | 1 | 0.29 | 0.29 | 0.29 | 0.30 | |
+| core (extracted) | 3 | 0.09 to 0.10 | 0.28 | 0.29 | 0.28 | 0.9 with DRC, LVS, extraction |
+| s11, op, seq | 7 | 0 to 0.09 | 0.25 | 0.20 | 0.21 | |
+| pn | 3 | 0.07 | 0.21 | 0.27 | 0.23 | |
+| total | | | 11.65 | 12.14 | 13.15 | 15.6 |
 
 The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it.
 
@@ -91,9 +91,9 @@ The column of commit 0fb3af7 is the architecture's account of that commit's run.
 | model | receive runs of one IF cycle from 150 ns, 25 ps | gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt, ss_cold) |
 | nf | receive run of one IF cycle from 150 ns | nf_dsb_db within 0.011 dB of the 1.11 us run at every corner |
 | wake | four clock cycles after each ready instead of sixteen, first enable at 37.5 ns | t_ready_us unchanged, ready_amplitude within 0.3 % at tt and ss_cold |
-| pd | 286.25 ns, mean over the 8 cycles after the first clock edge | idd_ua within 0.6 % of the 500 ns run at tt and ff_hot |
+| pd | 286.25 ns, mean over the 8 cycles after the first clock edge, trtol = 20 | idd_ua within 0.6 % of the 500 ns run at tt and ff_hot, and with trtol = 20 within 1.4 % of the default trtol |
 
-Three sets of cuts were recorded against the 12 Y budget: the changes above without h2's shorter run and the model bench's 25 ps (13.15 Y, commit 6dfbee5); trials that were rejected, wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds) and pd with trapezoidal integration (slower); and h2's 125 ns runs with the model bench at 25 ps (12.14 Y). The budget is therefore listed in signoff/pending as ci_time with that figure.
+The cuts came in three steps, each followed by a clean-clone run. The first held the changes above without h2's shorter run, the model bench's 25 ps and pd's trtol (13.15 Y), the second added h2's shorter run and the model bench's 25 ps (12.14 Y), and the third pd's trtol (11.65 Y). Trials that were rejected: wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds) and pd with trapezoidal integration (slower).
 
 ### Open items
 
@@ -103,7 +103,6 @@ signoff/pending holds the items below, as CI prints them.
 |---|---|
 | drawn_blocks | the bias, the IF path and the detector are still schematics, to be drawn with a row each as the architecture's layout section plans (design review R17) |
 | quadrature_version | the quadrature version (two cores on one tank) is not built yet; its locked limits are copied and have no configuration |
-| ci_time | the whole of CI printed 12.14 Y against the 12 Y budget after three recorded sets of cuts |
 | seq_gds_fill | the routed sequencer's GDS has no metal fill, so the stock flow's DRC reports 15 density and fill items |
 | tool_netlist_label | signoff prints the applmv rows as "on the schematic" although the core is simulated as its extraction |
 
