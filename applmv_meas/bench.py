@@ -680,8 +680,7 @@ def receive_run(directory, header, netlist, text, prefix, title):
         vtune=vtune, ksigma=ksigma, kick_ns=KICK_SPAN * 1e9, kick_sources=kick_sources(KICK_SEED),
         t_tone_ns=T_TONE * 1e9, t_tone=T_TONE,
         t_stop=T_WINDOW + IF_CYCLES / (IF_LOW * F_IF), step=STEP,
-        step_ps=STEP * 1e12, t_lo_start=t_lo_start, rises=LO_CYCLES + 1, cycles=LO_CYCLES,
-        f_if=F_IF, a_emf=a_emf,
+        step_ps=STEP * 1e12, t_lo_start=t_lo_start, rises=LO_CYCLES + 1,
         tone_set=tone_set(a_emf, f"{prefix}_tone.txt"))
     run_ngspice(directory, deck, f"{prefix}_gain")
     f_rf = printed_value(directory / f"{prefix}_tone.txt", "f_rf")

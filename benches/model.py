@@ -434,10 +434,10 @@ def tone_run(directory, template, name, saved, includes_text, receive, t_stop):
     deck = template.format(
         includes=includes_text, supplies=SUPPLIES, vtune=receive["vtune"],
         ksigma=receive["ksigma"], kick_sources=kick_sources(KICK_SEED), l_short_uh=L_SHORT * 1e6,
-        c_short_nf=c_short() * 1e9, f_if=F_IF, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
+        c_short_nf=c_short() * 1e9, f_if_mhz=F_IF * 1e-6, t_tone=T_TONE,
         t_tone_ns=T_TONE * 1e9, t_lo_start=T_TONE - 1.15 * LO_CYCLES / F_BAND,
-        rises=LO_CYCLES + 2, cycles=LO_CYCLES, a_emf=2.0 * dbm_to_peak_volts(P_TONE_DBM),
-        step=RECEIVE_STEP, t_stop=t_stop, name=name, saved=" ".join(saved),
+        rises=LO_CYCLES + 2, cycles=LO_CYCLES, step=RECEIVE_STEP, t_stop=t_stop, name=name,
+        saved=" ".join(saved),
         tone_set=tone_set(2.0 * dbm_to_peak_volts(P_TONE_DBM), f"{name}_tone.txt"))
     run_ngspice(directory, deck, name)
     f_rf = printed_value(directory / f"{name}_tone.txt", "f_rf")
