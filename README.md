@@ -80,7 +80,7 @@ The clean-clone run of commit 11cd963 took 11 minutes of wall time on 8 cores an
 | pn | 3 | 0.07 | 0.21 | 0.27 | 0.23 | |
 | total | | | 11.65 | 12.14 | 13.15 | 15.6 |
 
-The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it.
+The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it. The comparisons are `signoff sim` runs of one bench at one corner. Those of tune, of pd's length, of wake and of the model bench's windows were run on the netlist of commit 0fb3af7, before the inductor model changed; the others on the netlist of this revision. pd's trtol was compared by re-running the decks of the clean-clone run of commit c531d10 by hand with the option added.
 
 | bench | change | figures against the finer or longer run |
 |---|---|---|
@@ -183,13 +183,13 @@ The circuit departs from the architecture in the points below, each for the reas
 | LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
 | second-harmonic cure | a low-impedance trap far below its coil's self-resonance, or staggered resonators, preferred to a high-impedance trap near it | a tail filter of 3 nH parallel 0.34 pF between md and cs (open near 4.94 GHz) and a trap of 7 nH series 0.08 pF from md to vss (near 4.80 GHz, coil self-resonance 6.9 GHz) | a low-impedance trap of 2 nH and 0.47 pF took the harmonic under -80 dBm but 5.4 dB of conversion gain, to 17.0 dB at ss_cold, because in the running mixer every capacitance at md takes RF current; the filter's larger coil carries most of the rejection and the trap's capacitor stays small (datasheet, section 8, and doc/failures.rst, 24) |
-| gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 11.5 nH, L/2 = 1.94 nH | the coils' own capacitance lowers the input resonance and the band; with 13.5 nH the frozen states read -8.05 dB at ss_cold |
+| gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 11.5 nH, L/2 = 1.94 nH | the coils' own capacitance lowers the input resonance and the band; with 13.5 nH the frozen states read -8.05 dB at ss_cold (s11 in a copy, datasheet, section 8) |
 | common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
 | integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx and model 25 ps, nf 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | h2 LO placement | the vtune search places the LO at 2.401 GHz and at 2.483 GHz | the search places the small-signal resonance 1.2 % below the target, and each run counts the LO at 25 ns and 40 ns and moves vtune twice by the search's slope; the target is where the 5 ps step makes the cure network see the harmonic at twice the band edge, so the LO itself lies 0.14 % below the edge | the running LO's ratio to the small-signal resonance moves with the corner and the cure, and the trapezoidal rule answers a network 0.19 % high at 4.8 GHz and 5 ps (doc/failures.rst, 25) |
-| pd run | 0.5 us, mean over the last 8 clock cycles | 286.25 ns, mean over the 8 cycles after the first clock edge | the same figure within 0.6 % at tt and ff_hot in a little over half the time points |
+| pd run | 0.5 us, mean over the last 8 clock cycles | 286.25 ns, mean over the 8 cycles after the first clock edge | the same figure within 0.6 % at tt and ff_hot in a little over half the time points (pd runs on the netlist of commit 0fb3af7) |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
 | rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
