@@ -140,7 +140,8 @@ def cancelled_netlist(text):
     Each one takes the device's gate-source voltage through a 1 s high-pass,
     so the operating point is untouched, and drives the drain with the
     opposite of gm times that voltage once its gain is set from the
-    operating point. Returns the netlist and the pair devices.
+    operating point. The gm of a device with m counts every copy. Returns
+    the netlist and the pair devices.
     """
     lines, start, end = core_block(text)
     added = ["* pair transconductance cancelled at AC"]
@@ -155,10 +156,6 @@ def cancelled_netlist(text):
             continue
         if instance_model(fields) != "sg13_lv_nmos":
             raise BenchError(f"lmv_core: pair device {fields[0]} is not sg13_lv_nmos")
-        for field in fields:
-            key, _, value = field.lower().partition("=")
-            if key == "m" and value not in ("1", "1.0"):
-                raise BenchError(f"lmv_core: pair device {fields[0]} has a multiplier")
         gate = nets[1]
         drain = PAIR_GATES[gate]
         source = nets[2] if nets[0] == drain else nets[0]

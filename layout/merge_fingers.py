@@ -4,15 +4,18 @@
 # ==============================================================================
 # Magic extracts every finger as its own device, about 400 in the core, and
 # each costs a PSP evaluation at every time point. Fingers that share their
-# nets, model and length are written as one device with the summed width,
-# junction areas and perimeters and ng set to the finger count. Wiring
-# capacitances and every other line are kept as they are.
+# nets, model, width and length are written as one finger with m set to their
+# count and the mean of their junction areas and perimeters, which is the
+# same circuit. ng stays 1, because the kit's models divide the outer fringe
+# capacitance by ng: a device of ng = 72 carries the fringe of one finger.
+# Wiring capacitances and every other line are kept as they are.
 import re
 import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos)\s+(.*)$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -43,20 +46,22 @@ def merge(lines):
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         given = parameters(rest)
-        for key in SUMMED + ("l",):
+        for key in JUNCTION + ("w", "l"):
             if key not in given:
                 raise ValueError(f"merge_fingers: {name} has no {key}")
-        key = (model, gate, bulk, given["l"], frozenset((drain, source)))
+        for key in ("ng", "m"):
+            if key in given and value(given[key]) != 1:
+                raise ValueError(f"merge_fingers: {name} is not a single finger ({key}={given[key]})")
+        key = (model, gate, bulk, value(given["w"]), value(given["l"]), frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate,
                            "bulk": bulk, "model": model, "given": given, "count": 0,
-                           "sums": dict.fromkeys(SUMMED, 0.0)}
+                           "sums": dict.fromkeys(JUNCTION, 0.0)}
             order.append(key)
         group = groups[key]
         swapped = drain != group["drain"]
-        for item in SUMMED:
-            target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) if swapped else item
-            group["sums"][target] += value(given[item])
+        for item in JUNCTION:
+            group["sums"][SWAPPED[item] if swapped else item] += value(given[item])
         group["count"] += 1
 
     merged = []
@@ -66,9 +71,10 @@ def merge(lines):
             continue
         group = groups[entry]
         given = OrderedDict(group["given"])
-        for item in SUMMED:
-            given[item] = f"{group['sums'][item]:.6g}"
-        given["ng"] = str(group["count"])
+        for item in JUNCTION:
+            given[item] = f"{group['sums'][item] / group['count']:.6g}"
+        given["ng"] = "1"
+        given["m"] = str(group["count"])
         words = " ".join(f"{key}={number}" for key, number in given.items())
         merged.append(f"{group['name']} {group['drain']} {group['gate']} {group['source']} "
                       f"{group['bulk']} {group['model']} {words}")
