@@ -72,7 +72,7 @@ clean:
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-CROSSINGS        := ss_hot,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
+CROSSINGS        := ss_hot,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := op s11 h2
 
 .PHONY: crossings
@@ -82,3 +82,19 @@ crossings: rtl-cosim rtl-synth layout
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv \
 	  crossings/applmv.toml $(subst $(comma), ,$(CROSSINGS)) > $(BUILD)/crossings_table.rst
 	$(PYTHON) scripts/bench_times.py --yardstick $(YARDSTICK) $(BUILD)/signoff/crossings
+
+# ------------------------------------------------------------------------------
+# Receive with the LO at the band edges, outside CI
+# ------------------------------------------------------------------------------
+# The running LO sits 0.7 % to 2.1 % above the small-signal resonance that
+# the vtune search places, so these targets put it at or just outside each
+# edge at every corner and crossing. The record fails unless each has both.
+BAND_EDGE_CORNERS   := tt,ss_cold,ff_hot,$(CROSSINGS)
+BAND_EDGE_RESONANCE ?= 2.345g,2.472g
+
+.PHONY: band-edges
+band-edges: rtl-cosim rtl-synth layout
+	-signoff sim crossings/applmv.toml rx --corner $(BAND_EDGE_CORNERS) --samples 0 \
+	  --at f_resonance=$(BAND_EDGE_RESONANCE) --out $(BUILD)/signoff/band_edges > $(BUILD)/band_edges.log 2>&1
+	$(PYTHON) scripts/band_edges.py $(BUILD)/signoff/band_edges $(BUILD)/band_edges/band_edges.csv \
+	  $(BAND_EDGE_CORNERS)

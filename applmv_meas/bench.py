@@ -25,18 +25,17 @@ F_IF          = 2e6
 # so the search puts the resonance 1.2 % below the band centre, 2.442 GHz.
 F_BAND        = 2.413e9
 P_TONE_DBM    = -50.0
-T_TONE        = 100e-9      # tone switched on, end of the tone-free part
+T_TONE        = 150e-9      # tone switched on, end of the tone-free part
 LO_CYCLES     = 100
 # The gain is fitted over one IF cycle from the time the stage has settled,
-# and the run ends where a window at the lowest IF still fits. Against the
-# FFT of 1 us from 110 ns in the 1.11 us runs of a5fc415 (signoff sim nf,
-# 20 ps step), nf_dsb_db read 5.409 dB against 5.398 dB at tt, 5.950 dB
-# against 5.957 dB at ss_cold and 6.054 dB against 6.053 dB at ff_hot, and
-# the gain 22.428 dB against 22.445 dB, 20.751 dB against 20.735 dB and
-# 23.310 dB against 23.319 dB. The pin share, the output-over-drain ratio
-# and the mean RL drop moved by less than 0.2 %, and the gate's LO amplitude
-# is read before the tone. From 130 ns the gain read 0.07 dB lower at tt.
-T_WINDOW      = 150e-9      # the stage has settled, IF window start
+# and the run ends where a window at the lowest IF still fits. The LO is
+# counted just before the tone at 150 ns, because at ss_cold it still rises
+# by about 0.2 MHz between 60 ns and 120 ns. Against a window of two IF
+# cycles from 400 ns (signoff sim nf, 20 ps step), nf_dsb_db read 6.123 dB
+# against 6.120 dB at tt and 6.606 dB against 6.603 dB at ss_cold, and the
+# gain 21.885 dB against 21.893 dB and 20.383 dB against 20.387 dB. The gate's
+# LO amplitude is read before the tone.
+T_WINDOW      = 200e-9      # the stage has settled, IF window start
 IF_CYCLES     = 1           # IF cycles in the window
 IF_LOW        = 0.9         # lowest IF the run holds a window for, of F_IF
 STEP          = 20e-12

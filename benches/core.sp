@@ -36,7 +36,7 @@ Xbias      ibias en en_b g vgp nb_buf nb_det vdd 0 bias
 Xlt1       vdd      t1       0  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
 Xlt2       vdd      t2       0  inductor  l=1.94n q=12.5 turns=3 width=21u diameter=243u
 Xls        s        0        0  inductor  l=1n    q=12.5 turns=2 width=29u diameter=247u
-Xlg        rf_in    gin      0  inductor  l=11.5n q=12.5 turns=6 width=9u  diameter=290u
+Xlg        rf_in    gin      0  inductor  l=9.3n  q=12.5 turns=5 width=10u diameter=302u
 Cblk       gin      g        3p
 Xltail     md       cs       0  inductor  l=3n    q=12.5 turns=3 width=17u diameter=276u
 XCtail     md       cs       cap_cmim  w=14.9u  l=14.9u

@@ -50,20 +50,18 @@ IF_STOP        = 300e6
 # Transistor gain run
 # ------------------------------------------------------------------------------
 # The gain and Gm runs hold one IF cycle from the time the stage has settled,
-# and the IF load run one from when the LO has. In the records of the tt run
-# of 0fb3af7, the gain from 150 ns read 23.733 dB against 23.752 dB from
-# 400 ns, and Gm from 150 ns 79.71 mS against 79.75 mS from 250 ns. At ss_cold
-# they read 22.104 dB against 22.099 dB, and 79.44 mS against 79.56 mS from
-# 200 ns. At ss_cold the LO still rises by 0.1 MHz after its count before the
-# tone, so the IF lands near 1.89 MHz. At 30 ps gain_error_db read 0.08 dB
-# higher at tt and the runs took as long. At 40 ps the transistor gain fell by
-# 0.54 dB, Gm rose by 3.7 % and the load fell by 7.2 %, about 0.2 dB on
-# gain_error_db. 25 ps, for these runs and the start-up run, read
+# and the IF load run one from when the LO has. Against two IF cycles from
+# 400 ns, the transistor gain from 200 ns read 21.897 dB against 21.911 dB at
+# tt and 20.344 dB against 20.350 dB at ss_cold, and Gm 62.15 mS against
+# 62.07 mS and 56.80 mS against 56.71 mS (gain_error_db 0.087 and 0.020 dB
+# against 0.063 and 0.040 dB). At 30 ps gain_error_db read 0.08 dB higher at
+# tt in the runs of 0fb3af7 and took as long, and at 40 ps the transistor
+# gain fell by 0.54 dB. 25 ps, for these runs and the start-up run, read
 # gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt,
-# ss_cold), Gm and the load within 1.1 % and tau_start within 3.6 %, in
-# about five sixths of the time.
+# ss_cold, runs of c531d10), Gm and the load within 1.1 % and tau_start within
+# 3.6 %, in about five sixths of the time.
 RECEIVE_STEP   = 25e-12
-T_WINDOW       = 150e-9       # the stage has settled, IF window start
+T_WINDOW       = 200e-9       # the stage has settled, IF window start
 GAIN_CYCLES    = 1            # IF cycles in the window
 IF_LOW         = 0.9          # lowest IF the runs hold a window for, of F_IF
 
@@ -71,7 +69,7 @@ IF_LOW         = 0.9          # lowest IF the runs hold a window for, of F_IF
 # Gm run
 # ------------------------------------------------------------------------------
 L_SHORT        = 1e-6         # IF short between the drains, series with C_SHORT
-T_GM           = 150e-9       # the stage has settled, IF window start
+T_GM           = 200e-9       # the stage has settled, IF window start
 GM_CYCLES      = 1            # IF cycles in the window
 GM_LO_CYCLES   = 1000         # LO cycles counted in the window
 

@@ -87,7 +87,7 @@ unit rl_unit    rppd [dict create w 2 l 3.5 bar 0 guard 0 doports 0]
 unit rg_unit    rppd [dict create w 0.5 l 72.5 bar 0 guard 0 doports 0]
 unit cg_unit    cap_cmim [dict create w 29 l 29 nx 2 ny 2 doports 0]
 unit cc_unit    cap_cmim [dict create w 18 l 18 nx 2 ny 2 doports 0]
-unit ct_unit    cap_cmim [dict create w 25 l 25 doports 0]
+unit ct_unit    cap_cmim [dict create w 24 l 24 doports 0]
 unit cex_unit   cap_cmim [dict create w 9 l 9 doports 0]
 
 load lmv_core
@@ -221,7 +221,7 @@ both {
   # Ct: top plate on the tank, bottom plate on vss
   place ct_unit [at 107.0] -30.0
   hwire m6 -30.0 [at 107.0] [at 142.5] 2.0
-  hwire m5 -30.0 [at 94.4] [at 82.0] 1.0
+  hwire m5 -30.0 [at 95.4] [at 82.0] 1.0
   stack [at 82.0] -30.0 4 5 0.8
   vwire m4 [at 82.0] -132.5 -29.6 0.8
 

@@ -11,10 +11,11 @@
 + osc_ok t1 t2 p1 p2 cs
 
 * input
-* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. The gate coil's own
-* capacitance lowers the input resonance, so 11.5 nH puts it at the band
-* centre at tt and keeps both frozen states near -14 dB at every corner.
-Xlg     rf_in   gin     vss  inductor  l=11.5n q=12.5 turns=6 width=9u  diameter=290u
+* 3 pF DC block, 22 ohm at 2.4 GHz, part of the match. The running receiver's
+* input resonates below the frozen states', so 9.3 nH trades the frozen-state
+* S11 at the fast crossings against the gain with the LO at the band's top
+* edge at ss_hot.
+Xlg     rf_in   gin     vss  inductor  l=9.3n  q=12.5 turns=5 width=10u diameter=302u
 XCblk   gin     g       cap_cmim  w=45u   l=45u
 Xls     s       vss     vss  inductor  l=1n    q=12.5 turns=2 width=29u diameter=247u
 

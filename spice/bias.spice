@@ -53,11 +53,12 @@ Xfeed    rep    vg     vss    rppd     w=0.5u l=19u b=0              $ about 10 
 * ------------------------------------------------------------------------------
 * vgp is one pair VGS over an IR drop. The diode runs at the pair's current
 * density with its source lifted like the pair's, so the common-source node
-* sits at the resistor's drop, about 0.28 V, at every corner. The tail filter
+* sits at the resistor's drop, about 0.23 V, at every corner. The tail filter
 * and trap keep the ripple at twice the LO off the Mcs drain, so Mcs needs no
-* margin for its trough, and the pair gets the headroom at 1.14 V.
+* margin for its trough, and the pair gets the headroom at 1.14 V. Mcs keeps
+* about 40 mV over its saturation voltage at ff_hot.
 Xgp      vgp    vgp    ngr    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ two pair fingers at 13 uA each
-Xrgp     ngr    ngp    vss    rppd     w=0.5u l=20u b=0              $ about 10.3 kohm, 0.28 V at 26.7 uA
+Xrgp     ngr    ngp    vss    rppd     w=0.5u l=16u b=0              $ about 8.2 kohm, 0.22 V at 26.7 uA
 Xgpsw    ngp    en     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=1  $ opens the branch in power-down
 Xpugp    vgp    en     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ holds vgp and the pair gates at vdd in power-down
 

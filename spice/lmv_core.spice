@@ -8,9 +8,11 @@
 .subckt lmv_core d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s cs md vdd vss
 
 * cross-coupled pair
-* 48 x 2 um: full switching on a 0.25 V swing, and low VGS for drain headroom
-XM1 d1 p1 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
-XM2 d2 p2 cs vss sg13_lv_nmos w=96u l=0.13u ng=48
+* 48 x 2 um: full switching on a 0.25 V swing, and low VGS for drain headroom.
+* Each finger is a device of its own (m), as the layout extracts, because the
+* kit's models divide the gate fringe capacitance by ng.
+XM1 d1 p1 cs vss sg13_lv_nmos w=2u l=0.13u m=48
+XM2 d2 p2 cs vss sg13_lv_nmos w=2u l=0.13u m=48
 
 * gate coupling
 * 5 pF: 16 kohm at 2 MHz, so |Z|^2 / Rg stays under 1 kohm of gate noise
@@ -25,7 +27,7 @@ XSp2 p2 pre_b vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * transconductor
 * 72 x 2 um: gm/ID near 13 at 1.3 mA, Cgs near 0.2 pF
-XMcs md g s vss sg13_lv_nmos w=144u l=0.13u ng=72
+XMcs md g s vss sg13_lv_nmos w=2u l=0.13u m=72
 * 9 x 9 um, 0.12 pF: with Cgs, sets Q_in and the real part of the match
 XCex g s cap_cmim w=9u l=9u
 
@@ -39,10 +41,10 @@ XCc2 t2 d2 cap_cmim w=36u l=36u
 
 * varactors
 * accumulation mode, gate on the tank, well at vtune, 120 x 2 um
-XV1 vtune t1 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
-XV2 vtune t2 vtune vtune sg13_lv_pmos w=240u l=0.5u ng=120
-* 0.95 pF fixed: places the band on L/2 = 2 nH, which keeps R_tank and the swing low
-XCt1 t1 vss cap_cmim w=25u l=25u
-XCt2 t2 vss cap_cmim w=25u l=25u
+XV1 vtune t1 vtune vtune sg13_lv_pmos w=2u l=0.5u m=120
+XV2 vtune t2 vtune vtune sg13_lv_pmos w=2u l=0.5u m=120
+* 0.88 pF fixed: centres the band on L/2 = 1.94 nH, which keeps R_tank and the swing low
+XCt1 t1 vss cap_cmim w=24u l=24u
+XCt2 t2 vss cap_cmim w=24u l=24u
 
 .ends lmv_core
