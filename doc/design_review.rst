@@ -9,7 +9,8 @@ cascode stage bias) was reviewed in the same way (R10 to R14), and three
 faults of the first benches were found by reading them and their waveforms
 (B1 to B3). Reading revision 2 as built found four more (B4 to B7), the
 review of revision 3 three (R15 to R17), and reading revision 3 as built,
-with trial runs on its netlists, six (B8 to B13). The table below gives each
+with trial runs on its netlists, six (B8 to B13), and reading the merged
+core netlist one (B14). The table below gives each
 failing case, its severity, the fix and the test or run that covers it.
 
 1. Findings
@@ -321,3 +322,9 @@ The findings are listed in the order of the review.
      - scripts/bench_times.py prints every run and the whole in Y in the
        CI log; the clean-clone run of commit 11cd963 printed 11.65 Y, and
        the README lists each bench against 12 Y.
+   * - B14
+     - Merged devices set ng to the finger count, and the kit divides gate
+       fringe by ng, so match and gain sat on a tank 84 MHz high.
+     - high
+     - Merged with m, input, tank and vgp re-centred.
+     - merge_match, make band-edges

@@ -127,10 +127,11 @@ start that actually happens.
 
 The first extracted core simulated each of its 414 fingers as a device of
 its own, and the core bench did not finish within 10 minutes at any corner
-against 2.5 minutes on the schematic. layout/merge_fingers.py now writes one
-device for each set of parallel fingers with the summed width, areas and
-perimeters, and keeps every wiring capacitance. The core bench on that
-netlist took 3 minutes at tt.
+against 2.5 minutes on the schematic. layout/merge_fingers.py was written to
+give one device for each set of parallel fingers, keeping every wiring
+capacitance, and the core bench on that netlist took 3 minutes at tt. Its
+first form summed the widths into one device of many fingers, which lost
+the fingers' gate fringe (failure 26).
 
 13. The frozen-state match missed at ff_hot
 ===========================================
@@ -316,3 +317,40 @@ exactly. Those two netlists were not run again. A second count, at 45 ns in
 the h2 runs of commit 31379b3 and at 40 ns since, corrects what the first
 step left, and in those runs the harmonic landed within 0.06 % of twice the
 edge at tt and ss_cold.
+
+26. The merged core netlist lost the gate fringe
+================================================
+
+layout/merge_fingers.py wrote each set of parallel fingers as one device
+with the summed width and ng set to the finger count. The kit's MOS models
+divide the outer fringe capacitance by ng, so a merged device of 72 fingers
+carried the fringe of one. At the Mcs operating point (VGS 0.55 V, VDS 0.3 V,
+tt) the merged device had Cgg 0.118 pF and Cgd 0.043 pF against 0.174 pF and
+0.071 pF for the fingers as extracted, and the small-signal tank resonance at
+vtune = vdd/2 lay 84 MHz above the extraction's. The input network and the
+tank had been centred on a circuit that the layout does not make, and no
+bench compared the merged netlist with Magic's netlist of every finger. On
+the extraction as drawn the frozen states read -7.51, -6.54 and -8.34 dB at
+tt, ss_cold and ff_hot and -6.07 dB at the crossing ss_cold_high, and the
+conversion gain 18.51, 17.26 and 19.03 dB (s11 and rx, signoff sim at
+commit 266e5a1).
+
+The merge now writes each finger's own width with ng = 1 and m set to the
+finger count, and the core configuration's merge_match row holds the
+frozen-state S11 of the merged netlist within 0.1 dB of the extraction. On
+the old merge that row read 10.0, 8.6 and 10.8 dB.
+
+The circuit was then centred again on the extraction. Lg of 9.5 nH put the
+frozen states' input resonance in the band, but the running receiver's input
+resonates lower than the frozen states', so its gain falls towards the
+band's top edge. There the gain at ss_hot read 18.43 dB (rx in copies, LO
+at 2.486 GHz). A smaller Cex or Lg raised it, to 19.20 dB with Cex of 6 um
+and Lg of 10.1 nH and to 18.85 dB with Lg of 9.2 nH, and cost the frozen
+states' S11 at ss_hot and ff_hot_low, which fell to -7.8 dB and -9.5 dB.
+RL 8 % and 17 % higher read 18.40 dB and 18.31 dB, and RL 9 % lower
+18.39 dB, because at 1.14 V and 85 C the pair runs out of headroom at the
+LO peaks. A vgp resistor of 8.2 kohm instead of 10.3 kohm lowers the
+common-source node from 0.28 V to 0.23 V, and with Lg of 9.3 nH the gain at
+the top edge at ss_hot rose to 19.39 dB. Mcs keeps about 40 mV over its
+saturation voltage at ff_hot. Ct of 0.88 pF instead of 0.95 pF restores the
+band's centre.

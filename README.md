@@ -118,7 +118,7 @@ make rx
 
 `make rx CORNER=ss_cold` runs another corner, and `make sim BENCH=tune CORNER=ff_hot` any bench. A corner or bench that the configuration does not hold stops with an error that lists the valid names.
 
-`make layout` builds the core in Magic (build/layout/lmv_core.gds), extracts it through `signoff extract` and merges the parallel fingers of each device into the netlist that the benches simulate (build/layout/lmv_core.spice). `make layout-png` redraws doc/lmv_core_layout.png from that GDS.
+`make layout` builds the core in Magic (build/layout/lmv_core.gds), extracts it through `signoff extract` (build/layout/extracted/lmv_core.spice) and writes each set of parallel fingers as one finger with m set to their count into the netlist that the benches simulate (build/layout/lmv_core.spice). `make layout-png` redraws doc/lmv_core_layout.png from that GDS.
 
 The tests: the sequencer's Icarus tests, the Python tests of the measurement code, then `signoff run` on each configuration in `signoff/` (the macro and the drawn core), then the pending list:
 
@@ -126,7 +126,7 @@ The tests: the sequencer's Icarus tests, the Python tests of the measurement cod
 make test
 ```
 
-`.ci/run` installs the Python packages and runs the same command. `make crossings` runs op, s11 and h2 at the crossings of the ranges, outside CI (doc/crossings.rst); `make crossings CROSSING_BENCHES="tune wake pd nf"` runs the others. `make large-signal` runs the receive bench at tt with the tone at -45 dBm to -25 dBm, outside CI, and writes its gain, IF and LO shift to build/large_signal/large_signal.csv (the datasheet's large-signal record).
+`.ci/run` installs the Python packages and runs the same command. `make crossings` runs op, s11 and h2 at the crossings of the ranges, outside CI (doc/crossings.rst), and `make crossings CROSSING_BENCHES="tune wake pd nf"` runs the others. `make band-edges` runs the receive bench at every corner and crossing with the LO just below 2.400 GHz and just above 2.4835 GHz, outside CI, and writes its gain, IF, LO and match at the tone to build/band_edges/band_edges.csv. It fails unless every corner has a run at each edge. `make large-signal` runs the receive bench at tt with the tone at -45 dBm to -25 dBm, outside CI, and writes its gain, IF and LO shift to build/large_signal/large_signal.csv (the datasheet's large-signal record).
 
 `make flow` runs the kit's stock OpenROAD flow on the sequencer (flow/run.sh) and prints its setup and hold slack and its route violations. `make model-sweep` runs the real-number model over RF power with the parameters that the model bench wrote at tt in the last `signoff run` (build/signoff/applmv/spec/model/tt/model.params), and `make datasheet-plots` redraws the datasheet's curves from that run, the sweep and the large-signal record (it needs matplotlib, which CI does not use). `scripts/datasheet_table.py` rewrites the datasheet's table of characteristics from the same run.
 
@@ -174,19 +174,19 @@ The circuit departs from the architecture in the points below, each for the reas
 | item | architecture | here | reason |
 |---|---|---|---|
 | varactors | MOS varactors | PMOS in accumulation, well at vtune | NMOS inversion varactors moved the LO by 380 MHz in 0.1 V of vtune |
-| tank | L and varactors | adds 0.95 pF of cap_cmim per side | centres the band on L/2 = 1.94 nH with its coil capacitance, which keeps the swing near 0.3 V |
+| tank | L and varactors | adds 0.88 pF of cap_cmim per side | centres the band on L/2 = 1.94 nH with its coil capacitance and the fingers' gate fringe, which keeps the swing near 0.3 V |
 | rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
 | precharge switch | lmv_core port pre | PMOS with its gate on pre_b, from an inverter in applmv_front; lmv_core gains a vdd port for its well | vgp sits near vdd, where an NMOS switch does not conduct |
 | precharge and start | the precharge also starts the oscillator at a defined time | the LO starts during BIAS, about 200 ns after bias_en | Cg is 13 ohm at the LO against a switch of a few kilo-ohm, so a closed switch cannot hold the gates (doc/failures.rst, 11) |
 | vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 10.3 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
 | detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
-| LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 0.9 % to 1.8 % above the small-signal resonance on the extracted core, so the LO lands near the band centre |
+| LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 1.2 % to 1.6 % above the small-signal resonance at the corners (0.8 % to 2.2 % over the band and the crossings), so the LO lands near the band centre |
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
 | second-harmonic cure | a low-impedance trap far below its coil's self-resonance, or staggered resonators, preferred to a high-impedance trap near it | a tail filter of 3 nH parallel 0.34 pF between md and cs (open near 4.94 GHz) and a trap of 7 nH series 0.08 pF from md to vss (near 4.80 GHz, coil self-resonance 6.9 GHz) | a low-impedance trap of 2 nH and 0.47 pF took the harmonic under -80 dBm but 5.4 dB of conversion gain, to 17.0 dB at ss_cold, because in the running mixer every capacitance at md takes RF current; the filter's larger coil carries most of the rejection and the trap's capacitor stays small (datasheet, section 8, and doc/failures.rst, 24) |
-| gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 11.5 nH, L/2 = 1.94 nH | the coils' own capacitance lowers the input resonance and the band; with 13.5 nH the frozen states read -8.05 dB at ss_cold (s11 in a copy, datasheet, section 8) |
-| common-source node | 0.35 V, margin taken at the ripple trough | 0.28 V | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V |
+| gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 9.3 nH, L/2 = 1.94 nH | the coils' own capacitance and the fingers' gate fringe lower the input resonance and the band. The running receiver's input resonates below the frozen states', so Lg trades the frozen states' S11 at the fast crossings against the gain with the LO at the band's top edge (doc/failures.rst, 26) |
+| common-source node | 0.35 V, margin taken at the ripple trough | 0.23 V, Mcs about 40 mV over its saturation voltage at ff_hot | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V. At 0.28 V the gain with the LO at the top edge read 0.7 dB lower at ss_hot |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
-| extracted core | Magic's netlist | Magic's netlist with the parallel fingers of each device merged | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12) |
+| extracted core | Magic's netlist | Magic's netlist with each set of parallel fingers written as one finger with m set to their count | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12). The merge keeps ng = 1 because the kit's models divide the gate fringe by ng, and the merge_match row holds it to Magic's netlist (doc/failures.rst, 26) |
 | integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx and model 25 ps, nf 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
 | h2 LO placement | the vtune search places the LO at 2.401 GHz and at 2.483 GHz | the search places the small-signal resonance 1.2 % below the target, and each run counts the LO at 25 ns and 40 ns and moves vtune twice by the search's slope; the target is where the 5 ps step makes the cure network see the harmonic at twice the band edge, so the LO itself lies 0.14 % below the edge | the running LO's ratio to the small-signal resonance moves with the corner and the cure, and the trapezoidal rule answers a network 0.19 % high at 4.8 GHz and 5 ps (doc/failures.rst, 25) |
 | pd run | 0.5 us, mean over the last 8 clock cycles | 286.25 ns, mean over the 8 cycles after the first clock edge | the same figure within 0.6 % at tt and ff_hot in a little over half the time points (pd runs on the netlist of commit 0fb3af7) |
