@@ -12,8 +12,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 comma    := ,
 
 # Y: minutes of rx at tt of commit 0fb3af7 (`make rx` in its checkout),
-# 5.4 on the 8-core machine of the revision-4 runs. CI time is counted in Y.
-YARDSTICK ?= 5.4
+# 4.6 on the 8-core machine of the runs of commit 44961b9. CI time is counted in Y.
+YARDSTICK ?= 4.6
 
 include mk/rtl.mk
 include mk/layout.mk

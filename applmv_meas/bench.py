@@ -21,7 +21,7 @@ PAIR_GATES = {"p1": "d1", "p2": "d2"}
 # Receive transient
 # ------------------------------------------------------------------------------
 F_IF          = 2e6
-# The running LO sits 0.9 % to 1.8 % above the small-signal tank resonance,
+# The running LO sits 1.2 % to 1.6 % above the small-signal tank resonance,
 # so the search puts the resonance 1.2 % below the band centre, 2.442 GHz.
 F_BAND        = 2.413e9
 P_TONE_DBM    = -50.0

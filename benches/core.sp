@@ -7,8 +7,10 @@ applmv core: free-running LO of lmv_core alone at both ends of the control range
 * point, a current step between the tank nodes starts the LO, and the last
 * 100 cycles give its frequency, corrected by (w h)^2 / 12 for the mean
 * trapezoidal step. trtol = 1000 lets the 18 ps maximum step set every step.
-* At tt it read 2271.0 and 2738.0 MHz against 2269.7 and 2738.7 MHz at 5 ps
-* (band cover 129.0 MHz against 130.3 MHz) in under a third of the time.
+* On the revision-4 netlist, whose merged core lacked most of its gate
+* fringe, it read 2271.0 and 2738.0 MHz at tt against 2269.7 and
+* 2738.7 MHz at 5 ps (band cover 129.0 MHz against 130.3 MHz) in under a
+* third of the time.
 
 .include spice/inductor.spice
 .include spice/bias.spice

@@ -3,7 +3,7 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * rx.sp   receive bench, -50 dBm at LO + 2 MHz
 * ==============================================================================
 * vtune is first set where the small-signal tank resonance lies at 2.413 GHz.
-* The running LO sits 0.9 % (ss_cold) to 1.8 % (ff_hot) above that
+* The running LO sits 1.2 % (ss_cold) to 1.6 % (ff_hot) above that
 * resonance, so the resonance is placed 1.2 % below the band centre, 2.442 GHz.
 * The run starts in the receive state, where the LO settles within 150 ns.
 * It counts the LO over the 100 cycles before 200 ns, stops, switches the
@@ -13,9 +13,10 @@ applmv receive: conversion gain, IF, supply current and LO leakage
 * trtol = 1000 the 25 ps maximum step sets every step, so that shift, 1.2 %,
 * is the same with and without the tone, and the tone lands 2 MHz from the
 * simulated LO. Steps of 12, 14, 16 and 20 ps gave the gain within 0.01 dB.
-* 25 ps read it 0.03 dB and 0.05 dB below 20 ps at tt and ss_cold (22.43
-* against 22.47 dB, 20.70 against 20.75 dB), S11 at the tone within 0.06 dB
-* and the IF within 6 kHz, in four fifths of the time. reltol = 1e-3 let the
+* On the revision-4 netlist, whose merged core lacked most of its gate
+* fringe, 25 ps read it 0.03 dB and 0.05 dB below 20 ps at tt and ss_cold
+* (22.43 against 22.47 dB, 20.70 against 20.75 dB), S11 at the tone within
+* 0.06 dB and the IF within 6 kHz, in four fifths of the time. reltol = 1e-3 let the
 * LO drift by 25 to 30 ppm over the tone run, against under 10 ppm at 1e-4.
 
 .include spice/applmv_front.spice

@@ -3,7 +3,7 @@ applmv input match: S11 across the band in both frozen switching states
 * s11.sp   S11 from 2.400 to 2.4835 GHz, worse of the two states
 * ==============================================================================
 * The run first searches vtune, with the feeds open, for a small-signal tank
-* resonance at 2.413 GHz. The running LO sits 0.9 % to 1.8 % above it, so near
+* resonance at 2.413 GHz. The running LO sits 1.2 % to 1.6 % above it, so near
 * the band centre. The gate's LO amplitude is read from a 100 ns start there.
 * Each frozen state then holds the pair gates at vgp plus and minus that
 * amplitude, at DC and at RF as an LO driver would, and the tank taps at vdd

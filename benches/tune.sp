@@ -14,11 +14,11 @@ applmv tuning: LO at both ends of the control range and start-up time
 
 .param vtsel=0 enl=0 noise_density=0
 
-* ss_cold settles slowest at vtune = 0.1 V, where the two windows differed
-* by 1.3 % after 450 ns. At vdd - 0.1 V the crossing ss_cold_high (1.32 V,
-* 0 C) settles slowest: its windows differed by 2.3 % after 420 ns and by
-* 1.0 % after 460 ns, and a 1.5 us run held 0.742 V from 600 ns on, 0.4 %
-* above the later window of 460 ns.
+* The slow corners settle slowest at vtune = 0.1 V, where the two windows
+* differed by 1.8 % after 450 ns at ss_cold and at the crossing ss_cold_high
+* (1.32 V, 0 C). At vdd - 0.1 V ss_cold_high settles slowest: its windows
+* differed by 2.3 % after 420 ns and by 1.0 % after 460 ns, and a 1.5 us run
+* held 0.742 V from 600 ns on, 0.4 % above the later window of 460 ns.
 .csparam t_stop_low=450n
 .csparam t_stop_high=460n
 

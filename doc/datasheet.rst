@@ -104,7 +104,7 @@ specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
 
-Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 11cd963.
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 44961b9.
 
 .. list-table::
    :header-rows: 1
@@ -116,111 +116,111 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - Unit
      - Netlist
    * - Supply current, receiving
-     - 1.567
-     - 1.639
-     - 1.719
+     - 1.582
+     - 1.651
+     - 1.734
      - mA
      - extracted core, schematic others
    * - Stage current, receiving
-     - 1.273
-     - 1.32
-     - 1.382
+     - 1.272
+     - 1.319
+     - 1.383
      - mA
      - extracted core, schematic others
    * - Supply and reference current, power-down
-     - 0.3435
-     - 0.3888
+     - 0.344
+     - 0.384
      - 1.474
      - uA
      - extracted core, schematic others, sequencer as kit cells
    * - LO at vtune = 0.1 V
-     - 2.236
-     - 2.26
-     - 2.266
+     - 2.209
+     - 2.235
+     - 2.244
      - GHz
      - extracted core, schematic others
    * - LO at vtune = vdd - 0.1 V
-     - 2.648
-     - 2.718
-     - 2.774
+     - 2.618
+     - 2.68
+     - 2.728
      - GHz
      - extracted core, schematic others
    * - LO in the receive runs
-     - 2.444
-     - 2.452
-     - 2.456
+     - 2.441
+     - 2.446
+     - 2.451
      - GHz
      - extracted core, schematic others
    * - vtune for that LO
-     - 0.3467
-     - 0.3674
-     - 0.4651
+     - 0.3808
+     - 0.4009
+     - 0.5055
      - V
      - extracted core, schematic others
    * - Oscillator start-up from power-down
-     - 0.2209
-     - 0.2507
-     - 0.2714
+     - 0.2249
+     - 0.2514
+     - 0.2785
      - us
      - extracted core, schematic others
    * - Conversion gain, 2 MHz IF
-     - 20.7
-     - 22.43
-     - 23.33
+     - 21.44
+     - 22.57
+     - 22.91
      - dB
      - extracted core, schematic others
    * - IF of a tone at LO + 2 MHz
-     - 2
-     - 2.018
-     - 2.018
+     - 1.977
+     - 2.005
+     - 2.011
      - MHz
      - extracted core, schematic others
    * - DSB noise figure (estimate)
-     - 5.409
-     - 5.409
-     - 6.054
+     - 5.982
+     - 5.982
+     - 6.914
      - dB
      - extracted core, schematic others
    * - S11, worse frozen state, 2.400 to 2.4835 GHz
-     - -16.26
-     - -16.26
-     - -14.19
+     - -12.25
+     - -12.25
+     - -11.32
      - dB
      - extracted core, schematic others
    * - LO leakage at rf_in
-     - -87.34
-     - -84.13
-     - -82.53
+     - -82.94
+     - -80.81
+     - -79.91
      - dBm
      - extracted core, schematic others
    * - S11 at the tone, LO running
-     - -17.29
-     - -13.53
-     - -12.14
+     - -14.99
+     - -14.07
+     - -13.65
      - dB
      - extracted core, schematic others
    * - LO second harmonic at rf_in, LO at 2.401 GHz
-     - -88.38
-     - -88.38
-     - -71.35
+     - -83.8
+     - -83.8
+     - -67.06
      - dBm
      - extracted core, schematic others
    * - LO second harmonic at rf_in, LO at 2.483 GHz
-     - -86.18
-     - -86.18
-     - -71.23
+     - -81.47
+     - -81.47
+     - -65.82
      - dBm
      - extracted core, schematic others
    * - Phase noise at 1 MHz (Leeson estimate)
-     - -119
-     - -118.8
-     - -118.2
+     - -119.2
+     - -118.9
+     - -118.4
      - dBc/Hz
      - extracted core, schematic others
    * - Loaded tank Q
-     - 9.085
-     - 9.091
-     - 9.221
+     - 9.232
+     - 9.242
+     - 9.365
      - 
      - extracted core, schematic others
    * - Wake-up, enable to ready
@@ -230,79 +230,150 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - us
      - extracted core, schematic others, RTL in d_cosim
    * - LO amplitude at ready over final
-     - 0.9946
-     - 1.001
-     - 1.001
+     - 0.9976
+     - 1.002
+     - 1.002
      - 
      - extracted core, schematic others, RTL in d_cosim
    * - Largest tank-device voltage, start-up
-     - 1.257
-     - 1.326
-     - 1.453
+     - 1.255
+     - 1.32
+     - 1.445
      - V
      - extracted core, schematic others
    * - Largest tank-device voltage, receiving
-     - 1.128
-     - 1.128
-     - 1.267
+     - 1.114
+     - 1.12
+     - 1.258
      - V
      - extracted core, schematic others
    * - Model conversion gain
-     - 20.69
-     - 22.52
-     - 23.43
+     - 21.42
+     - 22.64
+     - 23.08
      - dB
      - model
    * - Model gain error against transistors
-     - 0.02534
-     - 0.08467
-     - 0.1378
+     - 0.01497
+     - 0.1028
+     - 0.1785
      - dB
      - model and extracted core
    * - Model Gm (running stage, drains at IF ground)
-     - 60.87
-     - 66.69
-     - 74.39
+     - 57.54
+     - 64.35
+     - 71.17
      - mS
      - extracted core, schematic others
    * - Model IF load per side, LO running
-     - 326.8
-     - 366.4
-     - 366.4
+     - 366.2
+     - 385
+     - 385
      - ohm
      - extracted core, schematic others
    * - Model IF pole
-     - 9.96
+     - 9.958
      - 11.95
      - 14.51
      - MHz
      - extracted core, schematic others
    * - Model LO amplitude, t1 - t2 peak
-     - 0.5549
-     - 0.5788
-     - 0.6001
+     - 0.5626
+     - 0.5814
+     - 0.597
      - V
      - extracted core, schematic others
    * - Model start-up time constant
-     - 34.76
-     - 38.35
-     - 53.44
+     - 35.77
+     - 39.91
+     - 52.65
      - ns
      - extracted core, schematic others
    * - Model detector threshold, t1 - t2 peak
-     - 0.1147
-     - 0.1294
-     - 0.1512
+     - 0.1142
+     - 0.129
+     - 0.1511
      - V
      - schematic
    * - Core alone, band covered beyond 2.400 to 2.4835 GHz
-     - 122.7
-     - 129
-     - 153.1
+     - 144.9
+     - 154.5
+     - 180.6
      - MHz
      - extracted core
 
 .. end of characteristics table
+
+The conversion gain falls towards the band's top edge, because the running
+receiver's input resonates near the bottom of the band. `make band-edges`
+ran the receive bench on the circuit of commit c264dbb at every corner and
+at the crossings of doc/crossings.rst, with the LO just below 2.400 GHz and
+just above 2.4835 GHz. The gain was at least 19.36 dB, at ss_hot with the
+LO at 2.491 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO, low edge (GHz)
+     - Gain (dB)
+     - LO, high edge (GHz)
+     - Gain (dB)
+     - S11 at the tone, high edge (dB)
+   * - tt
+     - 2.3890
+     - 23.50
+     - 2.4956
+     - 21.57
+     - -12.3
+   * - ss_cold
+     - 2.3856
+     - 22.73
+     - 2.4950
+     - 20.05
+     - -12.0
+   * - ff_hot
+     - 2.3880
+     - 23.40
+     - 2.5023
+     - 22.19
+     - -13.6
+   * - ss_hot
+     - 2.3804
+     - 21.80
+     - 2.4913
+     - 19.36
+     - -13.6
+   * - ff_hot_low
+     - 2.3848
+     - 22.85
+     - 2.4999
+     - 21.46
+     - -14.3
+   * - ff_cold_high
+     - 2.3955
+     - 24.44
+     - 2.5035
+     - 22.78
+     - -11.9
+   * - ss_cold_high
+     - 2.3883
+     - 23.76
+     - 2.4981
+     - 21.65
+     - -10.7
+   * - ss_cold_bcs
+     - 2.3952
+     - 24.15
+     - 2.5097
+     - 22.51
+     - -13.1
+   * - ff_hot_wcs
+     - 2.3782
+     - 22.80
+     - 2.4917
+     - 20.59
+     - -11.7
 
 4. Operating modes and wake-up timing
 =====================================
@@ -337,7 +408,7 @@ that runs in WAIT and SETTLE only.
      - timeout, bias off
      - enable low
 
-The LO starts during BIAS, 132 ns to 207 ns after bias_en (the model
+The LO starts during BIAS, 135 ns to 211 ns after bias_en (the model
 bench's t_delay over the corners in the run named in section 3), because the precharge switches cannot
 hold the pair gates against Cg at the LO. It is nearly full when WAIT
 begins, so ready follows the shortest path of the sequence, 0.6865 us or
@@ -404,33 +475,33 @@ The record of `make model-sweep` on the tt parameters of the run named in sectio
    * - RF power (dBm)
      - Model conversion gain (dB)
    * - -70
-     - 22.52
+     - 22.64
    * - -50
-     - 22.52
+     - 22.64
    * - -40
-     - 22.47
+     - 22.59
    * - -30
-     - 22.00
+     - 22.15
    * - -28
-     - 21.71
+     - 21.88
    * - -26
-     - 21.29
+     - 21.49
    * - -24
-     - 20.69
+     - 20.91
    * - -22
-     - 19.86
+     - 20.12
    * - -20
-     - 18.77
+     - 19.08
    * - -16
-     - 15.88
+     - 16.25
    * - -10
-     - 10.41
+     - 10.82
 
 .. end of model sweep table
 
 A strong tone pulls the free-running LO, which the model does not show. The
 record below is `make large-signal` (rx at tt with the tone at -45, -40,
--35, -30 and -25 dBm) on the circuit of commit c531d10, beside the -50 dBm
+-35, -30 and -25 dBm) on the circuit of commit c264dbb, beside the -50 dBm
 point of the run named in section 3. The LO shift is that of the last 100
 LO cycles of each run against the count before the tone.
 
@@ -442,34 +513,33 @@ LO cycles of each run against the count before the tone.
      - IF (MHz)
      - LO shift (ppm)
    * - -50
-     - 22.43
-     - 2.018
+     - 22.57
+     - 2.005
      - -4
    * - -45
-     - 22.44
-     - 2.053
-     - -15
+     - 22.58
+     - 2.028
+     - -8
    * - -40
-     - 22.47
-     - 2.163
-     - -102
+     - 22.61
+     - 2.099
+     - -24
    * - -35
-     - 22.49
-     - 2.502
-     - -110
+     - 22.70
+     - 2.316
+     - -40
    * - -30
-     - 22.35
-     - 3.530
-     - -637
+     - 22.78
+     - 2.963
+     - -116
    * - -25
-     - 21.21
-     - 6.789
-     - -2548
+     - 22.23
+     - 5.054
+     - -2025
 
-The IF stays within 10 % of 2 MHz up to -40 dBm, and the gain within 1 dB of
-its -50 dBm value up to -30 dBm. At -35 dBm the tone pulls the IF to
-2.5 MHz, and at -25 dBm the gain has fallen by 1.2 dB and the IF lies at
-6.8 MHz.
+The IF stays within 10 % of 2 MHz up to -40 dBm, and the gain within 0.4 dB
+of its -50 dBm value up to -25 dBm. At -35 dBm the tone pulls the IF to
+2.3 MHz, and at -25 dBm the IF lies at 5.1 MHz.
 
 6. Layout
 =========
@@ -496,7 +566,8 @@ The run named in section 3 (`make test` in a clean clone with an empty HOME,
 `.ci/run` exit 0) ended SIGNOFF PASS for the macro and for the drawn core.
 The macro's configuration holds 25 rows, 2 of them stretch rows, and every
 row is met at every corner where it applies. The core's configuration has
-zero DRC errors, an LVS match and its core_tuning row met at every corner.
+zero DRC errors, an LVS match, and its core_tuning and merge_match rows met
+at every corner.
 
 The specification's limits are these.
 
@@ -508,31 +579,31 @@ The specification's limits are these.
      - Worst of the run
    * - Tuning (tuning_low, tuning_high)
      - covers 2.400 to 2.4835 GHz
-     - 2.266 to 2.648 GHz (ss_cold)
+     - 2.244 to 2.618 GHz (ss_cold)
    * - Conversion gain (conversion_gain, receive_typical)
      - at least 18 dB
-     - 20.70 dB (ss_cold)
+     - 21.44 dB (ss_cold)
    * - S11 (input_match)
      - at most -8 dB
-     - -14.19 dB (ss_cold)
+     - -11.32 dB (ss_cold)
    * - DSB noise figure (noise_figure)
      - at most 10 dB
-     - 6.05 dB (ff_hot)
+     - 6.91 dB (ff_hot)
    * - Wake-up to ready (wake_up)
      - at most 2 us
      - 0.6865 us
    * - LO amplitude at ready (ready_amplitude, with mismatch)
      - at least 0.8 of final
-     - 0.987 (tt, mismatch samples)
+     - 0.996 (tt, mismatch samples)
    * - Power-down current (power_down)
      - at most 2 uA
      - 1.47 uA (ff_hot)
    * - Active current (active_current, tt)
      - at most 2.6 mA
-     - 1.64 mA
+     - 1.65 mA
    * - Model agreement (model_agreement)
      - within 1.5 dB
-     - 0.14 dB (ff_hot)
+     - 0.18 dB (ff_hot)
    * - Logic bench and reset test (logic_bench, logic_reset)
      - no failure, no unknown output
      - 0 and 0
@@ -541,10 +612,10 @@ The specification's limits are these.
      - 16.61 ns setup, 0.131 ns hold, 0 violations
    * - Phase noise at 1 MHz, stretch (phase_noise)
      - at most -108 dBc/Hz
-     - -118.2 dBc/Hz (ff_hot, estimate)
+     - -118.4 dBc/Hz (ff_hot, estimate)
    * - LO leakage, stretch (lo_leakage)
      - at most -60 dBm
-     - -82.5 dBm (ff_hot)
+     - -79.9 dBm (ff_hot)
 
 The project's own rows are these.
 
@@ -556,13 +627,13 @@ The project's own rows are these.
      - Worst of the run
    * - Stage current (stage_current)
      - 1.17 to 1.43 mA
-     - 1.273 mA (ss_cold) to 1.382 mA (ff_hot)
+     - 1.272 mA (ss_cold) to 1.383 mA (ff_hot)
    * - Tank-device voltage (tank_voltage, tank_voltage_receive)
      - at most 1.6 V
-     - 1.453 V (ff_hot, start-up)
+     - 1.445 V (ff_hot, start-up)
    * - LO second harmonic at rf_in, LO at both band edges (lo2_leakage)
      - at most -60 dBm
-     - -71.23 dBm (ss_cold, LO at 2.483 GHz)
+     - -65.82 dBm (ss_cold, LO at 2.483 GHz)
 
 The planted faults below are patches that the sign-off applies to a copy of
 the project. In the run named in section 3 each one turned its passing row or
@@ -582,7 +653,7 @@ check into a failing one.
      - the vgp branch switch's gate on vdd instead of en
      - power_down (pd bench)
    * - tests/faults/gate_inductor_decimal.patch
-     - Lg written as 1.15 nH instead of 11.5 nH
+     - Lg written as 0.93 nH instead of 9.3 nH
      - input_match (s11 bench)
    * - tests/faults/pair_drain_strap.patch
      - the first drain finger of each pair unit left off its strap
@@ -637,11 +708,11 @@ inductance by Mohan's current-sheet expression matches its value within
      - Each end to substrate
      - Self-resonance, one end grounded
    * - Lg
-     - 11.5 nH
-     - 6, 9 um, 290 um
-     - 6.3 fF
+     - 9.3 nH
+     - 5, 10 um, 302 um
+     - 6.5 fF
      - 65.2 fF
-     - 5.55 GHz
+     - 6.16 GHz
    * - Ls
      - 1 nH
      - 2, 29 um, 247 um
@@ -667,71 +738,73 @@ inductance by Mohan's current-sheet expression matches its value within
      - 68.6 fF
      - 6.9 GHz
 
-The coils' capacitance lowered the input resonance and the band, so Lg went
-from 13.5 nH to 11.5 nH and each tank half from 2 nH to 1.94 nH. The
-revision-3 cure on this model left the harmonic at -57.3 dBm at the band's
-top edge at tt, so the cure was re-tuned. The choices below were compared by
-the h2, rx, nf and s11 benches on the extracted core, in copies of the
-netlist of commit 428892a with the cure changed. Each h2 cell gives the
-harmonic with the LO at 2.401 GHz and at 2.483 GHz, and each other cell gives
-tt, ss_cold and ff_hot. A dash marks a run that was not made, and "no
-figure" an h2 run whose LO missed its band edge (doc/failures.rst, 25).
+The coils' capacitance and the fingers' gate fringe lower the input
+resonance and the band, so Lg is 9.3 nH and each tank half 1.94 nH. The
+cures below were compared by the h2, nf and s11 benches on the extracted
+core, in copies of the circuit of commit c264dbb with only the cure lines
+changed. Each h2 cell gives the harmonic with the LO at 2.401 GHz and at
+2.483 GHz, and each other cell gives tt, ss_cold and ff_hot. The gain is that
+of the nf bench's short receive run. "No figure" marks an h2 run whose LO
+missed its band edge (doc/failures.rst, 25).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Revision-3 cure, Lg 13.5 nH
+     - Revision-3 cure (2 nH || 0.55 pF, 10 nH + 0.10 pF)
      - Low-impedance trap (3 nH || 0.34 pF, 2 nH + 0.47 pF)
      - 3 nH || 0.34 pF, 10 nH + 21 fF
      - Chosen (3 nH || 0.34 pF, 7 nH + 0.08 pF)
    * - h2 at tt (dBm)
-     - -63.5, -57.3
-     - -101.3, -95.9
-     - -85.8, -78.5
-     - -88.5, -86.2
+     - -59.5, -52.9
+     - -94.4, -92.1
+     - -74.4, -84.5
+     - -83.8, -81.5
    * - h2 at ss_cold (dBm)
+     - -51.8, -49.4
      - no figure
-     - no figure
-     - -74.2, -64.8
-     - -81.9, -71.7
+     - -82.2, -68.5
+     - -77.0, -65.8
    * - h2 at ff_hot (dBm)
-     - \-
-     - -82.4, -93.3
-     - -71.3, -82.2
-     - -71.3, -81.2
+     - -56.6, -61.6
+     - -77.7, -88.2
+     - -60.6, -67.6
+     - -67.1, -77.0
    * - h2 at ff_hot_wcs (dBm)
-     - \-
-     - -91.0, -81.6
-     - \-
-     - -81.3, -70.0
+     - -51.2, -48.5
+     - -87.5, -77.0
+     - -81.7, -67.7
+     - -76.5, -65.1
    * - Conversion gain (dB)
-     - \-
-     - 18.37, 17.02, 18.89 (tt from rx, others from nf)
-     - 23.01, 21.24, - (tt from rx, ss_cold from nf)
-     - 22.47, 20.75, 23.33
+     - 21.54, 20.23, 21.67
+     - 18.09, 17.42, 18.20
+     - 23.42, 22.24, 23.73
+     - 22.53, 21.43, 22.84
    * - DSB noise figure (dB)
-     - \-
-     - 7.54, 8.51, 8.00
-     - 5.23, 5.72, -
-     - 5.40, 5.96, 6.05
+     - 6.52, 7.01, 7.41
+     - 8.19, 8.64, 8.91
+     - 5.73, 5.83, 6.70
+     - 5.98, 6.14, 6.91
    * - S11, worse frozen state (dB)
-     - -9.58, -8.05, -10.89
-     - -22.1, -15.3, -18.2
-     - -15.5, -14.1, -13.8
-     - -16.26, -14.19, -14.61
+     - -13.27, -13.29, -12.12
+     - -19.94, -17.88, -17.18
+     - -11.33, -10.75, -10.65
+     - -12.25, -11.32, -11.61
    * - Coils added, MIM added
-     - 2 nH and 10 nH, 433 um2
+     - 246 um and 314 um coils, 430 um2
      - 276 um and 246 um coils, 534 um2
-     - 276 um and 314 um coils, 248 um2
+     - 276 um and 314 um coils, 236 um2
      - 276 um and 321 um coils, 272 um2
 
-The low-impedance trap far below its coil's self-resonance cut the harmonic
-deepest, but below resonance it is a capacitor of about 0.5 pF at md at the
-RF, which takes RF current from the running mixer, and the gain fell under
-18 dB at ss_cold. The 10 nH trap with a small capacitor kept the gain but
-left 1.8 dB to the -63 dBm goal at ss_cold. The chosen cure places the trap
-at the bottom of the band and the filter's wider notch at the top, keeps the
-trap's capacitance at md small, and reaches -70.0 dBm at the worst crossing
-for about 1.3 dB of gain and 0.5 dB of noise figure against revision 3.
-
+The chosen column comes from the run named in section 3, and its
+ff_hot_wcs cell from the crossings run of doc/crossings.rst. The revision-3
+cure, tuned on coils without their own capacitance, misses -60 dBm at every
+corner. The low-impedance trap far below its coil's self-resonance cuts the
+harmonic deepest, but below resonance it is a capacitor of about 0.5 pF at
+md at the RF, which takes RF current from the running mixer, and the gain
+falls under 18 dB at ss_cold. The 10 nH trap with a small capacitor keeps
+the most gain, but leaves the harmonic at -60.6 dBm at ff_hot, against the
+cure's -63 dBm aim. The chosen cure places the trap at the bottom of the
+band and the filter's wider notch at the top, keeps the trap's capacitance
+at md small, and reaches -64.4 dBm at the worst crossing (ss_cold_high) for
+about 0.9 dB of gain against the 21 fF trap.

@@ -20,80 +20,83 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 11cd963 with an empty HOME. Every analog bench simulates the drawn core as its extraction (Magic's netlist with each device's parallel fingers merged) beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.453 V against 1.6 V) and the power-down current at ff_hot (1.47 uA against 2 uA).
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 44961b9 with an empty HOME. Every analog bench simulates the drawn core as its extraction beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. The extraction is Magic's netlist with each set of parallel fingers written as one finger with m set to their count, which the core configuration's merge_match row holds to Magic's netlist of every finger. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.445 V against 1.6 V), the frozen-state match at ss_cold (-11.3 dB against -8 dB) and, outside CI, the gain with the LO at the band's top edge at ss_hot (19.36 dB against 18 dB).
 
-The start-up row is given only where tune has shown the LO settled: the amplitude over the last 10 ns of each run and over 10 ns ending 60 ns earlier agreed within 0.5 %, 1.4 % and 0.6 % at tt, ss_cold and ff_hot (worse of the two runs). The second harmonic is read by h2 with the LO at 2.401 GHz and at 2.483 GHz: -88.4 and -86.2 dBm at tt, -82.1 and -71.2 dBm at ss_cold, -71.3 and -81.3 dBm at ff_hot. At the five crossings it was at most -69.9 dBm (ff_hot_wcs, doc/crossings.rst).
+The start-up row is given only where tune has shown the LO settled: the amplitude over the last 10 ns of each run and over 10 ns ending 60 ns earlier agreed within 1.1 %, 1.8 % and 0.4 % at tt, ss_cold and ff_hot (worse of the two runs). The second harmonic is read by h2 with the LO at 2.401 GHz and at 2.483 GHz: -83.8 and -81.5 dBm at tt, -77.0 and -65.8 dBm at ss_cold, -67.1 and -77.0 dBm at ff_hot. At the six crossings it was at most -64.4 dBm (ss_cold_high, doc/crossings.rst).
 
-The drawn core's own row, core_tuning (core.band_cover_mhz, at least 0 MHz), read 129.0 MHz, 122.7 MHz and 153.1 MHz at tt, ss_cold and ff_hot in the same run, with zero DRC errors and an LVS match. The core alone tunes from 2.271 GHz to 2.738 GHz at tt.
+The conversion gain falls towards the band's top edge, because the running receiver's input resonates near the bottom of the band. `make band-edges` on the circuit of commit c264dbb read at least 19.36 dB over the three corners and the six crossings with the LO just outside each band edge, at ss_hot with the LO at 2.491 GHz (datasheet, section 3).
 
-The receive bench also prints the match at the tone with the LO running (s11_rx_db, from the pin's complex amplitude against the source's EMF at the tone frequency read back from the source), which gates nothing: -13.5 dB, -12.1 dB and -17.3 dB at tt, ss_cold and ff_hot.
+The drawn core's own rows read in the same run: core_tuning (core.band_cover_mhz, at least 0 MHz) 154.5 MHz, 144.9 MHz and 180.6 MHz at tt, ss_cold and ff_hot, and merge_match (merge.s11_error_db, at most 0.1 dB) 2.6e-7 dB at worst, with zero DRC errors and an LVS match. The core alone tunes from 2.246 GHz to 2.699 GHz at tt.
+
+The receive bench also prints the match at the tone with the LO running (s11_rx_db, from the pin's complex amplitude against the source's EMF at the tone frequency read back from the source), which gates nothing: -14.1 dB, -13.7 dB and -15.0 dB at tt, ss_cold and ff_hot.
 
 <!-- results table: written by scripts/results_table.py -->
 | row | figure (bench.name) | limit | unit | tt | ss_cold | ff_hot | samples | netlist |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.26 | 2.266 | 2.236 |  | extracted core, schematic others |
-| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.718 | 2.648 | 2.774 |  | extracted core, schematic others |
-| startup | tune.t_start_us | max 2.0 | us | 0.2507 | 0.2714 | 0.2209 |  | extracted core, schematic others |
-| receive_typical | rx.gain_db | min 18 | dB | 22.43 |  |  |  | extracted core, schematic others |
-| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.018 | 2 | 2.012 |  | extracted core, schematic others |
-| conversion_gain | rx.gain_db | min 18 | dB | 22.43 | 20.7 | 23.33 |  | extracted core, schematic others |
-| input_match | s11.s11_db | max -8 | dB | -16.26 | -14.19 | -14.61 |  | extracted core, schematic others |
-| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.409 | 5.95 | 6.054 |  | extracted core, schematic others |
-| active_current | rx.idd_ma | max 2.6 | mA | 1.639 |  |  |  | extracted core, schematic others |
-| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -84.13 | -87.34 | -82.53 |  | extracted core, schematic others |
+| tuning_low | tune.f_low_ghz | max 2.4 | GHz | 2.235 | 2.244 | 2.209 |  | extracted core, schematic others |
+| tuning_high | tune.f_high_ghz | min 2.4835 | GHz | 2.68 | 2.618 | 2.728 |  | extracted core, schematic others |
+| startup | tune.t_start_us | max 2.0 | us | 0.2514 | 0.2785 | 0.2249 |  | extracted core, schematic others |
+| receive_typical | rx.gain_db | min 18 | dB | 22.57 |  |  |  | extracted core, schematic others |
+| receive | rx.if_mhz | min 1.9 max 2.1 | MHz | 2.005 | 1.977 | 2.011 |  | extracted core, schematic others |
+| conversion_gain | rx.gain_db | min 18 | dB | 22.57 | 21.44 | 22.91 |  | extracted core, schematic others |
+| input_match | s11.s11_db | max -8 | dB | -12.25 | -11.32 | -11.61 |  | extracted core, schematic others |
+| noise_figure | nf.nf_dsb_db | max 10 | dB | 5.982 | 6.144 | 6.914 |  | extracted core, schematic others |
+| active_current | rx.idd_ma | max 2.6 | mA | 1.651 |  |  |  | extracted core, schematic others |
+| lo_leakage (stretch) | rx.lo_leak_dbm | max -60 | dBm | -80.81 | -82.94 | -79.91 |  | extracted core, schematic others |
 | wake_up | wake.t_ready_us | max 2.0 | us | 0.6865 | 0.6865 | 0.6865 |  | extracted core, schematic others |
-| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.001 | 0.9946 | 1.001 |  | extracted core, schematic others |
-| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9868 to 1.006 | extracted core, schematic others |
-| power_down | pd.idd_ua | max 2.0 | uA | 0.3888 | 0.3435 | 1.474 |  | extracted core, schematic others |
-| model_agreement | model.gain_error_db | max 1.5 | dB | 0.08467 | 0.02534 | 0.1378 |  | model, against the extracted core |
-| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -118.8 | -119 | -118.2 |  | extracted core, schematic others |
+| ready_amplitude | wake.ready_amplitude | min 0.8 |  | 1.002 | 0.9976 | 0.998 |  | extracted core, schematic others |
+| ready_amplitude_mismatch | wake.ready_amplitude | min 0.8 |  |  |  |  | 0.9958 to 1.005 | extracted core, schematic others |
+| power_down | pd.idd_ua | max 2.0 | uA | 0.384 | 0.344 | 1.474 |  | extracted core, schematic others |
+| model_agreement | model.gain_error_db | max 1.5 | dB | 0.1028 | 0.01497 | 0.1785 |  | model, against the extracted core |
+| phase_noise (stretch) | pn.pn_1mhz_dbchz | max -108 | dBc/Hz | -118.9 | -119.2 | -118.4 |  | extracted core, schematic others |
 | logic_bench | seq.failures | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_reset | seq.unknown_outputs | max 0 |  | 0 |  |  |  | RTL and model in Icarus |
 | logic_setup_slack | flow.setup_slack_ns | min 0 | ns | 16.61 |  |  |  | routed sequencer, OpenROAD |
 | logic_hold_slack | flow.hold_slack_ns | min 0 | ns | 0.131 |  |  |  | routed sequencer, OpenROAD |
 | logic_route | flow.route_violations | max 0 |  | 0 |  |  |  | routed sequencer, OpenROAD |
-| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.32 | 1.273 | 1.382 |  | extracted core, schematic others |
-| tank_voltage | tune.vmax_v | max 1.6 | V | 1.326 | 1.257 | 1.453 |  | extracted core, schematic others |
-| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.128 | 1.168 | 1.267 |  | extracted core, schematic others |
-| lo2_leakage | h2.lo2_leak_dbm | max -60 | dBm | -86.18 | -71.23 | -71.35 |  | extracted core, schematic others |
+| stage_current | op.stage_ma | min 1.17 max 1.43 | mA | 1.319 | 1.272 | 1.383 |  | extracted core, schematic others |
+| tank_voltage | tune.vmax_v | max 1.6 | V | 1.32 | 1.255 | 1.445 |  | extracted core, schematic others |
+| tank_voltage_receive | rx.vmax_v | max 1.6 | V | 1.12 | 1.114 | 1.258 |  | extracted core, schematic others |
+| lo2_leakage | h2.lo2_leak_dbm | max -60 | dBm | -81.47 | -65.82 | -67.06 |  | extracted core, schematic others |
 <!-- end of results table -->
 
 ### CI time
 
-CI time is counted in Y, the CPU time of the receive bench rx at tt of commit 0fb3af7 on the same machine. `make rx` in a checkout of that commit took 5.4 minutes of one core on the 8-core machine of the runs here, and `make test` passes that figure to scripts/bench_times.py (YARDSTICK in the Makefile), which prints every run of both configurations and of the planted faults in minutes and in Y. The budget of the architecture's CI-time section is 12 Y for the whole, and 1.2 Y for any run.
+CI time is counted in Y, the CPU time of the receive bench rx at tt of commit 0fb3af7 on the same machine. `make rx` in a checkout of that commit took 4.6 minutes of one core on the 8-core machine of the runs here (5.4 minutes on the machine of the revision-4 runs), and `make test` passes that figure to scripts/bench_times.py (YARDSTICK in the Makefile), which prints every run of both configurations and of the planted faults in minutes and in Y. The budget of the architecture's CI-time section is 12 Y for the whole, and 1.2 Y for any run.
 
-The clean-clone run of commit 11cd963 took 11 minutes of wall time on 8 cores and 63.8 user minutes, as `time` printed for the whole of `.ci/run`. bench_times printed 11.65 Y for the whole, within the 12 Y budget, and 0.83 Y for the longest run, rx at ff_hot. Two earlier clean-clone runs of this revision printed 13.15 Y (commit 6dfbee5) and 12.14 Y (commit c531d10). The same rx deck took 0.73 to 0.88 Y a run over the three, so a run's time moves by about a tenth from one whole run to the next.
+The clean-clone run of commit 44961b9 took 8.3 minutes of wall time on 8 cores and 47.8 user minutes, as `time` printed for the whole of `.ci/run`. That run still passed the earlier yardstick of 5.4 minutes and printed 8.76 Y. Its runs took 47.3 minutes, which scripts/bench_times.py with the yardstick of 4.6 minutes gives as 10.28 Y for the whole, within the 12 Y budget, and 0.69 Y for the longest run, the model bench at tt.
 
-| bench | runs | Y per run | Y, 11cd963 | Y, c531d10 | Y, 6dfbee5 | Y, 0fb3af7 |
-|---|---|---|---|---|---|---|
-| rx | 3 | 0.77 to 0.83 | 2.39 | 2.27 | 2.54 | 3.0 |
-| wake | 3 + 5 samples | 0.25 to 0.32 | 2.19 | 2.44 | 2.44 | 2.9 |
-| model | 3 | 0.69 to 0.74 | 2.16 | 2.14 | 2.45 | 2.4 |
-| h2 | 3 | 0.32 to 0.37 | 1.02 | 0.97 | 1.12 | |
-| tune | 3 | 0.31 to 0.36 | 1.00 | 0.82 | 1.01 | 2.4 |
-| nf | 3 | 0.24 to 0.34 | 0.88 | 0.77 | 0.95 | 1.1 |
-| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.15 | 0.63 | 0.95 | 0.93 | 0.9 |
-| pd | 3 | 0.11 to 0.12 | 0.34 | 0.67 | 0.62 | 0.9 |
-| flow | 1 | 0.29 | 0.29 | 0.29 | 0.30 | |
-| core (extracted) | 3 | 0.09 to 0.10 | 0.28 | 0.29 | 0.28 | 0.9 with DRC, LVS, extraction |
-| s11, op, seq | 7 | 0 to 0.09 | 0.25 | 0.20 | 0.21 | |
-| pn | 3 | 0.07 | 0.21 | 0.27 | 0.23 | |
-| total | | | 11.65 | 12.14 | 13.15 | 15.6 |
+| bench | runs | Y per run | Y, 44961b9 | Y, 0fb3af7 |
+|---|---|---|---|---|
+| wake | 3 + 5 samples | 0.21 to 0.29 | 2.04 | 2.9 |
+| model | 3 | 0.63 to 0.69 | 1.98 | 2.4 |
+| rx | 3 | 0.61 to 0.62 | 1.87 | 3.0 |
+| h2 | 3 | 0.28 to 0.30 | 0.89 | |
+| tune | 3 | 0.22 to 0.29 | 0.74 | 2.4 |
+| nf | 3 | 0.21 | 0.65 | 1.1 |
+| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.11 | 0.52 | 0.9 |
+| pd | 3 | 0.13 to 0.15 | 0.43 | 0.9 |
+| flow | 1 | 0.30 | 0.30 | |
+| core (extracted) | 3 | 0.10 to 0.11 | 0.30 | 0.9 with DRC, LVS, extraction |
+| pn | 3 | 0.10 to 0.11 | 0.30 | |
+| s11, op, seq | 7 | 0 to 0.06 | 0.20 | |
+| merge | 3 | 0.03 to 0.05 | 0.13 | |
+| total | | | 10.28 | 15.6 |
 
-The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it. The comparisons are `signoff sim` runs of one bench at one corner. Those of tune, of pd's length, of wake and of the model bench's windows were run on the netlist of commit 0fb3af7, before the inductor model changed; the others on the netlist of this revision. pd's trtol was compared by re-running the decks of the clean-clone run of commit c531d10 by hand with the option added.
+The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it. The comparisons are `signoff sim` runs of one bench at one corner. Those of nf, of the model bench's windows and of tune's length at vdd - 0.1 V were run on the circuit of commit c264dbb. The others were run on the netlist of commit 0fb3af7 (tune's step, pd's length, wake) and on that of revision 4 before the present circuit (core, rx, h2, the model bench's step), whose merged core lacked most of its gate fringe (doc/failures.rst, 26), and were not run again. pd's trtol was compared by re-running the decks of the clean-clone run of commit c531d10 by hand with the option added.
 
 | bench | change | figures against the finer or longer run |
 |---|---|---|
-| tune | 18 ps instead of 5 ps, 450 ns and 420 ns with the settling proof | f_low and f_high within 0.083 % of a 2 ps run at tt and within 0.081 % of 5 ps runs at ss_cold and ff_hot |
+| tune | 18 ps instead of 5 ps, 450 ns and 460 ns with the settling proof | f_low and f_high within 0.083 % of a 2 ps run at tt and within 0.081 % of 5 ps runs at ss_cold and ff_hot; at vdd - 0.1 V the amplitude at ss_cold_high 0.4 % under that of a 1.5 us run |
 | core | 18 ps with trtol = 1000 instead of 5 ps | 2271.0 and 2738.0 MHz against 2269.7 and 2738.7 MHz at tt |
-| rx | second-harmonic run dropped, 25 ps instead of 20 ps | gain 0.03 dB and 0.05 dB lower at tt and ss_cold, S11 at the tone within 0.06 dB |
+| rx | 25 ps instead of 20 ps | gain 0.03 dB and 0.05 dB lower at tt and ss_cold, S11 at the tone within 0.06 dB |
 | h2 | two 125 ns runs at 5 ps | within 0.07 dB of 150 ns runs at tt, ss_cold and ff_hot |
-| model | receive runs of one IF cycle from 150 ns, 25 ps | gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt, ss_cold) |
-| nf | receive run of one IF cycle from 150 ns | nf_dsb_db within 0.011 dB of the 1.11 us run at every corner |
+| model | receive runs of one IF cycle from 200 ns, tone at 150 ns, 25 ps | transistor gain within 0.014 dB and Gm within 0.16 % of two IF cycles from 400 ns at tt and ss_cold; gain_error_db 0.085 and 0.025 dB against 0.105 and 0.046 dB at 20 ps (tt, ss_cold) |
+| nf | receive run of one IF cycle from 200 ns, tone at 150 ns | nf_dsb_db within 0.003 dB and the gain within 0.008 dB of two IF cycles from 400 ns at tt and ss_cold |
 | wake | four clock cycles after each ready instead of sixteen, first enable at 37.5 ns | t_ready_us unchanged, ready_amplitude within 0.3 % at tt and ss_cold |
 | pd | 286.25 ns, mean over the 8 cycles after the first clock edge, trtol = 20 | idd_ua within 0.6 % of the 500 ns run at tt and ff_hot, and with trtol = 20 within 1.4 % of the default trtol |
 
-The cuts came in three steps, each followed by a clean-clone run. The first held the changes above without h2's shorter run, the model bench's 25 ps and pd's trtol (13.15 Y), the second added h2's shorter run and the model bench's 25 ps (12.14 Y), and the third pd's trtol (11.65 Y). Trials that were rejected: wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds) and pd with trapezoidal integration (slower).
+Trials that were rejected: wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds), pd with trapezoidal integration (slower), and the nf and model receive runs with the tone at 100 ns and the window from 150 ns (at ss_cold the LO still rose by about 0.2 MHz after its count, and the IF fell to 1.72 MHz and 1.78 MHz, outside the windows' hold).
 
 ### Open items
 
@@ -110,7 +113,7 @@ signoff/pending holds the items below, as CI prints them.
 
 The tools that the project needs are on the machine image: ngspice 45, Icarus Verilog, Yosys, Magic, KLayout's Python module and the sign-off command `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The receiver at the typical corner, printing its conversion gain (about 4 minutes of one core on the machine of the runs below):
+The receiver at the typical corner, printing its conversion gain (about 3 minutes of one core on the machine of the runs below):
 
 ```
 make rx
