@@ -248,6 +248,16 @@ Cif_n      if_n     0        1p
 Xdut vdd 0 rf_in if_p if_n vtune ibias bias_en det_en pre clk_det osc_ok t1 t2 p1 p2 cs
 + applmv_front
 """
+# RF source at AC ground and a 1 A AC current between the tank taps
+TANK_PROBE = """\
+* ------------------------------------------------------------------------------
+* RF source and tank impedance probe
+* ------------------------------------------------------------------------------
+Vrf        rf_src   0        dc 0 ac 0
+Rrf        rf_src   rf_in    50
+Itank      t1       t2       dc 0 ac 1
+"""
+
 # Regula falsi with the Illinois step on the small-signal resonance less the
 # band centre, from both ends of the control range, at most 8 operating
 # points. Each point is an op and an AC run with 1 A between the tank taps.
@@ -390,13 +400,7 @@ SEARCH_DECK = """\
 .param vtune_set={{vdd/2}}
 
 {supplies}
-* ------------------------------------------------------------------------------
-* RF source and tank impedance probe
-* ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 0
-Rrf        rf_src   rf_in    50
-Itank      t1       t2       dc 0 ac 1
-
+""" + TANK_PROBE + """
 * KLU refuses .noise, so the sparse solver is set here.
 .options sparse
 

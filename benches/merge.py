@@ -13,9 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from applmv_meas.bench import (FEEDS, SUPPLIES, BenchError, check_log, includes,  # noqa: E402
-                               read_sweep, run_folder, run_ngspice)
+from applmv_meas.bench import (FEEDS, SUPPLIES, TANK_PROBE, BenchError, check_log,  # noqa: E402
+                               includes, read_sweep, run_folder, run_ngspice)
 from applmv_meas.measure import MeasureError, report  # noqa: E402
+from applmv_meas.pn import tank_resonance  # noqa: E402
 
 FINGERS        = ROOT / "build" / "layout" / "extracted" / "lmv_core.spice"
 GATE_AMPLITUDE = 0.27        # the s11 bench reads 0.27 V at tt
@@ -35,13 +36,7 @@ applmv merge check: frozen-state S11 and tank resonance
 .param vtune_set={{vdd/2}}
 
 {supplies}
-* ------------------------------------------------------------------------------
-* RF source and tank impedance probe
-* ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 0
-Rrf        rf_src   rf_in    50
-Itank      t1       t2       dc 0 ac 1
-
+""" + TANK_PROBE + """
 {feeds}
 .control
 set wr_singlescale
@@ -66,51 +61,42 @@ alter rgate1 = 1e-3
 alter rgate2 = 1e-3
 let hold_high = vgp + {amplitude}
 let hold_low = vgp - {amplitude}
-alter @vgate1[dc] = hold_high
-alter @vgate2[dc] = hold_low
-op
-ac lin {band_points} {band_low:.6e} {band_high:.6e}
-let s11_db = db((v(rf_in)/(-i(vrf)) - 50)/(v(rf_in)/(-i(vrf)) + 50))
-wrdata merge_{name}_state1.txt s11_db
-setplot const
-alter @vgate1[dc] = hold_low
-alter @vgate2[dc] = hold_high
-op
-ac lin {band_points} {band_low:.6e} {band_high:.6e}
-let s11_db = db((v(rf_in)/(-i(vrf)) - 50)/(v(rf_in)/(-i(vrf)) + 50))
-wrdata merge_{name}_state2.txt s11_db
-.endc
+{states}.endc
 
 .end
 """
 
-
-def peak(frequency, magnitude):
-    """Frequency of the largest value, by a parabola through its neighbours."""
-    index = max(range(len(magnitude)), key=magnitude.__getitem__)
-    if index in (0, len(magnitude) - 1):
-        raise BenchError("the tank peak lies at the end of the sweep")
-    left, centre, right = magnitude[index - 1:index + 2]
-    step = frequency[index + 1] - frequency[index]
-    return frequency[index] + 0.5 * step * (left - right) / (left - 2 * centre + right)
+STATE = """\
+setplot const
+alter @vgate1[dc] = hold_{first}
+alter @vgate2[dc] = hold_{second}
+op
+ac lin {band_points} {band_low:.6e} {band_high:.6e}
+let s11_db = db((v(rf_in)/(-i(vrf)) - 50)/(v(rf_in)/(-i(vrf)) + 50))
+wrdata merge_{name}_state{state}.txt s11_db
+"""
+STATES = ((1, "high", "low"), (2, "low", "high"))
 
 
 def run(name, header, netlist, directory, temperature):
     text = netlist.read_text()
+    states = "".join(STATE.format(name=name, state=state, first=first, second=second,
+                                  band_points=BAND_POINTS, band_low=BAND[0], band_high=BAND[1])
+                     for state, first, second in STATES)
     deck = DECK.format(name=name, includes=includes(header, netlist, text), supplies=SUPPLIES,
                        feeds=FEEDS, amplitude=GATE_AMPLITUDE, tank_points=TANK_POINTS,
-                       tank_low=TANK_SWEEP[0], tank_high=TANK_SWEEP[1], band_points=BAND_POINTS,
-                       band_low=BAND[0], band_high=BAND[1])
+                       tank_low=TANK_SWEEP[0], tank_high=TANK_SWEEP[1], states=states)
     log = run_ngspice(directory, deck, f"merge_{name}")
     check_log(log, f"merge_{name}", temperature, sparse=False)
     frequency, tank = read_sweep(directory / f"merge_{name}_tank.txt", ["tank_z"])
-    states = []
-    for state in (1, 2):
+    sweeps = []
+    for state, _, _ in STATES:
         band, s11 = read_sweep(directory / f"merge_{name}_state{state}.txt", ["s11_db"])
         if len(band) != BAND_POINTS:
             raise BenchError(f"merge_{name}: {len(band)} band points, {BAND_POINTS} expected")
-        states.append(s11)
-    return peak(frequency, tank), states
+        sweeps.append(s11)
+    f0, _, _ = tank_resonance(frequency, tank)
+    return f0, sweeps
 
 
 def bench():

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas import pn as phase  # noqa: E402
 from applmv_meas.bench import (F_BAND, KICK_SAMPLE, KICK_SEED, KICK_SPAN, LO_CYCLES,  # noqa: E402
-                               PAIR_GATES, SUPPLIES, BenchError, check_log, core_block,
+                               PAIR_GATES, SUPPLIES, TANK_PROBE, BenchError, check_log, core_block,
                                includes, instance_model, instance_nets, kick, kick_sources,
                                printed_value, read_sweep, run_folder, run_ngspice, search)
 from applmv_meas.measure import (MeasureError, lo_frequency, read_wrdata, report,  # noqa: E402
@@ -52,13 +52,7 @@ applmv phase noise: loaded tank
 .param vtune_set={{vdd/2}}
 
 {supplies}
-* ------------------------------------------------------------------------------
-* RF source and tank impedance probe
-* ------------------------------------------------------------------------------
-Vrf        rf_src   0        dc 0 ac 0
-Rrf        rf_src   rf_in    50
-Itank      t1       t2       dc 0 ac 1
-
+""" + TANK_PROBE + """
 * KLU gives wrong .noise results, so the sparse solver is set here.
 .options sparse
 

@@ -12,13 +12,12 @@ run whose LO lies at or below 2.400 GHz and one at or above 2.4835 GHz.
 """
 import csv
 import sys
-from argparse import Namespace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from applmv_meas.measure import MeasureError  # noqa: E402
-from applmv_meas.rx import measure  # noqa: E402
+from applmv_meas.rx import measure, parse  # noqa: E402
 
 # FFT window start of the rx bench's post command in signoff/applmv.toml
 START = 500e-9
@@ -35,9 +34,7 @@ def corner_of(folder):
 
 
 def record(folder):
-    args = Namespace(directory=folder, t_tone=None, start=START, f_rf=None, a_emf=None,
-                     if_p="v(if_p)", if_n="v(if_n)", rf="v(rf_in)", supply="i(vdd_src)",
-                     tank_p="v(t1)", tank_n="v(t2)", lo_rf="v(rf_in)")
+    args = parse([str(folder), "--start", repr(START)])
     figures = measure(args)
     lo = figures["lo_ghz"]
     if lo <= BAND[0]:

@@ -14,13 +14,12 @@ must have a run that measures.
 import csv
 import math
 import sys
-from argparse import Namespace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from applmv_meas.measure import MeasureError  # noqa: E402
-from applmv_meas.rx import measure, printed_value  # noqa: E402
+from applmv_meas.rx import measure, parse, printed_value  # noqa: E402
 
 # FFT window start of the rx bench's post command in signoff/applmv.toml
 START = 500e-9
@@ -33,9 +32,7 @@ def tone_power(a_emf):
 
 
 def record(folder):
-    args = Namespace(directory=folder, t_tone=None, start=START, f_rf=None, a_emf=None,
-                     if_p="v(if_p)", if_n="v(if_n)", rf="v(rf_in)", supply="i(vdd_src)",
-                     tank_p="v(t1)", tank_n="v(t2)", lo_rf="v(rf_in)")
+    args = parse([str(folder), "--start", repr(START)])
     figures = measure(args)
     return {
         "p_tone_dbm": round(tone_power(args.a_emf), 2),
