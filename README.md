@@ -96,7 +96,7 @@ The column of commit 0fb3af7 is the architecture's account of that commit's run.
 | wake | four clock cycles after each ready instead of sixteen, first enable at 37.5 ns | t_ready_us unchanged, ready_amplitude within 0.3 % at tt and ss_cold |
 | pd | 286.25 ns, mean over the 8 cycles after the first clock edge, trtol = 20 | idd_ua within 0.6 % of the 500 ns run at tt and ff_hot, and with trtol = 20 within 1.4 % of the default trtol |
 
-Trials that were rejected: wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds), pd with trapezoidal integration (slower), and the nf and model receive runs with the tone at 100 ns and the window from 150 ns (at ss_cold the LO still rose by about 0.2 MHz after its count, and the IF fell to 1.72 MHz and 1.78 MHz, outside the windows' hold).
+Trials that were rejected: wake at 70 ps and 80 ps (ready_amplitude moved by up to 8 % at ss_cold), rx at 30 ps (gain 0.07 dB and 0.12 dB low at tt and ss_cold), nf at 25 ps (the IF at ss_cold at 1.84 MHz, 2 % from the lowest its window holds), pd with trapezoidal integration (slower), and the nf and model receive runs with the tone at 100 ns and the window from 150 ns (at ss_cold the LO still rose by about 0.2 MHz after its count, and the IF fell to 1.72 MHz and 1.78 MHz, outside the windows' hold, in `signoff sim` runs of the model bench and nf on the re-centred circuit before the windows moved).
 
 ### Open items
 
@@ -187,7 +187,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
 | second-harmonic cure | a low-impedance trap far below its coil's self-resonance, or staggered resonators, preferred to a high-impedance trap near it | a tail filter of 3 nH parallel 0.34 pF between md and cs (open near 4.94 GHz) and a trap of 7 nH series 0.08 pF from md to vss (near 4.80 GHz, coil self-resonance 6.9 GHz) | a low-impedance trap of 2 nH and 0.47 pF took the harmonic under -80 dBm but 5.4 dB of conversion gain, to 17.0 dB at ss_cold, because in the running mixer every capacitance at md takes RF current; the filter's larger coil carries most of the rejection and the trap's capacitor stays small (datasheet, section 8, and doc/failures.rst, 24) |
 | gate and tank inductors | Lg near 13.5 nH, L/2 = 2 nH | Lg 9.3 nH, L/2 = 1.94 nH | the coils' own capacitance and the fingers' gate fringe lower the input resonance and the band. The running receiver's input resonates below the frozen states', so Lg trades the frozen states' S11 at the fast crossings against the gain with the LO at the band's top edge (doc/failures.rst, 26) |
-| common-source node | 0.35 V, margin taken at the ripple trough | 0.23 V, Mcs about 40 mV over its saturation voltage at ff_hot | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V. At 0.28 V the gain with the LO at the top edge read 0.7 dB lower at ss_hot |
+| common-source node | 0.35 V, margin taken at the ripple trough | 0.23 V, Mcs about 40 mV over its saturation voltage at ff_hot | the trap keeps the ripple off the Mcs drain, and the pair needs the headroom at 1.14 V. At 0.28 V the gain with the LO at the top edge read 0.7 dB lower at ss_hot (rx in scratch copies of the rendered deck, doc/failures.rst, 26) |
 | drawn Cg, Ccpl, Rg | one device each | Cg as four 29 um MIM units, Ccpl as four 18 um units, Rg as eight 72.5 um rppd bars in series | Magic's cap_cmim generator stops at 30 um, and Magic extracts a bent rppd wrongly |
 | extracted core | Magic's netlist | Magic's netlist with each set of parallel fingers written as one finger with m set to their count | one PSP device per finger (414) made the core bench run over 10 minutes (doc/failures.rst, 12). The merge keeps ng = 1 because the kit's models divide the gate fringe by ng, and the merge_match row holds it to Magic's netlist (doc/failures.rst, 26) |
 | integration | gear, 10 ps | trapezoidal: tune and core 18 ps, rx and model 25 ps, nf 20 ps, h2 5 ps, wake 60 ps; tune, core, rx, nf and model with trtol = 1000 | gear at 10 ps reads an LC frequency 0.76 % low and moved when the tone was switched on. A binding maximum step keeps the trapezoidal LO shift the same with and without the tone |
