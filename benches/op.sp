@@ -5,7 +5,8 @@ applmv operating point: stage current and pair headroom while receiving
 * The stage current is read in the degeneration inductor, outside the drawn
 * core, so the figure does not depend on device names. The headroom on the pair
 * is taken at rest. The LO is not running, so these are the quiescent values the
-* cascode bias sets.
+* cascode bias sets. ibias_headroom_v is how far the ibias pin sits below vdd:
+* the compliance that the user's 10 uA source needs.
 
 .include spice/applmv_front.spice
 
@@ -41,11 +42,13 @@ let cs_v = v(cs)
 let vgp_v = v(xdut.vgp)
 let vds_pair_v = (v(xdut.d1) + v(xdut.d2))/2 - v(cs)
 let idd_ma = -i(vdd_src)*1e3
+let ibias_headroom_v = v(vbench) - v(ibias)
 print stage_ma
 print cs_v
 print vgp_v
 print vds_pair_v
 print idd_ma
+print ibias_headroom_v
 .endc
 
 .end

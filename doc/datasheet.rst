@@ -71,10 +71,14 @@ The macro has the pins below.
      - IF, each loaded by 1 pF
    * - vtune
      - input
-     - varactor control, 0.1 V to vdd - 0.1 V
+     - varactor control, 0.1 V to vdd - 0.1 V, driven through 1 kohm in
+       series at the pin; a source that holds vtune at RF ground lowers the
+       conversion gain by several dB
    * - ibias
      - input
-     - 10 uA reference current into the macro
+     - 10 uA reference current into the macro; the pin sits at about
+       0.98 V at ss_cold, 0.16 V below vdd (section 3), so the source must
+       comply to within 0.16 V of vdd there
    * - clk
      - input
      - 32 MHz
@@ -90,6 +94,13 @@ The macro has the pins below.
    * - t1, t2, p1, p2
      - test
      - tank nodes and pair gates, open in use
+
+Every bench drives vtune through 1 kohm in series at the pin. With 100 pF
+from vtune to vss behind that resistor, where a loop filter's shunt
+capacitor would sit, the receive bench read 16.82 dB of conversion gain at
+tt against 22.57 dB without it, and the LO 6 MHz lower at the same vtune (rx
+at tt on a copy of the rendered deck of the clean-clone run of commit
+44961b9).
 
 3. Electrical characteristics
 =============================
@@ -410,10 +421,14 @@ that runs in WAIT and SETTLE only.
 
 The LO starts during BIAS, 135 ns to 211 ns after bias_en (the model
 bench's t_delay over the corners in the run named in section 3), because the precharge switches cannot
-hold the pair gates against Cg at the LO. It is nearly full when WAIT
-begins, so ready follows the shortest path of the sequence, 0.6865 us or
-about 22 clock cycles after enable, at every corner. The timeout comes 48
-cycles after bias_en when osc_ok never qualifies.
+hold the pair gates against Cg at the LO. Its amplitude is nearly full
+when WAIT begins, so ready follows the shortest path of the sequence,
+0.6865 us or about 22 clock cycles after enable, at every corner. The LO
+frequency is still settling when ready rises: after the precharge opens,
+the pair gates relax through Rg and Cg (1.5 us), so the LO moves for
+several microseconds after ready. The receive figures of section 3 are
+taken from the receive operating point. The timeout comes 48 cycles after
+bias_en when osc_ok never qualifies.
 
 5. Typical curves
 =================

@@ -10,7 +10,8 @@ faults of the first benches were found by reading them and their waveforms
 (B1 to B3). Reading revision 2 as built found four more (B4 to B7), the
 review of revision 3 three (R15 to R17), and reading revision 3 as built,
 with trial runs on its netlists, six (B8 to B13), and reading the merged
-core netlist one (B14). The table below gives each
+core netlist one (B14), and reading the pins against the benches one
+(B15). The table below gives each
 failing case, its severity, the fix and the test or run that covers it.
 
 1. Findings
@@ -328,3 +329,10 @@ The findings are listed in the order of the review.
      - high
      - Merged with m, input, tank and vgp re-centred.
      - merge_match, make band-edges
+   * - B15
+     - Pins omitted the benches' vtune source and ibias compliance; ready
+       implied a settled LO.
+     - medium
+     - Pins and section 4 state them.
+     - op prints ibias_headroom_v; rx with vtune shunted, named in the
+       datasheet.

@@ -24,6 +24,7 @@ EXTRACTED = "extracted core, schematic others"
 FIGURES = [
     ("Supply current, receiving", "rx", "idd_ma", "mA", EXTRACTED, CORNERS),
     ("Stage current, receiving", "op", "stage_ma", "mA", EXTRACTED, CORNERS),
+    ("ibias pin below vdd, receiving", "op", "ibias_headroom_v", "V", EXTRACTED, CORNERS),
     ("Supply and reference current, power-down", "pd", "idd_ua", "uA", EXTRACTED + ", sequencer as kit cells", CORNERS),
     ("LO at vtune = 0.1 V", "tune", "f_low_ghz", "GHz", EXTRACTED, CORNERS),
     ("LO at vtune = vdd - 0.1 V", "tune", "f_high_ghz", "GHz", EXTRACTED, CORNERS),

@@ -158,8 +158,8 @@ The macro has the pins of the architecture. The tank taps t1, t2 and the pair ga
 | vdd, vss | supply | 1.14 V to 1.32 V, 0 C to 85 C |
 | rf_in | input | 50-ohm RF input through Lg, DC-blocked on chip |
 | if_p, if_n | output | IF, each loaded by 1 pF |
-| vtune | input | varactor control, 0.1 V to vdd - 0.1 V |
-| ibias | input | 10 uA reference current into the macro |
+| vtune | input | varactor control, 0.1 V to vdd - 0.1 V, driven through 1 kohm in series at the pin; a source that holds vtune at RF ground lowers the conversion gain by several dB (datasheet, section 2) |
+| ibias | input | 10 uA reference current into the macro; the pin sits at about 0.98 V at ss_cold, 0.16 V below vdd, so the source must comply to within 0.16 V of vdd there |
 | clk | input | 32 MHz |
 | rst_n | input | asynchronous reset, active low |
 | enable | input | wake-up request, synchronous to clk |
@@ -181,7 +181,7 @@ The circuit departs from the architecture in the points below, each for the reas
 | rectifier enable | det_en | bias_en | vrect and vref settle during BIAS, so the comparator's first decisions see a steady threshold |
 | precharge switch | lmv_core port pre | PMOS with its gate on pre_b, from an inverter in applmv_front; lmv_core gains a vdd port for its well | vgp sits near vdd, where an NMOS switch does not conduct |
 | precharge and start | the precharge also starts the oscillator at a defined time | the LO starts during BIAS, about 200 ns after bias_en | Cg is 13 ohm at the LO against a switch of a few kilo-ohm, so a closed switch cannot hold the gates (doc/failures.rst, 11) |
-| vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over a 10.3 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
+| vgp | a diode-connected device sized for the Mcs margin | a diode at the pair's current density over an 8.2 kohm rppd drop | a single long diode tracked mobility, not threshold (doc/failures.rst, 10) |
 | detector gate bias | a lower bias | vgp, through 100 kohm rppd and 0.5 pF | needs no branch of its own |
 | LO placement | small-signal resonance at 2.442 GHz | resonance at 2.413 GHz | the running LO sits 1.2 % to 1.6 % above the small-signal resonance at the corners (0.8 % to 2.2 % over the band and the crossings), so the LO lands near the band centre |
 | lmv_core ports | d1 d2 t1 t2 p1 p2 vtune vgp pre_b g s vdd vss | adds cs and md | the tail filter joins md to cs and the trap sits on md, both outside the core because their inductors are lumped |
@@ -194,11 +194,11 @@ The circuit departs from the architecture in the points below, each for the reas
 | h2 LO placement | the vtune search places the LO at 2.401 GHz and at 2.483 GHz | the search places the small-signal resonance 1.2 % below the target, and each run counts the LO at 25 ns and 40 ns and moves vtune twice by the search's slope; the target is where the 5 ps step makes the cure network see the harmonic at twice the band edge, so the LO itself lies 0.14 % below the edge | the running LO's ratio to the small-signal resonance moves with the corner and the cure, and the trapezoidal rule answers a network 0.19 % high at 4.8 GHz and 5 ps (doc/failures.rst, 25) |
 | pd run | 0.5 us, mean over the last 8 clock cycles | 286.25 ns, mean over the 8 cycles after the first clock edge | the same figure within 0.6 % at tt and ff_hot in a little over half the time points (pd runs on the netlist of commit 0fb3af7) |
 | wake kick | seeded noise sized from .noise | 56 tones of fixed phases at the smallest tank noise density that .noise gave over the corners | the d_cosim image can run once per ngspice process, so no .noise can precede the transient |
-| rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point |
+| rx timing | tone-free run of 0.5 us, then a tone run | one run from the receive state: LO counted before 200 ns, tone from 200 ns, FFT from 0.5 us to 2.5 us | the LO settles within 150 ns of the receive operating point, from which the receive figures are taken. After a wake-up the LO frequency is still settling when ready rises: after the precharge opens, the pair gates relax through Rg and Cg (1.5 us), so the LO moves for several microseconds after ready |
 | model LO start | the LO rises after the precharge opens | the LO rises after a delay from bias release | the LO starts during BIAS (doc/failures.rst, 11) |
 | model Gm and IF load | Gm from AC of the frozen transconductor, IF load from AC at the drains | Gm as pi times the IF current between drains held at IF ground over the pin's RF amplitude, from a receive transient of its own; IF load from a transient with the LO running and a known 2 MHz current between the drains | frozen states are not the running mixer: with the tail filter the frozen definitions read the model 3.0 dB high at ss_cold, where the pair is in triode at the LO peaks (doc/failures.rst, 15 and 22) |
 | pn loaded tank | loaded tank Q from AC at the oscillating operating point | AC and .noise with each pair device's gm cancelled by a controlled source in the bench's copy of the core | holding the pair gates at AC ground puts Cg across the tank and moved its resonance from 2.41 GHz to 1.34 GHz |
-| wake schedule | fixed times | enable rises after the first clock edge, falls 4 clock cycles after the first ready and rises 4 cycles later; the run ends 4 cycles after the second ready | the LO has settled some 200 ns before ready, so four cycles past ready show its final amplitude, and the run is no longer |
+| wake schedule | fixed times | enable rises after the first clock edge, falls 4 clock cycles after the first ready and rises 4 cycles later; the run ends 4 cycles after the second ready | the LO amplitude has settled some 200 ns before ready, so four cycles past ready show its final amplitude, and the run is no longer |
 
 ## 5. Documents
 
