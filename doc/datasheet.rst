@@ -115,7 +115,7 @@ specification's limits are in section 7.
 
 .. characteristics table: written by scripts/datasheet_table.py
 
-Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit 44961b9.
+Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of commit c1003af.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,12 @@ Minimum and maximum are over tt, ss_cold and ff_hot, from the clean-clone run of
      - 1.319
      - 1.383
      - mA
+     - extracted core, schematic others
+   * - ibias pin below vdd, receiving
+     - 0.1623
+     - 0.3397
+     - 0.5938
+     - V
      - extracted core, schematic others
    * - Supply and reference current, power-down
      - 0.344

@@ -20,11 +20,13 @@ applmv is a 2.4 GHz low-IF receive front-end hard macro for a wireless microcont
 
 ## 1. Results
 
-The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit 44961b9 with an empty HOME. Every analog bench simulates the drawn core as its extraction beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. The extraction is Magic's netlist with each set of parallel fingers written as one finger with m set to their count, which the core configuration's merge_match row holds to Magic's netlist of every finger. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.445 V against 1.6 V), the frozen-state match at ss_cold (-11.3 dB against -8 dB) and, outside CI, the gain with the LO at the band's top edge at ss_hot (19.36 dB against 18 dB).
+The table below gives each row of the specification and of the project at each corner, from `make test` (`signoff run` on both configurations) in a clean clone of commit c1003af with an empty HOME. Every analog bench simulates the drawn core as its extraction beside the schematics of the other blocks, and every inductor as the lumped model of its spiral with the spiral's own capacitance. The extraction is Magic's netlist with each set of parallel fingers written as one finger with m set to their count, which the core configuration's merge_match row holds to Magic's netlist of every finger. model_agreement compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with the transistors' own receive transient. The logic rows come from the model and the RTL in Icarus and from the routed sequencer, at one corner. Samples are the five fixed-seed mismatch runs at tt. A blank cell is a corner that the row does not cover. The run ended SIGNOFF PASS for the macro and for the core, the fault check caught each of the five planted faults, and every row is met. The thinnest margins are the tank voltage at ff_hot (1.445 V against 1.6 V), the frozen-state match at ss_cold (-11.3 dB against -8 dB) and, outside CI, the gain with the LO at the band's top edge at ss_hot (19.36 dB against 18 dB).
 
 The start-up row is given only where tune has shown the LO settled: the amplitude over the last 10 ns of each run and over 10 ns ending 60 ns earlier agreed within 1.1 %, 1.8 % and 0.4 % at tt, ss_cold and ff_hot (worse of the two runs). The second harmonic is read by h2 with the LO at 2.401 GHz and at 2.483 GHz: -83.8 and -81.5 dBm at tt, -77.0 and -65.8 dBm at ss_cold, -67.1 and -77.0 dBm at ff_hot. At the six crossings it was at most -64.4 dBm (ss_cold_high, doc/crossings.rst).
 
 The conversion gain falls towards the band's top edge, because the running receiver's input resonates near the bottom of the band. `make band-edges` on the circuit of commit c264dbb read at least 19.36 dB over the three corners and the six crossings with the LO just outside each band edge, at ss_hot with the LO at 2.491 GHz (datasheet, section 3).
+
+op also prints how far the ibias pin sits below vdd in the receive state: 0.340, 0.162 and 0.594 V at tt, ss_cold and ff_hot, and 0.226 V at ss_hot and 0.162 V at ss_cold_bcs (`signoff sim` of op on the crossings' configuration, on the circuit of commit c1003af). The pin table's compliance for the 10 uA source comes from the ss_cold figure.
 
 The drawn core's own rows read in the same run: core_tuning (core.band_cover_mhz, at least 0 MHz) 154.5 MHz, 144.9 MHz and 180.6 MHz at tt, ss_cold and ff_hot, and merge_match (merge.s11_error_db, at most 0.1 dB) 2.6e-7 dB at worst, with zero DRC errors and an LVS match. The core alone tunes from 2.246 GHz to 2.699 GHz at tt.
 
@@ -64,24 +66,24 @@ The receive bench also prints the match at the tone with the LO running (s11_rx_
 
 CI time is counted in Y, the CPU time of the receive bench rx at tt of commit 0fb3af7 on the same machine. `make rx` in a checkout of that commit took 4.6 minutes of one core on the 8-core machine of the runs here (5.4 minutes on the machine of the revision-4 runs), and `make test` passes that figure to scripts/bench_times.py (YARDSTICK in the Makefile), which prints every run of both configurations and of the planted faults in minutes and in Y. The budget of the architecture's CI-time section is 12 Y for the whole, and 1.2 Y for any run.
 
-The clean-clone run of commit 44961b9 took 8.3 minutes of wall time on 8 cores and 47.8 user minutes, as `time` printed for the whole of `.ci/run`. That run still passed the earlier yardstick of 5.4 minutes and printed 8.76 Y. Its runs took 47.3 minutes, which scripts/bench_times.py with the yardstick of 4.6 minutes gives as 10.28 Y for the whole, within the 12 Y budget, and 0.69 Y for the longest run, the model bench at tt.
+The clean-clone run of commit c1003af took 8.8 minutes of wall time on 8 cores, from the clone to the end of the CI log. Its runs took 48.5 minutes, which scripts/bench_times.py with the yardstick of 4.6 minutes printed as 10.55 Y for the whole, within the 12 Y budget, and 0.71 Y for the longest run, rx at ss_cold.
 
-| bench | runs | Y per run | Y, 44961b9 | Y, 0fb3af7 |
+| bench | runs | Y per run | Y, c1003af | Y, 0fb3af7 |
 |---|---|---|---|---|
-| wake | 3 + 5 samples | 0.21 to 0.29 | 2.04 | 2.9 |
-| model | 3 | 0.63 to 0.69 | 1.98 | 2.4 |
-| rx | 3 | 0.61 to 0.62 | 1.87 | 3.0 |
-| h2 | 3 | 0.28 to 0.30 | 0.89 | |
-| tune | 3 | 0.22 to 0.29 | 0.74 | 2.4 |
-| nf | 3 | 0.21 | 0.65 | 1.1 |
-| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.11 | 0.52 | 0.9 |
-| pd | 3 | 0.13 to 0.15 | 0.43 | 0.9 |
-| flow | 1 | 0.30 | 0.30 | |
-| core (extracted) | 3 | 0.10 to 0.11 | 0.30 | 0.9 with DRC, LVS, extraction |
-| pn | 3 | 0.10 to 0.11 | 0.30 | |
-| s11, op, seq | 7 | 0 to 0.06 | 0.20 | |
-| merge | 3 | 0.03 to 0.05 | 0.13 | |
-| total | | | 10.28 | 15.6 |
+| rx | 3 | 0.68 to 0.71 | 2.07 | 3.0 |
+| wake | 3 + 5 samples | 0.23 to 0.30 | 2.07 | 2.9 |
+| model | 3 | 0.61 to 0.64 | 1.89 | 2.4 |
+| tune | 3 | 0.25 to 0.31 | 0.83 | 2.4 |
+| h2 | 3 | 0.26 to 0.28 | 0.80 | |
+| nf | 3 | 0.23 to 0.27 | 0.76 | 1.1 |
+| five faults (s11, seq, op, pd, LVS) | 10 | 0 to 0.15 | 0.64 | 0.9 |
+| pd | 3 | 0.10 to 0.12 | 0.34 | 0.9 |
+| core (extracted) | 3 | 0.10 to 0.12 | 0.33 | 0.9 with DRC, LVS, extraction |
+| flow | 1 | 0.25 | 0.25 | |
+| pn | 3 | 0.07 | 0.21 | |
+| s11, op, seq | 7 | 0 to 0.07 | 0.19 | |
+| merge | 3 | 0.05 to 0.06 | 0.16 | |
+| total | | | 10.55 | 15.6 |
 
 The column of commit 0fb3af7 is the architecture's account of that commit's run. Each step or length below was chosen by reading its figures against a finer or longer run, and the comparison stands in a comment beside it. The comparisons are `signoff sim` runs of one bench at one corner. Those of nf, of the model bench's windows and of tune's length at vdd - 0.1 V were run on the circuit of commit c264dbb. The others were run on the netlist of commit 0fb3af7 (tune's step, pd's length, wake) and on that of revision 4 before the present circuit (core, rx, h2, the model bench's step), whose merged core lacked most of its gate fringe (doc/failures.rst, 26), and were not run again. pd's trtol was compared by re-running the decks of the clean-clone run of commit c531d10 by hand with the option added.
 
