@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, lo_frequency, peak_volts_to_dbm, phasor, read_wrdata, report, trapezoidal_lo
+from .measure import MeasureError, lo_frequency, measured_report, peak_volts_to_dbm, phasor, read_wrdata, trapezoidal_lo
 
 EDGES = {"low": 2.401e9, "high": 2.483e9}
 SPAN = 50e-9
@@ -98,12 +98,8 @@ def main(argv=None):
     if args.directory is None:
         print("h2: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    try:
-        figures = measure(args.directory)
-    except (MeasureError, OSError, ValueError, ZeroDivisionError) as error:
-        print(f"h2: {error}", file=sys.stderr)
-        return 1
-    return report("h2", figures)
+    return measured_report("h2", lambda: measure(args.directory),
+                           (MeasureError, OSError, ValueError, ZeroDivisionError))
 
 
 if __name__ == "__main__":

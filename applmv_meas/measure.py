@@ -269,3 +269,14 @@ def report(tool, figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def measured_report(tool, compute, errors):
+    """Reports the figures that compute() returns, as report does. An error of
+    a type in errors is printed with the tool's name and returns 1."""
+    try:
+        figures = compute()
+    except errors as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return report(tool, figures)

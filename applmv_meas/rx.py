@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .bench import BenchError
-from .measure import (MeasureError, lo_frequency, mean_over, peak_volts_to_dbm, phasor, read_wrdata, report,
-                      tone, trapezoidal_lo)
+from .measure import (MeasureError, lo_frequency, mean_over, measured_report, peak_volts_to_dbm, phasor,
+                      read_wrdata, tone, trapezoidal_lo)
 
 SETTLE = 0.5e-6
 SPAN = 2.0e-6
@@ -130,12 +130,8 @@ def main(argv=None):
     if args.directory is None:
         print("rx: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    try:
-        figures = measure(args)
-    except (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError) as error:
-        print(f"rx: {error}", file=sys.stderr)
-        return 1
-    return report("rx", figures)
+    return measured_report("rx", lambda: measure(args),
+                           (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from applmv_meas.bench import (FEEDS, SUPPLIES, TANK_PROBE, BenchError, check_log,  # noqa: E402
                                includes, read_sweep, run_folder, run_ngspice)
-from applmv_meas.measure import MeasureError, report  # noqa: E402
+from applmv_meas.measure import MeasureError, measured_report  # noqa: E402
 from applmv_meas.pn import tank_resonance  # noqa: E402
 
 FINGERS        = ROOT / "build" / "layout" / "extracted" / "lmv_core.spice"
@@ -117,12 +117,7 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-    except (BenchError, MeasureError, OSError, ValueError) as error:
-        print(f"merge: {error}", file=sys.stderr)
-        return 1
-    return report("merge", figures)
+    return measured_report("merge", bench, (BenchError, MeasureError, OSError, ValueError))
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from applmv_meas.bench import (F_BAND, F_IF, FEEDS, KICK_SAMPLE, KICK_SEED, LO_C
                                printed_value, probed_netlist, read_sweep, run_folder,
                                run_ngspice, search, tone_set)
 from applmv_meas.measure import (MeasureError, dbm_to_peak_volts, lo_frequency,  # noqa: E402
-                                 mean_over, read_wrdata, report, trapezoidal_lo)
+                                 mean_over, measured_report, read_wrdata, trapezoidal_lo)
 
 CORE           = "xdut.xcore"
 
@@ -602,12 +602,8 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-    except (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return report("model", figures)
+    return measured_report("model", bench,
+                           (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError))
 
 
 if __name__ == "__main__":

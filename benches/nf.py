@@ -18,7 +18,7 @@ from applmv_meas import nf as noise  # noqa: E402
 from applmv_meas.bench import (F_IF, FEEDS, SUPPLIES, BenchError, check_log,  # noqa: E402
                                core_instances, gate_network, includes, printed_value,
                                probed_netlist, receive_run, run_folder, run_ngspice)
-from applmv_meas.measure import MeasureError, report  # noqa: E402
+from applmv_meas.measure import MeasureError, measured_report  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Frozen states
@@ -276,12 +276,8 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-    except (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError) as error:
-        print(f"nf: {error}", file=sys.stderr)
-        return 1
-    return report("nf", figures)
+    return measured_report("nf", bench,
+                           (BenchError, MeasureError, OSError, ValueError, ZeroDivisionError))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ from applmv_meas.bench import (F_BAND, KICK_SAMPLE, KICK_SEED, KICK_SPAN, LO_CYC
                                PAIR_GATES, SUPPLIES, TANK_PROBE, BenchError, check_log, core_block,
                                includes, instance_model, instance_nets, kick, kick_sources,
                                printed_value, read_sweep, run_folder, run_ngspice, search)
-from applmv_meas.measure import (MeasureError, lo_frequency, read_wrdata, report,  # noqa: E402
+from applmv_meas.measure import (MeasureError, lo_frequency, measured_report, read_wrdata,  # noqa: E402
                                  trapezoidal_lo)
 from applmv_meas.nf import fundamental_amplitude  # noqa: E402
 
@@ -237,12 +237,7 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-    except (BenchError, MeasureError, OSError, ValueError) as error:
-        print(f"pn: {error}", file=sys.stderr)
-        return 1
-    return report("pn", figures)
+    return measured_report("pn", bench, (BenchError, MeasureError, OSError, ValueError))
 
 
 if __name__ == "__main__":
